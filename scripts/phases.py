@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Phase sources for the benches.
+
+Writes ngspice PWL sources for the copier benches (fine switch phases with
+their own break-before-make timing) and for the converter benches (coarse
+phases of the top level, one word after another).
+"""
+
+import argparse
+import sys
+
+EDGE_NS = 1.0
+
+# Fine timing of the copier benches, from each clock edge
+GATE_OPEN_NS = 0.0
+OTHER_OPEN_NS = 3.0
+CLOSE_NS = 7.0
+PARK_OVERLAP_NS = 0.5
+
+COARSE = ["smp_n1", "smp_n2", "smp_p1", "smp_p2", "out_n", "out_p",
+          "pre_n", "pre_p", "first", "odd", "cmp", "pd"]
+
+N_FINE = ["n_g1", "n_s1", "n_o1", "n_d1", "n_g2", "n_s2", "n_o2", "n_d2",
+          "n_in", "n_id"]
+P_FINE = ["p_g1", "p_s1", "p_o1", "p_d1", "p_g2", "p_s2", "p_o2", "p_d2"]
+
+
+def word_periods(bits):
+    """Return the coarse phase levels of one word, a dict of 20-entry lists."""
+    if bits not in (10, 6):
+        raise ValueError("bits must be 10 or 6")
+    high = {
+        "smp_n1": {1, 5, 9, 13, 17, 20},
+        "smp_n2": {2, 6, 10, 14, 18, 20},
+        "smp_p1": {1, 2, 3, 7, 11, 15, 19},
+        "smp_p2": {1, 2, 4, 8, 12, 16},
+        "out_n": {3, 4, 7, 8, 11, 12, 15, 16, 19},
+        "out_p": {5, 6, 9, 10, 13, 14, 17, 18},
+        "pre_n": {20},
+        "pre_p": {1, 2},
+        "first": {1, 2},
+        "odd": {3, 4, 7, 8, 11, 12, 15, 16, 19, 20},
+        "pd": set(),
+    }
+    if bits == 6:
+        powered_down = set(range(12, 20))
+        high["pd"] = powered_down
+        for name in ("smp_n1", "smp_n2", "smp_p1", "smp_p2", "out_n", "out_p"):
+            high[name] = high[name] - powered_down
+    levels = {name: [1 if p in periods else 0 for p in range(1, 21)]
+              for name, periods in high.items()}
+    return levels
+
+
+def cmp_waveform(words, period_ns, start_ns):
+    """Return the (time, level) corners of cmp: high in the first half of odd periods."""
+    points = [(0.0, 0)]
+    for index in range(words * 20):
+        if index % 2 == 0:
+            begin = start_ns + index * period_ns
+            middle = begin + period_ns / 2
+            points += [(begin, 0), (begin + EDGE_NS, 1),
+                       (middle, 1), (middle + EDGE_NS, 0)]
+    return points
+
+
+def level_waveform(levels, period_ns, start_ns, delay_ns, initial=0):
+    """Turn per-period levels into PWL corners, each edge delay_ns after its clock edge."""
+    points = [(0.0, initial)]
+    previous = initial
+    for index, level in enumerate(levels):
+        if level != previous:
+            edge = start_ns + index * period_ns + delay_ns
+            points += [(edge, previous), (edge + EDGE_NS, level)]
+            previous = level
+    return points
+
+
+def pwl_text(name, node, points):
+    initial = "{vdd}" if points[0][1] else "0"
+    corners = []
+    for time, level in points:
+        corners.append(f"{time:g}n {'{vdd}' if level else '0'}")
+    body = " ".join(corners)
+    return f"v{name} {node} 0 dc {initial} pwl({body})"
+
+
+def coarse_sources(modes, period_ns, start_ns):
+    """Coarse phases for a sequence of words, each 10 or 6 bits."""
+    sequence = {name: [] for name in COARSE if name != "cmp"}
+    for bits in modes:
+        levels = word_periods(bits)
+        for name in sequence:
+            sequence[name] += levels[name]
+    lines = []
+    for name in COARSE:
+        if name == "cmp":
+            points = cmp_waveform(len(modes), period_ns, start_ns)
+        else:
+            points = level_waveform(sequence[name], period_ns, start_ns, 0.0)
+        lines.append(pwl_text(name, f"{name}_src", points))
+        lines.append(f"r{name} {name}_src {name} 100")
+    return lines
+
+
+def fine_pair(name, levels, period_ns, start_ns, initial=0):
+    """One fine switch control and its complement, through 100 Ohm into kit cells."""
+    if "_g" in name:
+        opening, closing = GATE_OPEN_NS, CLOSE_NS
+    elif name.endswith("_d1") or name.endswith("_d2") or name in ("n_id", "b_id"):
+        # Park the node: close as the others open, open just after the others close.
+        opening, closing = CLOSE_NS + PARK_OVERLAP_NS, OTHER_OPEN_NS
+    else:
+        opening, closing = OTHER_OPEN_NS, CLOSE_NS
+    points = [(0.0, initial)]
+    previous = initial
+    for index, level in enumerate(levels):
+        if level != previous:
+            edge = start_ns + index * period_ns + (closing if level else opening)
+            points += [(edge, previous), (edge + EDGE_NS, level)]
+            previous = level
+    return [
+        pwl_text(name, f"{name}_src", points),
+        f"r{name} {name}_src {name}_in 100",
+        f"x{name}_buf {name}_in vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2",
+        f"x{name}_inv {name}_in vss vss vdd vdd {name}b sky130_fd_sc_hd__inv_2",
+    ]
+
+
+def copier_schedule(side):
+    """Per-period fine levels of a copier bench.
+
+    Each trial samples one level on copier 1 or 2 of the side under test in one
+    period and drives it out into copier 1 of the other side in the next.  A
+    last trial holds copier 1 for four periods to show droop.  Period 0 is a
+    lead-in with every copier on its dump.
+    """
+    trials = [(copier, level) for level in (10, 30, 50) for copier in (1, 2)]
+    test = "n" if side == "n" else "p"
+    load = "p" if side == "n" else "n"
+    periods = []
+    currents = []
+
+    def idle():
+        state = {name: 0 for name in N_FINE + P_FINE}
+        for pre in ("n", "p"):
+            state[f"{pre}_d1"] = 1
+            state[f"{pre}_d2"] = 1
+        state["n_id"] = 1
+        state["b_in"] = 0
+        state["b_id"] = 1
+        return state
+
+    periods.append(idle())
+    currents.append(trials[0][1])
+    for number, (copier, level) in enumerate(trials + [(1, 50)]):
+        held = 4 if number == len(trials) else 1
+        sample = idle()
+        sample[f"{test}_g{copier}"] = 1
+        sample[f"{test}_s{copier}"] = 1
+        sample[f"{test}_d{copier}"] = 0
+        if test == "n":
+            sample["n_in"] = 1
+            sample["n_id"] = 0
+        else:
+            sample["b_in"] = 1
+            sample["b_id"] = 0
+        periods.append(sample)
+        currents.append(level)
+        for _ in range(held):
+            drive = idle()
+            drive[f"{test}_o{copier}"] = 1
+            drive[f"{test}_d{copier}"] = 0
+            drive[f"{load}_g1"] = 1
+            drive[f"{load}_s1"] = 1
+            drive[f"{load}_d1"] = 0
+            periods.append(drive)
+            following = trials[number + 1][1] if number + 1 < len(trials) else 50
+            currents.append(following)
+    return periods, currents
+
+
+def copier_sources(side, period_ns, start_ns):
+    periods, currents = copier_schedule(side)
+    lines = []
+    bench_switches = ["b_in", "b_id"] if side == "p" else []
+    for name in N_FINE + P_FINE + bench_switches:
+        levels = [state[name] for state in periods]
+        lines += fine_pair(name, levels, period_ns, start_ns, initial=levels[0])
+    points = []
+    for index, level in enumerate(currents):
+        edge = start_ns + index * period_ns
+        if index == 0:
+            points.append((0.0, level))
+        elif level != currents[index - 1]:
+            points += [(edge, currents[index - 1]), (edge + EDGE_NS, level)]
+    corners = " ".join(f"{time:g}n {level}u" for time, level in points)
+    lines.append(f"* input current, {len(periods)} periods")
+    pins = "0 iin_node" if side == "n" else "iin_node 0"
+    lines.append(f"iin_src {pins} dc {currents[0]}u pwl({corners})")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["copier_n", "copier_p", "words"])
+    parser.add_argument("--modes", default="10",
+                        help="comma-separated word modes, e.g. 6,10,10")
+    parser.add_argument("--period-ns", type=float, default=250.0)
+    parser.add_argument("--start-ns", type=float, default=2000.0)
+    parser.add_argument("--output", required=True)
+    args = parser.parse_args(argv)
+
+    if args.kind == "words":
+        modes = [int(mode) for mode in args.modes.split(",")]
+        lines = coarse_sources(modes, args.period_ns, args.start_ns)
+    else:
+        lines = copier_sources(args.kind[-1], args.period_ns, args.start_ns)
+    header = [f"* Generated by scripts/phases.py {' '.join(sys.argv[1:] if argv is None else argv)}",
+              "* Do not edit; run make phases."]
+    with open(args.output, "w") as handle:
+        handle.write("\n".join(header + lines) + "\n")
+    print(f"phases: wrote {len(lines)} lines to {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
