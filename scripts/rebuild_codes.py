@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Output codes of the converter benches, rebuilt from the registered decisions.
+
+The deck writes two files into its run folder with wrdata:
+  schedule.txt  one row a word: index, bits, index, input current in uA
+  decisions.txt one row a time point: time, v(dp), time, v(dq), time, v(vdd)
+and the timing (start of the first word, clock period) is given on the
+command line.  Decision d_k of a word is read in the middle of the period
+that follows the register update at the end of cycle k.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+FULL_SCALE_UA = 40.0
+PERIODS_PER_WORD = 20
+
+
+class BenchDataError(Exception):
+    pass
+
+
+def read_columns(path, width):
+    """Read a wrdata file as rows of floats, each with exactly `width` columns."""
+    if not os.path.isfile(path):
+        raise BenchDataError(f"missing file {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                raise BenchDataError(f"{path}:{number}: expected {width} columns, got {len(fields)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise BenchDataError(f"{path}:{number}: not a number in {line.strip()!r}")
+    if not rows:
+        raise BenchDataError(f"{path} holds no data")
+    return rows
+
+
+def read_schedule(path):
+    words = []
+    for row in read_columns(path, 4):
+        bits = int(round(row[1]))
+        if bits not in (6, 10):
+            raise BenchDataError(f"{path}: word mode {row[1]} is neither 6 nor 10 bits")
+        words.append((bits, row[3]))
+    return words
+
+
+def read_decisions(path):
+    rows = read_columns(path, 6)
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchDataError(f"{path}: time does not increase")
+    return times, [row[1] for row in rows], [row[3] for row in rows], [row[5] for row in rows]
+
+
+def value_at(times, values, when):
+    """Linear interpolation; a time outside the record is an error."""
+    if when < times[0] or when > times[-1]:
+        raise BenchDataError(f"no data at {when:.4g} s (record covers {times[0]:.4g} to {times[-1]:.4g} s)")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = 0.0 if span == 0 else (when - times[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def logic_level(voltage, supply):
+    """A settled logic level; anything between 20% and 80% of the supply is an error."""
+    if voltage > 0.8 * supply:
+        return 1
+    if voltage < 0.2 * supply:
+        return 0
+    raise BenchDataError(f"undecided logic level {voltage:.3f} V of {supply:.3f} V")
+
+
+def digit(plus, minus):
+    if plus and minus:
+        raise BenchDataError("dp and dq both high")
+    return plus - minus
+
+
+def code_from_digits(digits):
+    """RSD correction: D = sum d_k 2^(N-1-k), code = clamp(2^(N-1) + floor(D/2))."""
+    bits = len(digits)
+    total = sum(value << (bits - 1 - index) for index, value in enumerate(digits))
+    code = (1 << (bits - 1)) + math.floor(total / 2)
+    return min(max(code, 0), (1 << bits) - 1)
+
+
+def ideal_code(current_ua, bits):
+    code = math.floor(current_ua / FULL_SCALE_UA * (1 << bits))
+    return min(max(code, 0), (1 << bits) - 1)
+
+
+def word_digits(word, bits, start, period, record):
+    times, plus, minus, supply = record
+    digits = []
+    for cycle in range(bits):
+        when = start + (word * PERIODS_PER_WORD + 2 * cycle + 2.5) * period
+        level = value_at(times, supply, when)
+        digits.append(digit(logic_level(value_at(times, plus, when), level),
+                            logic_level(value_at(times, minus, when), level)))
+    return digits
+
+
+def worst_error(errors):
+    """Largest magnitude, whatever the order and sign."""
+    if not errors:
+        raise BenchDataError("no words to judge")
+    return max(abs(error) for error in errors)
+
+
+def rebuild(folder, start, period, bits_wanted):
+    schedule = read_schedule(os.path.join(folder, "schedule.txt"))
+    record = read_decisions(os.path.join(folder, "decisions.txt"))
+    results = []
+    for word, (bits, current) in enumerate(schedule):
+        digits = word_digits(word, bits, start, period, record)
+        code = code_from_digits(digits)
+        results.append((word, bits, current, digits, code, code - ideal_code(current, bits)))
+    judged = [result[5] for result in results if result[1] == bits_wanted]
+    return results, worst_error(judged)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bits", type=int, choices=(6, 10), required=True,
+                        help="mode whose words are judged")
+    parser.add_argument("--period-ns", type=float, default=250.0)
+    parser.add_argument("--start-ns", type=float, default=2000.0)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+
+    try:
+        results, worst = rebuild(args.folder, args.start_ns * 1e-9, args.period_ns * 1e-9, args.bits)
+    except BenchDataError as error:
+        print(f"rebuild_codes: {error}", file=sys.stderr)
+        return 1
+
+    for word, bits, current, digits, code, error in results:
+        text = " ".join(f"{value:+d}" for value in digits)
+        print(f"* word {word + 1}: {bits} bits, {current:.2f} uA, digits {text}, code {code}, error {error:+d}")
+        print(f"code{bits}_word{word + 1} = {code}")
+    print(f"code_error{args.bits}_lsb = {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
