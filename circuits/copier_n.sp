@@ -10,7 +10,9 @@ xmem1 x1 mg1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.5
 * cascode, weak inversion at 10 uA for a small saturation voltage
 xcas1 sns cg1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * regulating amplifier, wide and starved so x sits 0.15 V under the 10 uA memory vgs
-xamp1 cg1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xamp1 cg1 xg1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* amplifier gate resistor, pole above 1 GHz; the loop benches inject across it
+xrg1 x1 xg1 sky130_fd_pr__res_generic_po w=0.33 l=2
 * 2 uA unit load
 xld1 cg1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * power-down clamp on the cascode gate
@@ -41,7 +43,8 @@ xdd1 dmp1 dmp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=6
 * copier 2 core
 xmem2 x2 mg2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcas2 out2 cg2 x2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xamp2 cg2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xamp2 cg2 xg2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrg2 x2 xg2 sky130_fd_pr__res_generic_po w=0.33 l=2
 xld2 cg2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpd2 cg2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcc2 cg2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7

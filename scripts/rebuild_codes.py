@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Output codes of the converter benches, rebuilt from the registered decisions.
 
-The deck writes two files into its run folder with wrdata:
-  schedule.txt  one row a word: index, bits, index, input current in uA
-  decisions.txt one row a time point: time, v(dp), time, v(dq), time, v(vdd)
-and the timing (start of the first word, clock period) is given on the
-command line.  Decision d_k of a word is read in the middle of the period
-that follows the register update at the end of cycle k.
+The deck writes decisions.txt into its run folder with wrdata, one row a time
+point: time, v(dp), time, v(dq), time, v(vdd).  The words (mode and input
+current), the start of the first word and the clock period are read from the
+schedule line of the deck's generated phase file.  Decision d_k of a word is
+read in the middle of the period that follows the register update at the end
+of cycle k.
 """
 
 import argparse
@@ -44,13 +44,30 @@ def read_columns(path, width):
 
 
 def read_schedule(path):
-    words = []
-    for row in read_columns(path, 4):
-        bits = int(round(row[1]))
-        if bits not in (6, 10):
-            raise BenchDataError(f"{path}: word mode {row[1]} is neither 6 nor 10 bits")
-        words.append((bits, row[3]))
-    return words
+    """Return (start in s, period in s, [(bits, current in uA), ...]) from a phase file."""
+    if not os.path.isfile(path):
+        raise BenchDataError(f"missing file {path}")
+    lines = [line for line in open(path) if line.startswith("* schedule ")]
+    if len(lines) != 1:
+        raise BenchDataError(f"{path}: expected one schedule line, found {len(lines)}")
+    fields = {}
+    for item in lines[0].split()[2:]:
+        key, _, value = item.partition("=")
+        fields[key] = value
+    try:
+        start = float(fields["start_ns"]) * 1e-9
+        period = float(fields["period_ns"]) * 1e-9
+        modes = [int(mode) for mode in fields["bits"].split(",")]
+        currents = [float(current) for current in fields["inputs_ua"].split(",")]
+    except (KeyError, ValueError) as error:
+        raise BenchDataError(f"{path}: garbled schedule line ({error})")
+    if len(modes) != len(currents) or not modes:
+        raise BenchDataError(f"{path}: {len(modes)} modes for {len(currents)} inputs")
+    if any(mode not in (6, 10) for mode in modes):
+        raise BenchDataError(f"{path}: a word mode is neither 6 nor 10 bits")
+    if period <= 0:
+        raise BenchDataError(f"{path}: period must be positive")
+    return start, period, list(zip(modes, currents))
 
 
 def read_decisions(path):
@@ -123,8 +140,8 @@ def worst_error(errors):
     return max(abs(error) for error in errors)
 
 
-def rebuild(folder, start, period, bits_wanted):
-    schedule = read_schedule(os.path.join(folder, "schedule.txt"))
+def rebuild(folder, schedule_path, bits_wanted):
+    start, period, schedule = read_schedule(schedule_path)
     record = read_decisions(os.path.join(folder, "decisions.txt"))
     results = []
     for word, (bits, current) in enumerate(schedule):
@@ -139,13 +156,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bits", type=int, choices=(6, 10), required=True,
                         help="mode whose words are judged")
-    parser.add_argument("--period-ns", type=float, default=250.0)
-    parser.add_argument("--start-ns", type=float, default=2000.0)
+    parser.add_argument("--schedule", required=True,
+                        help="phase file of the deck, with its schedule line")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
 
     try:
-        results, worst = rebuild(args.folder, args.start_ns * 1e-9, args.period_ns * 1e-9, args.bits)
+        results, worst = rebuild(args.folder, args.schedule, args.bits)
     except BenchDataError as error:
         print(f"rebuild_codes: {error}", file=sys.stderr)
         return 1

@@ -29,11 +29,17 @@ def reference_digits(current_ua, bits):
     return digits
 
 
+def write_schedule(path, words, period=PERIOD):
+    modes = ",".join(str(bits) for bits, _, _ in words)
+    currents = ",".join(f"{current}" for _, current, _ in words)
+    with open(path, "w") as handle:
+        handle.write("* Generated for a test\n")
+        handle.write(f"* schedule start_ns={START * 1e9:g} period_ns={period * 1e9:g} bits={modes} inputs_ua={currents}\n")
+
+
 def write_case(folder, words):
-    """Write schedule.txt and decisions.txt for words of (bits, current, digits)."""
-    with open(os.path.join(folder, "schedule.txt"), "w") as handle:
-        for index, (bits, current, _) in enumerate(words):
-            handle.write(f"{index} {bits} {index} {current}\n")
+    """Write a schedule and decisions.txt for words of (bits, current, digits)."""
+    write_schedule(os.path.join(folder, "phases.inc"), words)
     points = [(0.0, 0, 0)]
     for word, (bits, _, digits) in enumerate(words):
         for cycle, value in enumerate(digits):
@@ -100,7 +106,7 @@ class Waveforms(unittest.TestCase):
         words = [(10, 20.30, reference_digits(20.30, 10)), (6, 39.05, reference_digits(39.05, 6))]
         with tempfile.TemporaryDirectory() as folder:
             write_case(folder, words)
-            results, worst = rebuild.rebuild(folder, START, PERIOD, 10)
+            results, worst = rebuild.rebuild(folder, os.path.join(folder, "phases.inc"), 10)
         self.assertEqual(results[0][4], rebuild.code_from_digits(words[0][2]))
         self.assertEqual(results[1][4], rebuild.code_from_digits(words[1][2]))
         self.assertEqual(results[0][3], words[0][2])
@@ -112,7 +118,7 @@ class Waveforms(unittest.TestCase):
         swapped = [-value for value in digits]
         with tempfile.TemporaryDirectory() as folder:
             write_case(folder, [(10, 30.30, swapped)])
-            _, worst = rebuild.rebuild(folder, START, PERIOD, 10)
+            _, worst = rebuild.rebuild(folder, os.path.join(folder, "phases.inc"), 10)
         self.assertGreater(worst, 100)
 
     def test_wrong_period_is_caught(self):
@@ -120,11 +126,25 @@ class Waveforms(unittest.TestCase):
         words = [(10, 10.30, reference_digits(10.30, 10)), (10, 30.30, reference_digits(30.30, 10))]
         with tempfile.TemporaryDirectory() as folder:
             write_case(folder, words)
+            write_schedule(os.path.join(folder, "phases.inc"), words, PERIOD / 2)
             try:
-                _, worst = rebuild.rebuild(folder, START, PERIOD / 2, 10)
+                _, worst = rebuild.rebuild(folder, os.path.join(folder, "phases.inc"), 10)
                 self.assertGreater(worst, 6)
             except rebuild.BenchDataError:
                 pass
+
+    def test_garbled_schedule_fails(self):
+        print("rebuild: garbled schedule line fails")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "phases.inc")
+            with open(path, "w") as handle:
+                handle.write("* schedule start_ns=2000 period_ns=250 bits=10,12 inputs_ua=1,2\n")
+            with self.assertRaises(rebuild.BenchDataError):
+                rebuild.read_schedule(path)
+            with open(path, "w") as handle:
+                handle.write("* schedule start_ns=2000 bits=10 inputs_ua=1\n")
+            with self.assertRaises(rebuild.BenchDataError):
+                rebuild.read_schedule(path)
 
     def test_undecided_level_fails(self):
         with self.assertRaises(rebuild.BenchDataError):
@@ -134,14 +154,18 @@ class Waveforms(unittest.TestCase):
 class BadInput(unittest.TestCase):
     def test_missing_file_fails(self):
         print("rebuild: missing decisions fail")
-        status, out, err = run_main(["--bits", "10", "--folder", os.path.join(HERE, "cases", "rebuild_missing")])
+        folder = os.path.join(HERE, "cases", "rebuild_missing")
+        status, out, err = run_main(["--bits", "10", "--folder", folder,
+                                     "--schedule", os.path.join(folder, "phases.inc")])
         self.assertEqual(status, 1)
         self.assertNotIn("code_error", out)
         self.assertIn("missing", err)
 
     def test_garbled_file_fails(self):
         print("rebuild: garbled decisions fail")
-        status, out, err = run_main(["--bits", "10", "--folder", os.path.join(HERE, "cases", "rebuild_garbled")])
+        folder = os.path.join(HERE, "cases", "rebuild_garbled")
+        status, out, err = run_main(["--bits", "10", "--folder", folder,
+                                     "--schedule", os.path.join(folder, "phases.inc")])
         self.assertEqual(status, 1)
         self.assertNotIn("code_error", out)
 
@@ -149,10 +173,10 @@ class BadInput(unittest.TestCase):
         print("rebuild: a record that ends early fails")
         with tempfile.TemporaryDirectory() as folder:
             write_case(folder, [(10, 20.30, reference_digits(20.30, 10))])
-            with open(os.path.join(folder, "schedule.txt"), "a") as handle:
-                handle.write("1 10 1 30.30\n")
+            write_schedule(os.path.join(folder, "phases.inc"),
+                           [(10, 20.30, None), (10, 30.30, None)])
             status, out, _ = run_main(["--bits", "10", "--folder", folder,
-                                       "--start-ns", "2000", "--period-ns", "250"])
+                                       "--schedule", os.path.join(folder, "phases.inc")])
         self.assertEqual(status, 1)
         self.assertNotIn("code_error", out)
 
