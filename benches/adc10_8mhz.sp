@@ -1,0 +1,38 @@
+* adc10_8mhz five DC inputs in 10-bit mode, 8 MHz clock
+.include ../circuits/cuscycleadc.sp
+.include phases/adc10_8mhz.inc
+
+* supply ramp, then the first word right after power-up
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
+
+* reference current with its source resistance and capacitance
+iref_src 0 iref 20u
+rref iref 0 20meg
+cref iref 0 0.5p
+
+* input source with its output resistance and capacitance
+rin iin_node 0 20meg
+cin iin_node 0 1p
+vmi iin_node iin 0
+
+xadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
++ dp dq cuscycleadc
+
+* controller input load estimate
+cdp dp vss 5f
+cdq dq vss 5f
+
+.control
+set num_threads=1
+save v(dp) v(dq) v(vdd) v(iin) v(xadc.bus_n) v(xadc.bus_p)
+tran 1n 14.75u 0 1n
+wrdata decisions.txt v(dp) v(dq) v(vdd)
+
+* input pin step at the cycle 0 sample of the first word
+meas tran pin_dump find v(iin) at=1990n
+meas tran pin_sample find v(iin) at=2240n
+let pin_step = abs(pin_sample - pin_dump)*1e3
+echo "input_pin_step_mv = $&pin_step"
+.endc
+.end

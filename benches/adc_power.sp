@@ -1,0 +1,56 @@
+* adc_power supply power in 10-bit and 6-bit mode
+.include ../circuits/cuscycleadc.sp
+.include phases/adc_power.inc
+
+* supply ramp; only this source counts towards power
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
+
+* reference current with its source resistance and capacitance
+iref_src 0 iref 20u
+rref iref 0 20meg
+cref iref 0 0.5p
+
+* input source with its output resistance and capacitance
+rin iin_node 0 20meg
+cin iin_node 0 1p
+vmi iin_node iin 0
+
+xadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
++ dp dq cuscycleadc
+
+* controller input load estimate
+cdp dp vss 5f
+cdq dq vss 5f
+
+.control
+set num_threads=1
+save i(vdd) v(vdd) v(dp) v(dq)
+tran 1n 22.5u 0 1n
+
+* average supply current of each word, 5 us from its first clock edge
+let supply = v(vdd)[length(v(vdd)) - 1]
+meas tran current10_low avg i(vdd) from=2u to=7u
+meas tran current10_high avg i(vdd) from=7u to=12u
+meas tran current6_low avg i(vdd) from=12u to=17u
+meas tran current6_high avg i(vdd) from=17u to=22u
+
+* supply current flows out of the source's positive node
+let power10_low = -current10_low*supply*1e3
+let power10_high = -current10_high*supply*1e3
+let power10 = power10_low
+if power10_high > power10
+  let power10 = power10_high
+end
+let ratio_low = current6_low/current10_low*100
+let ratio_high = current6_high/current10_high*100
+let ratio = ratio_low
+if ratio_high > ratio
+  let ratio = ratio_high
+end
+echo "power10_mw = $&power10"
+echo "supply_ratio_pct = $&ratio"
+echo "* 10-bit power $&power10_low mW at 0.95 uA, $&power10_high mW at 39.05 uA"
+echo "* 6-bit over 10-bit supply current $&ratio_low % at 0.95 uA, $&ratio_high % at 39.05 uA"
+.endc
+.end
