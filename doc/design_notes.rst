@@ -1,0 +1,63 @@
+Design failures and their fixes
+===============================
+
+Each entry is a failure met while the blocks were designed, with its cause and
+the fix that was made. Figures name the bench and corner that showed them.
+
+Regulating loop of the N copier oscillates
+------------------------------------------
+
+The first N copier had no compensation. Its regulating loop, opened at the
+amplifier gate with the output on a diode load, crossed unity near 440 MHz with a
+phase margin of about -5 degrees (open-loop run of the core, tt). In the copier
+bench the output current rang for more than 100 ns after each output switch
+closed.
+
+Cause: the amplifier drain (the cascode gate) and the memory drain form two poles
+of similar frequency.
+
+Fix: a 98 fF MIM capacitor on the cascode gate. The loop now crosses near 53 MHz
+with 73 degrees (``loop_copier_n``, tt).
+
+Copier output collapses in the break-before-make gap
+----------------------------------------------------
+
+With every switch of the output node open for 4 ns between the sample and the
+output phase, the memory transistor discharged the node to about 0.2 V, the
+amplifier input fell to 10 mV, and the cascode gate had to slew back from 0.2 V
+with 2 uA. The output current was still 2% off 60 ns after the gate switch opened
+(``copier_n``, tt, first cut).
+
+Cause: a floating output node in the regulated cascode.
+
+Fix: the dump switch of each copier is a parking switch. It closes when the
+others open and opens only after the next one has closed, so the output node
+always sees a load near the bus voltage. Copy error at tt fell to 0.12% of full
+scale (``copier_n``) and 0.05% (``copier_p``).
+
+P sampling loop margin at ss_cold
+---------------------------------
+
+With a single 1 um PMOS gate switch, the P sampling loop had 31 degrees of phase
+margin at 50 uA, ss_cold (open-loop run of the core). At 1.62 V the memory gate
+sits at 0.78 V, where a PMOS switch has almost no drive.
+
+Cause: the gate switch resistance makes a second pole of the sampling loop, as
+design review finding R2 warned.
+
+Fix: transmission gates of 2 um low-threshold devices on every memory gate, with
+half-size dummies. The margin is 76 degrees at ss_cold in the same run.
+
+P copier missed its copy error at ss_cold
+----------------------------------------
+
+``copier_p`` at ss_cold gave 0.78% of full scale, against the 0.4% limit, with a
+slope of -323 nA between 10 and 50 uA. At 50 uA the P copier drives bus_n, which
+sits at the N memory voltage (0.83 V) plus the drop of two transmission gates,
+while its cascode needs the drain below about 0.89 V.
+
+Cause: output compliance of the P copier at 1.62 V and -20 C.
+
+Fix: the sample and output transmission gates of both pairs were doubled (6 um
+NMOS, 12 um PMOS), which halves the two switch drops in the path. ``copier_p``
+at ss_cold then gives 0.07% with a slope of -15 nA.
