@@ -3,7 +3,7 @@
 .include phases/adc6.inc
 
 * supply ramp, then the first word right after power-up
-vdd vdd 0 pwl(0 0 1u {vdd})
+vdd vdd 0 pwl(0 0 200n {vdd})
 vss vss 0 0
 
 * reference current with its source resistance and capacitance
@@ -23,10 +23,15 @@ xadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first 
 cdp dp vss 5f
 cdq dq vss 5f
 
+* KLU cuts the matrix factor time of these large transients; no noise analysis runs here.
+.option klu
+
 .control
 set num_threads=1
+rusage time
 save v(dp) v(dq) v(vdd) v(iin) v(xadc.bus_n) v(xadc.bus_p)
-tran 1n 27.5u 0 1n
+tran 20n 27.5u
+rusage totiter
 wrdata decisions.txt v(dp) v(dq) v(vdd)
 
 * input pin step at the cycle 0 sample of the first word

@@ -1,0 +1,232 @@
+* Phase driver edge order, a 10-bit word then a 6-bit word
+.include ../circuits/glue.sp
+
+vdd vdd 0 {vdd}
+
+* Coarse phases from 50 ns, period 250 ns, 1 ns edges through 100 Ohm
+* The run starts in period 20 of an earlier 10-bit word and ends in period 1 of the next.
+vsmp_n1 smp_n1_src 0 pwl(
++ 0n {vdd} 300n {vdd} 301n 0 1050n 0 1051n {vdd} 1300n {vdd}
++ 1301n 0 2050n 0 2051n {vdd} 2300n {vdd} 2301n 0 3050n 0
++ 3051n {vdd} 3300n {vdd} 3301n 0 4050n 0 4051n {vdd} 4300n {vdd}
++ 4301n 0 4800n 0 4801n {vdd} 5300n {vdd} 5301n 0 6050n 0
++ 6051n {vdd} 6300n {vdd} 6301n 0 7050n 0 7051n {vdd} 7300n {vdd}
++ 7301n 0 9800n 0 9801n {vdd}
++ )
+rsmp_n1 smp_n1_src smp_n1 100
+vsmp_n2 smp_n2_src 0 pwl(
++ 0n {vdd} 50n {vdd} 51n 0 300n 0 301n {vdd} 550n {vdd}
++ 551n 0 1300n 0 1301n {vdd} 1550n {vdd} 1551n 0 2300n 0
++ 2301n {vdd} 2550n {vdd} 2551n 0 3300n 0 3301n {vdd} 3550n {vdd}
++ 3551n 0 4300n 0 4301n {vdd} 4550n {vdd} 4551n 0 4800n 0
++ 4801n {vdd} 5050n {vdd} 5051n 0 5300n 0 5301n {vdd} 5550n {vdd}
++ 5551n 0 6300n 0 6301n {vdd} 6550n {vdd} 6551n 0 7300n 0
++ 7301n {vdd} 7550n {vdd} 7551n 0 9800n 0 9801n {vdd} 10050n {vdd}
++ 10051n 0
++ )
+rsmp_n2 smp_n2_src smp_n2 100
+vsmp_p1 smp_p1_src 0 pwl(
++ 0n 0 50n 0 51n {vdd} 800n {vdd} 801n 0 1550n 0
++ 1551n {vdd} 1800n {vdd} 1801n 0 2550n 0 2551n {vdd} 2800n {vdd}
++ 2801n 0 3550n 0 3551n {vdd} 3800n {vdd} 3801n 0 4550n 0
++ 4551n {vdd} 4800n {vdd} 4801n 0 5050n 0 5051n {vdd} 5800n {vdd}
++ 5801n 0 6550n 0 6551n {vdd} 6800n {vdd} 6801n 0 7550n 0
++ 7551n {vdd} 7800n {vdd} 7801n 0 10050n 0 10051n {vdd}
++ )
+rsmp_p1 smp_p1_src smp_p1 100
+vsmp_p2 smp_p2_src 0 pwl(
++ 0n 0 50n 0 51n {vdd} 550n {vdd} 551n 0 800n 0
++ 801n {vdd} 1050n {vdd} 1051n 0 1800n 0 1801n {vdd} 2050n {vdd}
++ 2051n 0 2800n 0 2801n {vdd} 3050n {vdd} 3051n 0 3800n 0
++ 3801n {vdd} 4050n {vdd} 4051n 0 5050n 0 5051n {vdd} 5550n {vdd}
++ 5551n 0 5800n 0 5801n {vdd} 6050n {vdd} 6051n 0 6800n 0
++ 6801n {vdd} 7050n {vdd} 7051n 0 10050n 0 10051n {vdd}
++ )
+rsmp_p2 smp_p2_src smp_p2 100
+vout_n out_n_src 0 pwl(
++ 0n 0 550n 0 551n {vdd} 1050n {vdd} 1051n 0 1550n 0
++ 1551n {vdd} 2050n {vdd} 2051n 0 2550n 0 2551n {vdd} 3050n {vdd}
++ 3051n 0 3550n 0 3551n {vdd} 4050n {vdd} 4051n 0 4550n 0
++ 4551n {vdd} 4800n {vdd} 4801n 0 5550n 0 5551n {vdd} 6050n {vdd}
++ 6051n 0 6550n 0 6551n {vdd} 7050n {vdd} 7051n 0 7550n 0
++ 7551n {vdd} 7800n {vdd} 7801n 0
++ )
+rout_n out_n_src out_n 100
+vout_p out_p_src 0 pwl(
++ 0n 0 1050n 0 1051n {vdd} 1550n {vdd} 1551n 0 2050n 0
++ 2051n {vdd} 2550n {vdd} 2551n 0 3050n 0 3051n {vdd} 3550n {vdd}
++ 3551n 0 4050n 0 4051n {vdd} 4550n {vdd} 4551n 0 6050n 0
++ 6051n {vdd} 6550n {vdd} 6551n 0 7050n 0 7051n {vdd} 7550n {vdd}
++ 7551n 0
++ )
+rout_p out_p_src out_p 100
+vpre_n pre_n_src 0 pwl(
++ 0n {vdd} 50n {vdd} 51n 0 4800n 0 4801n {vdd} 5050n {vdd}
++ 5051n 0 9800n 0 9801n {vdd} 10050n {vdd} 10051n 0
++ )
+rpre_n pre_n_src pre_n 100
+vpre_p pre_p_src 0 pwl(
++ 0n 0 50n 0 51n {vdd} 550n {vdd} 551n 0 5050n 0
++ 5051n {vdd} 5550n {vdd} 5551n 0 10050n 0 10051n {vdd}
++ )
+rpre_p pre_p_src pre_p 100
+vfirst first_src 0 pwl(
++ 0n 0 50n 0 51n {vdd} 550n {vdd} 551n 0 5050n 0
++ 5051n {vdd} 5550n {vdd} 5551n 0 10050n 0 10051n {vdd}
++ )
+rfirst first_src first 100
+vodd odd_src 0 pwl(
++ 0n {vdd} 50n {vdd} 51n 0 550n 0 551n {vdd} 1050n {vdd}
++ 1051n 0 1550n 0 1551n {vdd} 2050n {vdd} 2051n 0 2550n 0
++ 2551n {vdd} 3050n {vdd} 3051n 0 3550n 0 3551n {vdd} 4050n {vdd}
++ 4051n 0 4550n 0 4551n {vdd} 5050n {vdd} 5051n 0 5550n 0
++ 5551n {vdd} 6050n {vdd} 6051n 0 6550n 0 6551n {vdd} 7050n {vdd}
++ 7051n 0 7550n 0 7551n {vdd} 8050n {vdd} 8051n 0 8550n 0
++ 8551n {vdd} 9050n {vdd} 9051n 0 9550n 0 9551n {vdd} 10050n {vdd}
++ 10051n 0
++ )
+rodd odd_src odd 100
+vpd pd_src 0 pwl(
++ 0n 0 7800n 0 7801n {vdd} 9800n {vdd} 9801n 0
++ )
+rpd pd_src pd 100
+vcmp cmp_src 0 pwl(
++ 0n 0 50n 0 51n {vdd} 175n {vdd} 176n 0 550n 0
++ 551n {vdd} 675n {vdd} 676n 0 1050n 0 1051n {vdd} 1175n {vdd}
++ 1176n 0 1550n 0 1551n {vdd} 1675n {vdd} 1676n 0 2050n 0
++ 2051n {vdd} 2175n {vdd} 2176n 0 2550n 0 2551n {vdd} 2675n {vdd}
++ 2676n 0 3050n 0 3051n {vdd} 3175n {vdd} 3176n 0 3550n 0
++ 3551n {vdd} 3675n {vdd} 3676n 0 4050n 0 4051n {vdd} 4175n {vdd}
++ 4176n 0 4550n 0 4551n {vdd} 4675n {vdd} 4676n 0 5050n 0
++ 5051n {vdd} 5175n {vdd} 5176n 0 5550n 0 5551n {vdd} 5675n {vdd}
++ 5676n 0 6050n 0 6051n {vdd} 6175n {vdd} 6176n 0 6550n 0
++ 6551n {vdd} 6675n {vdd} 6676n 0 7050n 0 7051n {vdd} 7175n {vdd}
++ 7176n 0 7550n 0 7551n {vdd} 7675n {vdd} 7676n 0 8050n 0
++ 8051n {vdd} 8175n {vdd} 8176n 0 8550n 0 8551n {vdd} 8675n {vdd}
++ 8676n 0 9050n 0 9051n {vdd} 9175n {vdd} 9176n 0 9550n 0
++ 9551n {vdd} 9675n {vdd} 9676n 0 10050n 0 10051n {vdd} 10175n {vdd}
++ 10176n 0
++ )
+rcmp cmp_src cmp 100
+
+* Comparator outputs, 5 ns after each strobe
+vq_hi q_hi_src 0 pwl(
++ 0n 0 180n 0 181n {vdd} 680n {vdd} 681n 0 1180n 0
++ 1181n {vdd} 2180n {vdd} 2181n 0 3180n 0 3181n {vdd} 3680n {vdd}
++ 3681n 0 4180n 0 4181n {vdd} 4680n {vdd} 4681n 0 5680n 0
++ 5681n {vdd} 6680n {vdd} 6681n 0 7180n 0 7181n {vdd} 7680n {vdd}
++ 7681n 0 8680n 0 8681n {vdd} 9680n {vdd} 9681n 0 10180n 0
++ 10181n {vdd}
++ )
+rq_hi q_hi_src q_hi 100
+vq_lo q_lo_src 0 pwl(
++ 0n {vdd} 1180n {vdd} 1181n 0 2180n 0 2181n {vdd} 2680n {vdd}
++ 2681n 0 3180n 0 3181n {vdd} 4180n {vdd} 4181n 0 4680n 0
++ 4681n {vdd} 5680n {vdd} 5681n 0 6680n 0 6681n {vdd} 8180n {vdd}
++ 8181n 0 9180n 0 9181n {vdd} 9680n {vdd} 9681n 0 10180n 0
++ 10181n {vdd}
++ )
+rq_lo q_lo_src q_lo 100
+
+xglue vdd 0 smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd q_hi q_lo
++ dp dq n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b
++ n_o2 n_o2b n_d2 n_d2b n_in n_inb n_id n_idb p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b
++ p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2 p_o2b p_d2 p_d2b iso_n iso_nb iso_p iso_pb
++ iso_d iso_db isi_n isi_nb isi_p isi_pb isi_d isi_db rso_n rso_nb rso_p rso_pb rso_d rso_db
++ rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db side sideb trk trkb pdq pdqb glue
+
+* 30 fF on each output, the estimated load of the transmission-gate gates and wire
+cdp dp 0 30f
+cdq dq 0 30f
+cn_g1 n_g1 0 30f
+cn_g1b n_g1b 0 30f
+cn_s1 n_s1 0 30f
+cn_s1b n_s1b 0 30f
+cn_o1 n_o1 0 30f
+cn_o1b n_o1b 0 30f
+cn_d1 n_d1 0 30f
+cn_d1b n_d1b 0 30f
+cn_g2 n_g2 0 30f
+cn_g2b n_g2b 0 30f
+cn_s2 n_s2 0 30f
+cn_s2b n_s2b 0 30f
+cn_o2 n_o2 0 30f
+cn_o2b n_o2b 0 30f
+cn_d2 n_d2 0 30f
+cn_d2b n_d2b 0 30f
+cn_in n_in 0 30f
+cn_inb n_inb 0 30f
+cn_id n_id 0 30f
+cn_idb n_idb 0 30f
+cp_g1 p_g1 0 30f
+cp_g1b p_g1b 0 30f
+cp_s1 p_s1 0 30f
+cp_s1b p_s1b 0 30f
+cp_o1 p_o1 0 30f
+cp_o1b p_o1b 0 30f
+cp_d1 p_d1 0 30f
+cp_d1b p_d1b 0 30f
+cp_g2 p_g2 0 30f
+cp_g2b p_g2b 0 30f
+cp_s2 p_s2 0 30f
+cp_s2b p_s2b 0 30f
+cp_o2 p_o2 0 30f
+cp_o2b p_o2b 0 30f
+cp_d2 p_d2 0 30f
+cp_d2b p_d2b 0 30f
+ciso_n iso_n 0 30f
+ciso_nb iso_nb 0 30f
+ciso_p iso_p 0 30f
+ciso_pb iso_pb 0 30f
+ciso_d iso_d 0 30f
+ciso_db iso_db 0 30f
+cisi_n isi_n 0 30f
+cisi_nb isi_nb 0 30f
+cisi_p isi_p 0 30f
+cisi_pb isi_pb 0 30f
+cisi_d isi_d 0 30f
+cisi_db isi_db 0 30f
+crso_n rso_n 0 30f
+crso_nb rso_nb 0 30f
+crso_p rso_p 0 30f
+crso_pb rso_pb 0 30f
+crso_d rso_d 0 30f
+crso_db rso_db 0 30f
+crsi_n rsi_n 0 30f
+crsi_nb rsi_nb 0 30f
+crsi_p rsi_p 0 30f
+crsi_pb rsi_pb 0 30f
+crsi_d rsi_d 0 30f
+crsi_db rsi_db 0 30f
+cside side 0 30f
+csideb sideb 0 30f
+ctrk trk 0 30f
+ctrkb trkb 0 30f
+cpdq pdq 0 30f
+cpdqb pdqb 0 30f
+
+* Tighten the step control. With the default trtol of 7 the latches in the glue can
+* take an input edge inside one long step and settle in the wrong state.
+.option trtol=1
+
+.save v(vdd) v(smp_n1) v(smp_n2) v(smp_p1) v(smp_p2) v(out_n) v(out_p) v(pre_n) v(pre_p)
++ v(first) v(odd) v(cmp) v(pd) v(q_hi) v(q_lo) v(dp) v(dq) v(n_g1) v(n_g1b) v(n_s1) v(n_s1b)
++ v(n_o1) v(n_o1b) v(n_d1) v(n_d1b) v(n_g2) v(n_g2b) v(n_s2) v(n_s2b) v(n_o2) v(n_o2b) v(n_d2)
++ v(n_d2b) v(n_in) v(n_inb) v(n_id) v(n_idb) v(p_g1) v(p_g1b) v(p_s1) v(p_s1b) v(p_o1) v(p_o1b)
++ v(p_d1) v(p_d1b) v(p_g2) v(p_g2b) v(p_s2) v(p_s2b) v(p_o2) v(p_o2b) v(p_d2) v(p_d2b) v(iso_n)
++ v(iso_nb) v(iso_p) v(iso_pb) v(iso_d) v(iso_db) v(isi_n) v(isi_nb) v(isi_p) v(isi_pb)
++ v(isi_d) v(isi_db) v(rso_n) v(rso_nb) v(rso_p) v(rso_pb) v(rso_d) v(rso_db) v(rsi_n)
++ v(rsi_nb) v(rsi_p) v(rsi_pb) v(rsi_d) v(rsi_db) v(side) v(sideb) v(trk) v(trkb) v(pdq)
++ v(pdqb) v(xglue.clk_reg)
+
+.control
+set num_threads=1
+tran 1n 10.15u 0 5n
+
+* Write the waveforms for scripts/edge_order.py
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata edges.dat v(vdd) v(smp_n1) v(smp_n2) v(smp_p1) v(smp_p2) v(out_n) v(out_p) v(pre_n) v(pre_p) v(first) v(odd) v(cmp) v(pd) v(q_hi) v(q_lo) v(dp) v(dq) v(n_g1) v(n_g1b) v(n_s1) v(n_s1b) v(n_o1) v(n_o1b) v(n_d1) v(n_d1b) v(n_g2) v(n_g2b) v(n_s2) v(n_s2b) v(n_o2) v(n_o2b) v(n_d2) v(n_d2b) v(n_in) v(n_inb) v(n_id) v(n_idb) v(p_g1) v(p_g1b) v(p_s1) v(p_s1b) v(p_o1) v(p_o1b) v(p_d1) v(p_d1b) v(p_g2) v(p_g2b) v(p_s2) v(p_s2b) v(p_o2) v(p_o2b) v(p_d2) v(p_d2b) v(iso_n) v(iso_nb) v(iso_p) v(iso_pb) v(iso_d) v(iso_db) v(isi_n) v(isi_nb) v(isi_p) v(isi_pb) v(isi_d) v(isi_db) v(rso_n) v(rso_nb) v(rso_p) v(rso_pb) v(rso_d) v(rso_db) v(rsi_n) v(rsi_nb) v(rsi_p) v(rsi_pb) v(rsi_d) v(rsi_db) v(side) v(sideb) v(trk) v(trkb) v(pdq) v(pdqb) v(xglue.clk_reg)
+.endc
+.end

@@ -1,0 +1,203 @@
+* Phase drivers, steering decode and decision registers
+
+.subckt glue vdd vss smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd q_hi q_lo
++ dp dq n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b n_o2 n_o2b n_d2 n_d2b
++ n_in n_inb n_id n_idb p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2
++ p_o2b p_d2 p_d2b iso_n iso_nb iso_p iso_pb iso_d iso_db isi_n isi_nb isi_p isi_pb isi_d isi_db
++ rso_n rso_nb rso_p rso_pb rso_d rso_db rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db side sideb trk
++ trkb pdq pdqb
+
+* input buffers
+xsmp_n1_buf smp_n1 vss vss vdd vdd smp_n1_e sky130_fd_sc_hd__buf_1
+xsmp_n2_buf smp_n2 vss vss vdd vdd smp_n2_e sky130_fd_sc_hd__buf_1
+xsmp_p1_buf smp_p1 vss vss vdd vdd smp_p1_e sky130_fd_sc_hd__buf_1
+xsmp_p2_buf smp_p2 vss vss vdd vdd smp_p2_e sky130_fd_sc_hd__buf_1
+xout_n_buf out_n vss vss vdd vdd out_n_e sky130_fd_sc_hd__buf_1
+xout_p_buf out_p vss vss vdd vdd out_p_e sky130_fd_sc_hd__buf_1
+xpre_n_buf pre_n vss vss vdd vdd pre_n_e sky130_fd_sc_hd__buf_1
+xpre_p_buf pre_p vss vss vdd vdd pre_p_e sky130_fd_sc_hd__buf_1
+xfirst_buf first vss vss vdd vdd first_e sky130_fd_sc_hd__buf_1
+xodd_buf odd vss vss vdd vdd odd_e sky130_fd_sc_hd__buf_1
+xcmp_buf cmp vss vss vdd vdd cmp_e sky130_fd_sc_hd__buf_1
+xpd_buf pd vss vss vdd vdd pd_e sky130_fd_sc_hd__buf_1
+xq_hi_buf q_hi vss vss vdd vdd q_hi_e sky130_fd_sc_hd__buf_1
+xq_lo_inv q_lo vss vss vdd vdd q_lo_eb sky130_fd_sc_hd__inv_1
+
+* Delay every coarse phase twice. The first delay (late) sets when switches open and
+* registers clock, at least 2 ns after the gate switches; the second (later) sets when
+* switches close, at least 3 ns after the first. Each stage is a weak inverter loaded
+* by a MIM capacitor and squared by an inverter.
+xsmp_n1_l_slow smp_n1_e vss vss vdd vdd smp_n1_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcsmp_n1_l smp_n1_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xsmp_n1_l_sq smp_n1_l_ramp vss vss vdd vdd smp_n1_l sky130_fd_sc_hd__inv_1
+xsmp_n1_ll_slow smp_n1_l vss vss vdd vdd smp_n1_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcsmp_n1_ll smp_n1_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xsmp_n1_ll_sq smp_n1_ll_ramp vss vss vdd vdd smp_n1_ll sky130_fd_sc_hd__inv_1
+xsmp_n2_l_slow smp_n2_e vss vss vdd vdd smp_n2_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcsmp_n2_l smp_n2_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xsmp_n2_l_sq smp_n2_l_ramp vss vss vdd vdd smp_n2_l sky130_fd_sc_hd__inv_1
+xsmp_n2_ll_slow smp_n2_l vss vss vdd vdd smp_n2_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcsmp_n2_ll smp_n2_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xsmp_n2_ll_sq smp_n2_ll_ramp vss vss vdd vdd smp_n2_ll sky130_fd_sc_hd__inv_1
+xsmp_p1_l_slow smp_p1_e vss vss vdd vdd smp_p1_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcsmp_p1_l smp_p1_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xsmp_p1_l_sq smp_p1_l_ramp vss vss vdd vdd smp_p1_l sky130_fd_sc_hd__inv_1
+xsmp_p1_ll_slow smp_p1_l vss vss vdd vdd smp_p1_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcsmp_p1_ll smp_p1_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xsmp_p1_ll_sq smp_p1_ll_ramp vss vss vdd vdd smp_p1_ll sky130_fd_sc_hd__inv_1
+xsmp_p2_l_slow smp_p2_e vss vss vdd vdd smp_p2_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcsmp_p2_l smp_p2_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xsmp_p2_l_sq smp_p2_l_ramp vss vss vdd vdd smp_p2_l sky130_fd_sc_hd__inv_1
+xsmp_p2_ll_slow smp_p2_l vss vss vdd vdd smp_p2_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcsmp_p2_ll smp_p2_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xsmp_p2_ll_sq smp_p2_ll_ramp vss vss vdd vdd smp_p2_ll sky130_fd_sc_hd__inv_1
+xout_n_l_slow out_n_e vss vss vdd vdd out_n_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcout_n_l out_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xout_n_l_sq out_n_l_ramp vss vss vdd vdd out_n_l sky130_fd_sc_hd__inv_1
+xout_n_ll_slow out_n_l vss vss vdd vdd out_n_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcout_n_ll out_n_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xout_n_ll_sq out_n_ll_ramp vss vss vdd vdd out_n_ll sky130_fd_sc_hd__inv_1
+xout_p_l_slow out_p_e vss vss vdd vdd out_p_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcout_p_l out_p_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xout_p_l_sq out_p_l_ramp vss vss vdd vdd out_p_l sky130_fd_sc_hd__inv_1
+xout_p_ll_slow out_p_l vss vss vdd vdd out_p_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcout_p_ll out_p_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xout_p_ll_sq out_p_ll_ramp vss vss vdd vdd out_p_ll sky130_fd_sc_hd__inv_1
+xpre_n_l_slow pre_n_e vss vss vdd vdd pre_n_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcpre_n_l pre_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xpre_n_l_sq pre_n_l_ramp vss vss vdd vdd pre_n_l sky130_fd_sc_hd__inv_1
+xpre_n_ll_slow pre_n_l vss vss vdd vdd pre_n_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcpre_n_ll pre_n_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xpre_n_ll_sq pre_n_ll_ramp vss vss vdd vdd pre_n_ll sky130_fd_sc_hd__inv_1
+xfirst_l_slow first_e vss vss vdd vdd first_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcfirst_l first_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xfirst_l_sq first_l_ramp vss vss vdd vdd first_l sky130_fd_sc_hd__inv_1
+xfirst_ll_slow first_l vss vss vdd vdd first_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcfirst_ll first_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xfirst_ll_sq first_ll_ramp vss vss vdd vdd first_ll sky130_fd_sc_hd__inv_1
+xodd_l_slow odd_e vss vss vdd vdd odd_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcodd_l odd_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xodd_l_sq odd_l_ramp vss vss vdd vdd odd_l sky130_fd_sc_hd__inv_1
+xodd_ll_slow odd_l vss vss vdd vdd odd_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcodd_ll odd_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xodd_ll_sq odd_ll_ramp vss vss vdd vdd odd_ll sky130_fd_sc_hd__inv_1
+xcmp_l_slow cmp_e vss vss vdd vdd cmp_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xccmp_l cmp_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcmp_l_sq cmp_l_ramp vss vss vdd vdd cmp_l sky130_fd_sc_hd__inv_1
+xcmp_ll_slow cmp_l vss vss vdd vdd cmp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xccmp_ll cmp_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcmp_ll_sq cmp_ll_ramp vss vss vdd vdd cmp_ll sky130_fd_sc_hd__inv_1
+xpd_l_slow pd_e vss vss vdd vdd pd_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcpd_l pd_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xpd_l_sq pd_l_ramp vss vss vdd vdd pd_l sky130_fd_sc_hd__inv_1
+
+* decision registers, clocked late on the cycle edge
+xreg_dp cmp_l q_hi_e vss vss vdd vdd dp sky130_fd_sc_hd__dfxtp_1
+xreg_dq cmp_l q_lo_eb vss vss vdd vdd dq sky130_fd_sc_hd__dfxtp_1
+xdp_ll_slow dp vss vss vdd vdd dp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcdp_ll dp_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xdp_ll_sq dp_ll_ramp vss vss vdd vdd dp_ll sky130_fd_sc_hd__inv_1
+xdq_ll_slow dq vss vss vdd vdd dq_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcdq_ll dq_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xdq_ll_sq dq_ll_ramp vss vss vdd vdd dq_ll sky130_fd_sc_hd__inv_1
+
+* memory gate switches: open on the edge, close late
+xn_g1_n smp_n1_e smp_n1_ll vss vss vdd vdd n_g1b sky130_fd_sc_hd__nand2_1
+xn_g1_drv n_g1b vss vss vdd vdd n_g1 sky130_fd_sc_hd__inv_2
+xn_g2_n smp_n2_e smp_n2_ll vss vss vdd vdd n_g2b sky130_fd_sc_hd__nand2_1
+xn_g2_drv n_g2b vss vss vdd vdd n_g2 sky130_fd_sc_hd__inv_2
+xp_g1_n smp_p1_e smp_p1_ll vss vss vdd vdd p_g1b sky130_fd_sc_hd__nand2_1
+xp_g1_drv p_g1b vss vss vdd vdd p_g1 sky130_fd_sc_hd__inv_2
+xp_g2_n smp_p2_e smp_p2_ll vss vss vdd vdd p_g2b sky130_fd_sc_hd__nand2_1
+xp_g2_drv p_g2b vss vss vdd vdd p_g2 sky130_fd_sc_hd__inv_2
+
+* sample and output switches, break before make
+xn_s1_n smp_n1_l smp_n1_ll vss vss vdd vdd n_s1b sky130_fd_sc_hd__nand2_1
+xn_s1_drv n_s1b vss vss vdd vdd n_s1 sky130_fd_sc_hd__inv_2
+xn_o1_n out_n_l out_n_ll vss vss vdd vdd n_o1b sky130_fd_sc_hd__nand2_1
+xn_o1_drv n_o1b vss vss vdd vdd n_o1 sky130_fd_sc_hd__inv_2
+xn_s2_n smp_n2_l smp_n2_ll vss vss vdd vdd n_s2b sky130_fd_sc_hd__nand2_1
+xn_s2_drv n_s2b vss vss vdd vdd n_s2 sky130_fd_sc_hd__inv_2
+xn_o2_n out_n_l out_n_ll vss vss vdd vdd n_o2b sky130_fd_sc_hd__nand2_1
+xn_o2_drv n_o2b vss vss vdd vdd n_o2 sky130_fd_sc_hd__inv_2
+xp_s1_n smp_p1_l smp_p1_ll vss vss vdd vdd p_s1b sky130_fd_sc_hd__nand2_1
+xp_s1_drv p_s1b vss vss vdd vdd p_s1 sky130_fd_sc_hd__inv_2
+xp_o1_n out_p_l out_p_ll vss vss vdd vdd p_o1b sky130_fd_sc_hd__nand2_1
+xp_o1_drv p_o1b vss vss vdd vdd p_o1 sky130_fd_sc_hd__inv_2
+xp_s2_n smp_p2_l smp_p2_ll vss vss vdd vdd p_s2b sky130_fd_sc_hd__nand2_1
+xp_s2_drv p_s2b vss vss vdd vdd p_s2 sky130_fd_sc_hd__inv_2
+xp_o2_n out_p_l out_p_ll vss vss vdd vdd p_o2b sky130_fd_sc_hd__nand2_1
+xp_o2_drv p_o2b vss vss vdd vdd p_o2 sky130_fd_sc_hd__inv_2
+
+* parking switches close while the sample and output switches are open
+xn_d1_nor n_s1 n_o1 pd_l vss vss vdd vdd n_d1 sky130_fd_sc_hd__nor3_1
+xn_d1_inv n_d1 vss vss vdd vdd n_d1b sky130_fd_sc_hd__inv_1
+xn_d2_nor n_s2 n_o2 pd_l vss vss vdd vdd n_d2 sky130_fd_sc_hd__nor3_1
+xn_d2_inv n_d2 vss vss vdd vdd n_d2b sky130_fd_sc_hd__inv_1
+xp_d1_nor p_s1 p_o1 pd_l vss vss vdd vdd p_d1 sky130_fd_sc_hd__nor3_1
+xp_d1_inv p_d1 vss vss vdd vdd p_d1b sky130_fd_sc_hd__inv_1
+xp_d2_nor p_s2 p_o2 pd_l vss vss vdd vdd p_d2 sky130_fd_sc_hd__nor3_1
+xp_d2_inv p_d2 vss vss vdd vdd p_d2b sky130_fd_sc_hd__inv_1
+
+* input switch and its dump
+xn_in_n first_l first_ll vss vss vdd vdd n_inb sky130_fd_sc_hd__nand2_1
+xn_in_drv n_inb vss vss vdd vdd n_in sky130_fd_sc_hd__inv_2
+xn_id_inv n_in vss vss vdd vdd n_id sky130_fd_sc_hd__inv_1
+xn_idb_buf n_in vss vss vdd vdd n_idb sky130_fd_sc_hd__buf_1
+
+* steering decode on the late and the later phase sets
+xeven_l odd_l first_l vss vss vdd vdd even_l sky130_fd_sc_hd__nor2_1
+xpre_nb_l pre_n_l vss vss vdd vdd pre_nb_l sky130_fd_sc_hd__inv_1
+xoddp_l odd_l pre_nb_l vss vss vdd vdd oddp_l sky130_fd_sc_hd__and2_1
+xiso_n_l first_l pre_n_l vss vss vdd vdd iso_n_l sky130_fd_sc_hd__or2_1
+xrsi_n_l even_l dp first_l vss vss vdd vdd rsi_n_l sky130_fd_sc_hd__a21o_1
+xrsi_p_l oddp_l dq vss vss vdd vdd rsi_p_l sky130_fd_sc_hd__and2_1
+xrso_n_l even_l dq vss vss vdd vdd rso_n_l sky130_fd_sc_hd__and2_1
+xrso_p_l oddp_l dp vss vss vdd vdd rso_p_l sky130_fd_sc_hd__and2_1
+xeven_ll odd_ll first_ll vss vss vdd vdd even_ll sky130_fd_sc_hd__nor2_1
+xpre_nb_ll pre_n_ll vss vss vdd vdd pre_nb_ll sky130_fd_sc_hd__inv_1
+xoddp_ll odd_ll pre_nb_ll vss vss vdd vdd oddp_ll sky130_fd_sc_hd__and2_1
+xiso_n_ll first_ll pre_n_ll vss vss vdd vdd iso_n_ll sky130_fd_sc_hd__or2_1
+xrsi_n_ll even_ll dp_ll first_ll vss vss vdd vdd rsi_n_ll sky130_fd_sc_hd__a21o_1
+xrsi_p_ll oddp_ll dq_ll vss vss vdd vdd rsi_p_ll sky130_fd_sc_hd__and2_1
+xrso_n_ll even_ll dq_ll vss vss vdd vdd rso_n_ll sky130_fd_sc_hd__and2_1
+xrso_p_ll oddp_ll dp_ll vss vss vdd vdd rso_p_ll sky130_fd_sc_hd__and2_1
+
+* steering switches, break before make
+xiso_n_n iso_n_l iso_n_ll vss vss vdd vdd iso_nb sky130_fd_sc_hd__nand2_1
+xiso_n_drv iso_nb vss vss vdd vdd iso_n sky130_fd_sc_hd__inv_2
+xiso_p_n oddp_l oddp_ll vss vss vdd vdd iso_pb sky130_fd_sc_hd__nand2_1
+xiso_p_drv iso_pb vss vss vdd vdd iso_p sky130_fd_sc_hd__inv_2
+xisi_n_n even_l even_ll vss vss vdd vdd isi_nb sky130_fd_sc_hd__nand2_1
+xisi_n_drv isi_nb vss vss vdd vdd isi_n sky130_fd_sc_hd__inv_2
+xisi_p_n first_l first_ll vss vss vdd vdd isi_pb sky130_fd_sc_hd__nand2_1
+xisi_p_drv isi_pb vss vss vdd vdd isi_p sky130_fd_sc_hd__inv_2
+xrsi_n_n rsi_n_l rsi_n_ll vss vss vdd vdd rsi_nb sky130_fd_sc_hd__nand2_1
+xrsi_n_drv rsi_nb vss vss vdd vdd rsi_n sky130_fd_sc_hd__inv_2
+xrsi_p_n rsi_p_l rsi_p_ll vss vss vdd vdd rsi_pb sky130_fd_sc_hd__nand2_1
+xrsi_p_drv rsi_pb vss vss vdd vdd rsi_p sky130_fd_sc_hd__inv_2
+xrso_n_n rso_n_l rso_n_ll vss vss vdd vdd rso_nb sky130_fd_sc_hd__nand2_1
+xrso_n_drv rso_nb vss vss vdd vdd rso_n sky130_fd_sc_hd__inv_2
+xrso_p_n rso_p_l rso_p_ll vss vss vdd vdd rso_pb sky130_fd_sc_hd__nand2_1
+xrso_p_drv rso_pb vss vss vdd vdd rso_p sky130_fd_sc_hd__inv_2
+
+* source dumps take the current while neither bus does
+xiso_d_nor iso_n iso_p vss vss vdd vdd iso_d sky130_fd_sc_hd__nor2_1
+xiso_d_inv iso_d vss vss vdd vdd iso_db sky130_fd_sc_hd__inv_1
+xisi_d_nor isi_n isi_p vss vss vdd vdd isi_d sky130_fd_sc_hd__nor2_1
+xisi_d_inv isi_d vss vss vdd vdd isi_db sky130_fd_sc_hd__inv_1
+xrso_d_nor rso_n rso_p vss vss vdd vdd rso_d sky130_fd_sc_hd__nor2_1
+xrso_d_inv rso_d vss vss vdd vdd rso_db sky130_fd_sc_hd__inv_1
+xrsi_d_nor rsi_n rsi_p vss vss vdd vdd rsi_d sky130_fd_sc_hd__nor2_1
+xrsi_d_inv rsi_d vss vss vdd vdd rsi_db sky130_fd_sc_hd__inv_1
+
+* comparator strobe: falls on cmp's falling edge, rises after the registers clock
+xtrk_n cmp_e cmp_ll vss vss vdd vdd trkb sky130_fd_sc_hd__nand2_1
+xtrk_drv trkb vss vss vdd vdd trk sky130_fd_sc_hd__inv_2
+xside_drv odd_l vss vss vdd vdd side sky130_fd_sc_hd__buf_2
+xsideb_drv odd_l vss vss vdd vdd sideb sky130_fd_sc_hd__inv_2
+
+* power-down to the analog blocks
+xpdq_drv pd_e vss vss vdd vdd pdq sky130_fd_sc_hd__buf_2
+xpdqb_drv pd_e vss vss vdd vdd pdqb sky130_fd_sc_hd__inv_2
+.ends glue

@@ -1,0 +1,100 @@
+* Offset current source
+
+* N regulating amplifier and cascode
+.subckt offsrc_nreg vdd vss out x xa cg vbp pd
+xcas out cg x vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ MN2 of the N copier
+xamp cg xa vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ MN3 of the N copier
+xload cg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
+xoff cg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascode off
+xcc cg vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, makes cg the dominant pole
+.ends offsrc_nreg
+
+* P regulating amplifier and cascode
+.subckt offsrc_preg vdd vss out x xa cg vbn pdb
+xcas out cg x vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ MP2 of the P copier
+xamp1 cg xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ amplifier of the P copier
+xamp2 cg xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xload cg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
+xoff cg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascode off
+.ends offsrc_preg
+
+* Transmission gate
+.subckt offsrc_tg a b en enb vdd vss
+xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes 0.5 to 1.6 V
+xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends offsrc_tg
+
+* Two 5 uA N units
+.subckt offsrc_nunits d g vss
+x1 d g vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ MN1 density at 10 uA
+x2 d g vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends offsrc_nunits
+
+* Two 5 uA P units
+.subckt offsrc_punits d g vdd
+x1 d g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ MP1 type and length
+x2 d g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends offsrc_punits
+
+* Core with every loop open between a pair of ports
+.subckt offsrc_core vdd vss vbn vbp pd pdb bus_n bus_p iso_n iso_nb iso_p iso_pb iso_d iso_db
++ isi_n isi_nb isi_p isi_pb isi_d isi_db
++ ndx ndxa ndo ng cpx cpxa pdx pdxa pdo pg sox soxa six sixa
+
+* Feed, five vbp units
+xf1 ndo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp device
+xf2 ndo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf3 ndo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf4 ndo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf5 ndo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* N mirror input, a regulated cascode in its sampling state
+* The mirror inputs are not pulled off in power-down. They lose their feed and their
+* amplifier loads with vbp and vbn and decay slowly, so that the cascode gates start
+* near their operating points when power-down ends.
+xndu ndx ng vss offsrc_nunits
+xndr vdd vss ndo ndx ndxa ndc vbp vss offsrc_nreg
+cng ng vss 15f $ wire load estimate
+
+* Copy into the P mirror input, 20 uA for a faster x node
+xcpu1 cpx ng vss offsrc_nunits
+xcpu2 cpx ng vss offsrc_nunits
+xcpr vdd vss pdo cpx cpxa cpc vbp vss offsrc_nreg
+
+* P mirror input
+xpdu1 pdx pg vdd offsrc_punits
+xpdu2 pdx pg vdd offsrc_punits
+xpdr vdd vss pdo pdx pdxa pdc vbn vdd offsrc_preg
+cpg pg vss 15f $ wire load estimate
+xpgc pg vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, slows the diode loop below the x node pole
+
+* Ib sink, six N units
+xsiu1 six ng vss offsrc_nunits
+xsiu2 six ng vss offsrc_nunits
+xsiu3 six ng vss offsrc_nunits
+xsir vdd vss si six sixa sic vbp pd offsrc_nreg
+xsin si bus_n isi_n isi_nb vdd vss offsrc_tg
+xsip si bus_p isi_p isi_pb vdd vss offsrc_tg
+xsid si sid isi_d isi_db vdd vss offsrc_tg
+* An N follower from vdd is used as the dump rather than a P diode, so that the
+* idle dump node stays well below vdd and the off P switch does not leak.
+xsidd vdd vdd sid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ N memory device
+
+* Ib source, six P units
+xsou1 sox pg vdd offsrc_punits
+xsou2 sox pg vdd offsrc_punits
+xsou3 sox pg vdd offsrc_punits
+xsor vdd vss so sox soxa soc vbn pdb offsrc_preg
+xson so bus_n iso_n iso_nb vdd vss offsrc_tg
+xsop so bus_p iso_p iso_pb vdd vss offsrc_tg
+xsod so sod iso_d iso_db vdd vss offsrc_tg
+xsodd sod sod vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump, N memory device
+.ends offsrc_core
+
+.subckt offsrc vdd vss vbn vbp pd pdb bus_n bus_p iso_n iso_nb iso_p iso_pb iso_d iso_db
++ isi_n isi_nb isi_p isi_pb isi_d isi_db
+xcore vdd vss vbn vbp pd pdb bus_n bus_p iso_n iso_nb iso_p iso_pb iso_d iso_db
++ isi_n isi_nb isi_p isi_pb isi_d isi_db
++ ndx ndx ng ng cpx cpx pdx pdx pg pg sox sox six six
++ offsrc_core
+.ends offsrc
