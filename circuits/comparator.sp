@@ -132,12 +132,12 @@ xpark_tail_p_p tail track_pb park_p vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.3
 * Latch pair
 xpa a b top vdd sky130_fd_pr__pfet_01v8 w=70 l=0.35 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 24.5 um2 for 1.2 mV vth sigma, short L for speed
 xpb b a top vdd sky130_fd_pr__pfet_01v8 w=70 l=0.35 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ 24.5 um2 for 1.2 mV vth sigma, short L for speed
-xna a b tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 21 um2 for 0.84 mV vth sigma, sets the offset on both sides
-xnb b a tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 21 um2 for 0.84 mV vth sigma, sets the offset on both sides
+xna a b tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 21 um2 for 0.84 mV vth sigma, short L for speed
+xnb b a tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 21 um2 for 0.84 mV vth sigma, short L for speed
 
 * Output gates, q = and(a, latch)
-* The stack node is held at vdd during track. Left floating, it keeps the last decision
-* and couples it into the latch node at the next strobe as about 0.5 mV of hysteresis.
+* Hold the stack node at vdd during track. Left floating, it would carry the last
+* decision into the next strobe through the gate capacitance of the latch node.
 xqan1 a_nand a a_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the latch node
 xqan2 a_stack latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqap1 a_nand a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
