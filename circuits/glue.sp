@@ -82,9 +82,9 @@ xodd_ll_slow odd_l vss vss vdd vdd odd_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcodd_ll odd_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xodd_ll_sq odd_ll_ramp vss vss vdd vdd odd_ll sky130_fd_sc_hd__inv_1
 xcmp_l_slow cmp_e vss vss vdd vdd cmp_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xccmp_l cmp_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcmp_l_sq cmp_l_ramp vss vss vdd vdd cmp_l sky130_fd_sc_hd__inv_1
-xcmp_ll_slow cmp_l vss vss vdd vdd cmp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcclk_reg cmp_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcmp_l_sq cmp_l_ramp vss vss vdd vdd clk_reg sky130_fd_sc_hd__inv_1
+xcmp_ll_slow clk_reg vss vss vdd vdd cmp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xccmp_ll cmp_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xcmp_ll_sq cmp_ll_ramp vss vss vdd vdd cmp_ll sky130_fd_sc_hd__inv_1
 xpd_l_slow pd_e vss vss vdd vdd pd_l_ramp sky130_fd_sc_hd__clkinvlp_2
@@ -92,8 +92,8 @@ xcpd_l pd_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xpd_l_sq pd_l_ramp vss vss vdd vdd pd_l sky130_fd_sc_hd__inv_1
 
 * decision registers, clocked late on the cycle edge
-xreg_dp cmp_l q_hi_e vss vss vdd vdd dp sky130_fd_sc_hd__dfxtp_1
-xreg_dq cmp_l q_lo_eb vss vss vdd vdd dq sky130_fd_sc_hd__dfxtp_1
+xreg_dp clk_reg q_hi_e vss vss vdd vdd dp sky130_fd_sc_hd__dfxtp_1
+xreg_dq clk_reg q_lo_eb vss vss vdd vdd dq sky130_fd_sc_hd__dfxtp_1
 xdp_ll_slow dp vss vss vdd vdd dp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcdp_ll dp_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xdp_ll_sq dp_ll_ramp vss vss vdd vdd dp_ll sky130_fd_sc_hd__inv_1
@@ -149,7 +149,6 @@ xn_idb_buf n_in vss vss vdd vdd n_idb sky130_fd_sc_hd__buf_1
 xeven_l odd_l first_l vss vss vdd vdd even_l sky130_fd_sc_hd__nor2_1
 xpre_nb_l pre_n_l vss vss vdd vdd pre_nb_l sky130_fd_sc_hd__inv_1
 xoddp_l odd_l pre_nb_l vss vss vdd vdd oddp_l sky130_fd_sc_hd__and2_1
-xiso_n_l first_l pre_n_l vss vss vdd vdd iso_n_l sky130_fd_sc_hd__or2_1
 xrsi_n_l even_l dp first_l vss vss vdd vdd rsi_n_l sky130_fd_sc_hd__a21o_1
 xrsi_p_l oddp_l dq vss vss vdd vdd rsi_p_l sky130_fd_sc_hd__and2_1
 xrso_n_l even_l dq vss vss vdd vdd rso_n_l sky130_fd_sc_hd__and2_1
@@ -157,11 +156,20 @@ xrso_p_l oddp_l dp vss vss vdd vdd rso_p_l sky130_fd_sc_hd__and2_1
 xeven_ll odd_ll first_ll vss vss vdd vdd even_ll sky130_fd_sc_hd__nor2_1
 xpre_nb_ll pre_n_ll vss vss vdd vdd pre_nb_ll sky130_fd_sc_hd__inv_1
 xoddp_ll odd_ll pre_nb_ll vss vss vdd vdd oddp_ll sky130_fd_sc_hd__and2_1
-xiso_n_ll first_ll pre_n_ll vss vss vdd vdd iso_n_ll sky130_fd_sc_hd__or2_1
 xrsi_n_ll even_ll dp_ll first_ll vss vss vdd vdd rsi_n_ll sky130_fd_sc_hd__a21o_1
 xrsi_p_ll oddp_ll dq_ll vss vss vdd vdd rsi_p_ll sky130_fd_sc_hd__and2_1
 xrso_n_ll even_ll dq_ll vss vss vdd vdd rso_n_ll sky130_fd_sc_hd__and2_1
 xrso_p_ll oddp_ll dp_ll vss vss vdd vdd rso_p_ll sky130_fd_sc_hd__and2_1
+
+* Ib source to bus_n spans the word edge, where pre_n falls as first rises. Form it
+* before the delays, whose capacitors swallow the race between the two.
+xiso_n_e first_e pre_n_e vss vss vdd vdd iso_n_e sky130_fd_sc_hd__or2_1
+xiso_n_l_slow iso_n_e vss vss vdd vdd iso_n_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xciso_n_l iso_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xiso_n_l_sq iso_n_l_ramp vss vss vdd vdd iso_n_l sky130_fd_sc_hd__inv_1
+xiso_n_ll_slow iso_n_l vss vss vdd vdd iso_n_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xciso_n_ll iso_n_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xiso_n_ll_sq iso_n_ll_ramp vss vss vdd vdd iso_n_ll sky130_fd_sc_hd__inv_1
 
 * steering switches, break before make
 xiso_n_n iso_n_l iso_n_ll vss vss vdd vdd iso_nb sky130_fd_sc_hd__nand2_1
@@ -198,6 +206,6 @@ xside_drv odd_l vss vss vdd vdd side sky130_fd_sc_hd__buf_2
 xsideb_drv odd_l vss vss vdd vdd sideb sky130_fd_sc_hd__inv_2
 
 * power-down to the analog blocks
-xpdq_drv pd_e vss vss vdd vdd pdq sky130_fd_sc_hd__buf_2
-xpdqb_drv pd_e vss vss vdd vdd pdqb sky130_fd_sc_hd__inv_2
+xpdq_drv pd_l vss vss vdd vdd pdq sky130_fd_sc_hd__buf_2
+xpdqb_drv pd_l vss vss vdd vdd pdqb sky130_fd_sc_hd__inv_2
 .ends glue

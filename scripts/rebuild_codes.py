@@ -47,7 +47,8 @@ def read_schedule(path):
     """Return (start in s, period in s, [(bits, current in uA), ...]) from a phase file."""
     if not os.path.isfile(path):
         raise BenchDataError(f"missing file {path}")
-    lines = [line for line in open(path) if line.startswith("* schedule ")]
+    with open(path) as handle:
+        lines = [line for line in handle if line.startswith("* schedule ")]
     if len(lines) != 1:
         raise BenchDataError(f"{path}: expected one schedule line, found {len(lines)}")
     fields = {}
