@@ -24,7 +24,8 @@ cdp dp vss 5f
 cdq dq vss 5f
 
 * KLU cuts the matrix factor time of these large transients; no noise analysis runs here.
-.option klu
+* trtol=1 keeps the registers of the glue from taking a clock edge inside one long step.
+.option klu trtol=1
 
 .control
 set num_threads=1

@@ -205,6 +205,10 @@ ctrkb trkb 0 30f
 cpdq pdq 0 30f
 cpdqb pdqb 0 30f
 
+* Tighten the step control: with the default trtol of 7 a register in the glue can
+* take its clock edge inside one long step and keep its old state.
+.option trtol=1
+
 .save v(vdd) v(smp_n1) v(smp_n2) v(smp_p1) v(smp_p2) v(out_n) v(out_p) v(pre_n) v(pre_p)
 + v(first) v(odd) v(cmp) v(pd) v(q_hi) v(q_lo) v(dp) v(dq) v(n_g1) v(n_g1b) v(n_s1) v(n_s1b)
 + v(n_o1) v(n_o1b) v(n_d1) v(n_d1b) v(n_g2) v(n_g2b) v(n_s2) v(n_s2b) v(n_o2) v(n_o2b) v(n_d2)

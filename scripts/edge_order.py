@@ -191,9 +191,12 @@ def measure(table):
 
     outputs = {name: crossings(time, table[name], threshold) for name in OUTPUTS + PROBES}
 
-    # Count short pulses on every output
+    # Count short pulses on every output but the parking switches, which close only
+    # for the break-before-make gap
     glitches = 0
     for name in OUTPUTS:
+        if name in PARKING or name[:-1] in PARKING:
+            continue
         moments = [moment for moment, _ in outputs[name]]
         glitches += sum(1 for a, b in zip(moments, moments[1:]) if (b - a) * scale < GLITCH_NS)
 
