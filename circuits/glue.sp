@@ -28,67 +28,61 @@ xq_lo_inv q_lo vss vss vdd vdd q_lo_eb sky130_fd_sc_hd__inv_1
 * switches close, at least 3 ns after the first. Each stage is a weak inverter loaded
 * by a MIM capacitor and squared by an inverter.
 xsmp_n1_l_slow smp_n1_e vss vss vdd vdd smp_n1_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_n1_l smp_n1_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcsmp_n1_l smp_n1_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xsmp_n1_l_sq smp_n1_l_ramp vss vss vdd vdd smp_n1_l sky130_fd_sc_hd__inv_1
 xsmp_n1_ll_slow smp_n1_l vss vss vdd vdd smp_n1_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcsmp_n1_ll smp_n1_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xsmp_n1_ll_sq smp_n1_ll_ramp vss vss vdd vdd smp_n1_ll sky130_fd_sc_hd__inv_1
 xsmp_n2_l_slow smp_n2_e vss vss vdd vdd smp_n2_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_n2_l smp_n2_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcsmp_n2_l smp_n2_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xsmp_n2_l_sq smp_n2_l_ramp vss vss vdd vdd smp_n2_l sky130_fd_sc_hd__inv_1
 xsmp_n2_ll_slow smp_n2_l vss vss vdd vdd smp_n2_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcsmp_n2_ll smp_n2_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xsmp_n2_ll_sq smp_n2_ll_ramp vss vss vdd vdd smp_n2_ll sky130_fd_sc_hd__inv_1
 xsmp_p1_l_slow smp_p1_e vss vss vdd vdd smp_p1_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_p1_l smp_p1_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcsmp_p1_l smp_p1_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xsmp_p1_l_sq smp_p1_l_ramp vss vss vdd vdd smp_p1_l sky130_fd_sc_hd__inv_1
 xsmp_p1_ll_slow smp_p1_l vss vss vdd vdd smp_p1_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcsmp_p1_ll smp_p1_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xsmp_p1_ll_sq smp_p1_ll_ramp vss vss vdd vdd smp_p1_ll sky130_fd_sc_hd__inv_1
 xsmp_p2_l_slow smp_p2_e vss vss vdd vdd smp_p2_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_p2_l smp_p2_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcsmp_p2_l smp_p2_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xsmp_p2_l_sq smp_p2_l_ramp vss vss vdd vdd smp_p2_l sky130_fd_sc_hd__inv_1
 xsmp_p2_ll_slow smp_p2_l vss vss vdd vdd smp_p2_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcsmp_p2_ll smp_p2_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xsmp_p2_ll_sq smp_p2_ll_ramp vss vss vdd vdd smp_p2_ll sky130_fd_sc_hd__inv_1
 xout_n_l_slow out_n_e vss vss vdd vdd out_n_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcout_n_l out_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcout_n_l out_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xout_n_l_sq out_n_l_ramp vss vss vdd vdd out_n_l sky130_fd_sc_hd__inv_1
 xout_n_ll_slow out_n_l vss vss vdd vdd out_n_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcout_n_ll out_n_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xout_n_ll_sq out_n_ll_ramp vss vss vdd vdd out_n_ll sky130_fd_sc_hd__inv_1
 xout_p_l_slow out_p_e vss vss vdd vdd out_p_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcout_p_l out_p_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcout_p_l out_p_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xout_p_l_sq out_p_l_ramp vss vss vdd vdd out_p_l sky130_fd_sc_hd__inv_1
 xout_p_ll_slow out_p_l vss vss vdd vdd out_p_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcout_p_ll out_p_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xout_p_ll_sq out_p_ll_ramp vss vss vdd vdd out_p_ll sky130_fd_sc_hd__inv_1
-xpre_n_l_slow pre_n_e vss vss vdd vdd pre_n_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcpre_n_l pre_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xpre_n_l_sq pre_n_l_ramp vss vss vdd vdd pre_n_l sky130_fd_sc_hd__inv_1
-xpre_n_ll_slow pre_n_l vss vss vdd vdd pre_n_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcpre_n_ll pre_n_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xpre_n_ll_sq pre_n_ll_ramp vss vss vdd vdd pre_n_ll sky130_fd_sc_hd__inv_1
 xfirst_l_slow first_e vss vss vdd vdd first_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcfirst_l first_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcfirst_l first_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xfirst_l_sq first_l_ramp vss vss vdd vdd first_l sky130_fd_sc_hd__inv_1
 xfirst_ll_slow first_l vss vss vdd vdd first_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcfirst_ll first_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xfirst_ll_sq first_ll_ramp vss vss vdd vdd first_ll sky130_fd_sc_hd__inv_1
 xodd_l_slow odd_e vss vss vdd vdd odd_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcodd_l odd_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcodd_l odd_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xodd_l_sq odd_l_ramp vss vss vdd vdd odd_l sky130_fd_sc_hd__inv_1
 xodd_ll_slow odd_l vss vss vdd vdd odd_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xcodd_ll odd_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xodd_ll_sq odd_ll_ramp vss vss vdd vdd odd_ll sky130_fd_sc_hd__inv_1
 xcmp_l_slow cmp_e vss vss vdd vdd cmp_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcclk_reg cmp_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcclk_reg cmp_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcmp_l_sq cmp_l_ramp vss vss vdd vdd clk_reg sky130_fd_sc_hd__inv_1
 xcmp_ll_slow clk_reg vss vss vdd vdd cmp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xccmp_ll cmp_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xcmp_ll_sq cmp_ll_ramp vss vss vdd vdd cmp_ll sky130_fd_sc_hd__inv_1
 xpd_l_slow pd_e vss vss vdd vdd pd_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcpd_l pd_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcpd_l pd_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xpd_l_sq pd_l_ramp vss vss vdd vdd pd_l sky130_fd_sc_hd__inv_1
 
 * decision registers, clocked late on the cycle edge
@@ -146,30 +140,40 @@ xn_id_inv n_in vss vss vdd vdd n_id sky130_fd_sc_hd__inv_1
 xn_idb_buf n_in vss vss vdd vdd n_idb sky130_fd_sc_hd__buf_1
 
 * steering decode on the late and the later phase sets
-xeven_l odd_l first_l vss vss vdd vdd even_l sky130_fd_sc_hd__nor2_1
-xpre_nb_l pre_n_l vss vss vdd vdd pre_nb_l sky130_fd_sc_hd__inv_1
-xoddp_l odd_l pre_nb_l vss vss vdd vdd oddp_l sky130_fd_sc_hd__and2_1
 xrsi_n_l even_l dp first_l vss vss vdd vdd rsi_n_l sky130_fd_sc_hd__a21o_1
 xrsi_p_l oddp_l dq vss vss vdd vdd rsi_p_l sky130_fd_sc_hd__and2_1
 xrso_n_l even_l dq vss vss vdd vdd rso_n_l sky130_fd_sc_hd__and2_1
 xrso_p_l oddp_l dp vss vss vdd vdd rso_p_l sky130_fd_sc_hd__and2_1
-xeven_ll odd_ll first_ll vss vss vdd vdd even_ll sky130_fd_sc_hd__nor2_1
-xpre_nb_ll pre_n_ll vss vss vdd vdd pre_nb_ll sky130_fd_sc_hd__inv_1
-xoddp_ll odd_ll pre_nb_ll vss vss vdd vdd oddp_ll sky130_fd_sc_hd__and2_1
 xrsi_n_ll even_ll dp_ll first_ll vss vss vdd vdd rsi_n_ll sky130_fd_sc_hd__a21o_1
 xrsi_p_ll oddp_ll dq_ll vss vss vdd vdd rsi_p_ll sky130_fd_sc_hd__and2_1
 xrso_n_ll even_ll dq_ll vss vss vdd vdd rso_n_ll sky130_fd_sc_hd__and2_1
 xrso_p_ll oddp_ll dp_ll vss vss vdd vdd rso_p_ll sky130_fd_sc_hd__and2_1
 
-* Ib source to bus_n spans the word edge, where pre_n falls as first rises. Form it
-* before the delays, whose capacitors swallow the race between the two.
+* Terms whose inputs change together at the word edge are formed before the delays,
+* whose capacitors swallow the race between the inputs.
 xiso_n_e first_e pre_n_e vss vss vdd vdd iso_n_e sky130_fd_sc_hd__or2_1
+xeven_e odd_e first_e vss vss vdd vdd even_e sky130_fd_sc_hd__nor2_1
+xpre_nb_e pre_n_e vss vss vdd vdd pre_nb_e sky130_fd_sc_hd__inv_1
+xoddp_e odd_e pre_nb_e vss vss vdd vdd oddp_e sky130_fd_sc_hd__and2_1
 xiso_n_l_slow iso_n_e vss vss vdd vdd iso_n_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xciso_n_l iso_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xciso_n_l iso_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xiso_n_l_sq iso_n_l_ramp vss vss vdd vdd iso_n_l sky130_fd_sc_hd__inv_1
 xiso_n_ll_slow iso_n_l vss vss vdd vdd iso_n_ll_ramp sky130_fd_sc_hd__clkinvlp_2
 xciso_n_ll iso_n_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xiso_n_ll_sq iso_n_ll_ramp vss vss vdd vdd iso_n_ll sky130_fd_sc_hd__inv_1
+
+xeven_l_slow even_e vss vss vdd vdd even_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xceven_l even_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xeven_l_sq even_l_ramp vss vss vdd vdd even_l sky130_fd_sc_hd__inv_1
+xeven_ll_slow even_l vss vss vdd vdd even_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xceven_ll even_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xeven_ll_sq even_ll_ramp vss vss vdd vdd even_ll sky130_fd_sc_hd__inv_1
+xoddp_l_slow oddp_e vss vss vdd vdd oddp_l_ramp sky130_fd_sc_hd__clkinvlp_2
+xcoddp_l oddp_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xoddp_l_sq oddp_l_ramp vss vss vdd vdd oddp_l sky130_fd_sc_hd__inv_1
+xoddp_ll_slow oddp_l vss vss vdd vdd oddp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
+xcoddp_ll oddp_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xoddp_ll_sq oddp_ll_ramp vss vss vdd vdd oddp_ll sky130_fd_sc_hd__inv_1
 
 * steering switches, break before make
 xiso_n_n iso_n_l iso_n_ll vss vss vdd vdd iso_nb sky130_fd_sc_hd__nand2_1
