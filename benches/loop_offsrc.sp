@@ -61,6 +61,7 @@ cbusw_n bus_n 0 50f $ wire load estimate
 cbusw_p bus_p 0 50f $ wire load estimate
 
 * Device under test with a probe in every loop
+* offsrc_core is offsrc with each loop opened between a pair of ports, which offsrc ties together.
 xdut vdd vss vbn vbp pd pdb bus_n bus_p iso_n iso_nb iso_p iso_pb rdump rdumpb
 + isi_n isi_nb isi_p isi_pb rdump rdumpb
 + d_ndreg l_ndreg d_nddiode l_nddiode d_copy l_copy d_pdreg l_pdreg d_pddiode l_pddiode

@@ -65,6 +65,7 @@ xidump idump idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 p
 * Comparator inputs on the thresholds are left open
 
 * Device under test with a probe in every loop
+* refsrc_core is refsrc with each loop opened between a pair of ports, which refsrc ties together.
 xdut vdd vss d_master pd pdb vbn vbp idump d_rn25d d_rn35d d_rp25d d_rp35d
 + bus_n bus_p rso_n rso_nb rso_p rso_pb rdump rdumpb rsi_n rsi_nb rsi_p rsi_pb rdump rdumpb
 + l_master d_transfer l_transfer d_pdreg l_pdreg d_pddiode l_pddiode

@@ -61,3 +61,47 @@ Cause: output compliance of the P copier at 1.62 V and -20 C.
 Fix: the sample and output transmission gates of both pairs were doubled (6 um
 NMOS, 12 um PMOS), which halves the two switch drops in the path. ``copier_p``
 at ss_cold then gives 0.07% with a slope of -15 nA.
+
+Whole-converter transient far over its CPU budget
+-------------------------------------------------
+
+The first phase drivers held 213 standard cells (about 1250 transistors, 73% of the
+converter), with a chain of delay cells for every coarse phase. A 3 us stretch of
+``adc10`` took 7.5 minutes, so a whole run would have taken over half an hour against
+the 7 minutes of design review finding R9.
+
+Cause: kit delay cells give only 0.3 to 0.6 ns each, so every delay needed a long
+chain, and every transistor is a BSIM4 evaluation at every iteration.
+
+Fix: each delay is one low-power inverter loaded by a MIM capacitor and squared by an
+inverter (2 to 7 ns over the corners), and break-before-make is formed as the AND of
+a late and a later copy of each term. The phase drivers now hold about 600
+transistors. With KLU and a 200 ns supply ramp, ``adc10`` at tt took 7.5 minutes with
+the default step control. The tighter step control below raises that again; the
+figures are in the README.
+
+Static hazard on the Ib steering at the word edge
+-------------------------------------------------
+
+``edges`` at tt showed 0.8 ns pulses on iso_n at every word edge, where pre_n falls
+as first rises, and at ff_hot on rsi_n, where odd falls as first rises. A late and a
+later copy that are both high let such a pulse through the AND.
+
+Cause: two inputs of one term changing on the same edge.
+
+Fix: iso_n, even (neither odd nor first) and oddp (odd and not pre_n) are formed from
+the early phases and then delayed. The capacitor of the delay swallows the race.
+
+Registers take a clock edge inside one step
+-------------------------------------------
+
+At ff_hot and ss_cold, ``edges`` reported a decision register that kept its old state
+on one clock edge, and ``adc10`` at ff_hot gave codes that moved by up to 10 LSB when
+only the step control was changed.
+
+Cause: with ngspice's default trtol of 7 the simulator can step across the whole
+clock edge of a flip-flop, and the Newton solution stays in the old state. This is a
+simulation error; the flip-flop itself is a kit cell.
+
+Fix: every bench that contains the phase drivers sets ``trtol=1``. ``adc10`` at
+ff_hot then took 8 minutes instead of 2.3 (schematic, run of 2026-12-22).
