@@ -105,3 +105,45 @@ simulation error; the flip-flop itself is a kit cell.
 
 Fix: every bench that contains the phase drivers sets ``trtol=1``. ``adc10`` at
 ff_hot then took 8 minutes instead of 2.3 (schematic, run of 2026-12-22).
+
+Regulated cascodes of refsrc without compensation
+-------------------------------------------------
+
+Every N regulated cascode of refsrc first had about 0 degrees of margin at 350 to
+480 MHz (``loop_refsrc``, tt), for the same reason as the N copier.
+
+Fix: a 150 fF MIM capacitor on each cascode gate. The worst loop of refsrc now has
+67 degrees at ff_hot (``loop_refsrc``, run A of the README).
+
+Leakage of an idle dump into the Iref sink
+------------------------------------------
+
+The Iref sink first parked on a diode-connected P device, whose node sits within tens
+of mV of vdd. The off switch to that node leaked 97 nA into the sink at ff_hot.
+
+Fix: the sink parks on an NMOS follower from vdd, which holds its node near the bus
+voltage.
+
+Comparator loses its input at the strobe
+----------------------------------------
+
+In the first comparator the equalize switch glitched at the strobe and erased the
+stored input, a floating NAND node carried one decision into the next strobe, and the
+floating latch rails fed nA into the sense node during track (``comparator``, tt).
+
+Fix: the equalize pulse is gated by trk, the NAND node is reset during track, and the
+latch rails park on the threshold input while the latch tracks.
+
+Sources lose compliance at the corners
+--------------------------------------
+
+At the bus voltage of a 10 uA sample, the Iref source misses its 0.1% target at
+ss_cold (-0.13%) and ff_hot (-0.27%), and source against sink misses at ff_hot
+(-0.37% for Iref, -0.42% for Ib against 0.3%) (``sources``, schematic, commit 11e6955).
+
+Cause: the P regulating amplifier drops 0.21 V at ff_hot and 0.58 V at ss_cold across
+the source device, which leaves 30 to 65 mV for the cascode and the switch.
+
+Status: open and listed in signoff/pending. Referred to the input, a mismatch of the
+Ib source against the sink counts about one third, so -0.42% of 30 uA is about 1 LSB,
+and the converter benches still meet their code rows at ff_hot.

@@ -25,7 +25,9 @@ below names the test or run that covers it and whether that test exists yet.
      - Every memory gate switch and its dummy open at least 2 ns before any other
        switch, steering change or register update on the same edge. The glue
        delays everything but the gate switches.
-     - ``edges`` bench (gate_lead_ns, break_ns) at every corner. Exists.
+     - ``edges`` bench and its rows edge_gate_lead (at least 2 ns), edge_break
+       (at least 3 ns), edge_glitches and edge_logic at every corner. Exists;
+       edge_logic misses at ss_cold and is listed in signoff/pending.
    * - R2
      - Switches passing 0.6 to 1.0 V have little drive at ss_cold. The gate switch
        is a second pole of the sampling loop.
@@ -56,7 +58,8 @@ below names the test or run that covers it and whether that test exists yet.
      - Sources use the copier's own regulated-cascode topology, so they share its
        headroom.
      - ``sources`` bench prints each source's error at the bus voltage of a
-       10 uA sample. Exists.
+       10 uA sample. Exists; the errors meet their targets at tt but not at
+       ss_cold and ff_hot, which is listed in signoff/pending.
    * - R6
      - An input at 0 or 40 uA drives the residue out of range and cuts off a
        copier, which then starts the next word from far away.
@@ -87,10 +90,11 @@ below names the test or run that covers it and whether that test exists yet.
      - The reference master could rest at zero current after a slow supply ramp,
        because every bias is mirrored from it.
      - serious
-     - The master's amplifier is biased from vdd through a kit resistor and stays
-       on during power-down.
-     - ``sources`` bench ramps vdd over 100 us from zero and prints
-       startup_master_ua. Exists.
+     - The master's amplifier takes its tail current from vdd through a kit
+       resistor and stays on during power-down.
+     - ``sources`` bench ramps vdd over 100 us from zero; its row
+       master_startup holds the master at 19.5 uA or more at every corner.
+       Exists.
    * - S2
      - No mismatch run covers the comparator thresholds. A 30 mV latch offset
        moves the 35 uA threshold to 41.6 uA and gives a 26 LSB error.
@@ -104,5 +108,5 @@ below names the test or run that covers it and whether that test exists yet.
      - serious
      - Sources recover within 400 ns of pd falling; adc10 precedes words at 0.95
        and 39.05 uA with a 6-bit word.
-     - ``sources`` prints recovery_ns. The mixed-mode sequence in ``adc10`` is not
-       built yet and is listed in signoff/pending.
+     - ``sources`` and its row source_recovery (at most 400 ns). The mixed-mode
+       sequence in ``adc10`` is not built yet and is listed in signoff/pending.

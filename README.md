@@ -34,7 +34,32 @@ A word takes 20 clock periods: the input sample (cycle 0) and nine residue cycle
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from two kinds of run, each named in the last column. Every figure is from the schematic (no block is drawn yet), at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). Run A is `signoff run signoff/cuscycleadc.toml` in a clean clone of commit 1ef5c6f on 2026-12-23, with the reference and offset sources of that commit. Run B is `signoff sim` of one bench at tt on commit 11e6955, which carries the final reference and offset sources.
+
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| copy_error_n, NMOS copy error 60 ns after sampling | at most 0.4 %FS | 0.217 %FS | ff_hot | A |
+| copy_error_p, PMOS copy error | at most 0.4 %FS | 0.070 %FS | ss_cold | A |
+| copy_mismatch_n, 30 samples at 1.62 V, ss, -20 and 85 C | at most 0.6 %FS | 0.253 %FS | -20 C, sample 4 | A |
+| copy_mismatch_p | at most 0.6 %FS | 0.171 %FS | -20 C, sample 3 | A |
+| loop_pm_copier_n | at least 55 deg | 71.4 deg | ff_hot | A |
+| loop_pm_copier_p | at least 55 deg | 60.3 deg | ff_hot | A |
+| loop_pm_refsrc | at least 55 deg | 67.1 deg | ff_hot | A |
+| loop_pm_offsrc | at least 55 deg | 64.9 deg | ff_hot | A |
+| codes10, five inputs, 10-bit | at most 6 LSB | 3 LSB | tt | A |
+| codes10 at tt, final sources | at most 6 LSB | 1 LSB (codes 23, 263, 519, 775, 999) | tt | B |
+| codes6, five inputs, 6-bit | at most 1 LSB | 1 LSB | ss_cold | A |
+| power10 | at most 1.8 mW | 0.873 mW | tt | A |
+| power10, final sources | at most 1.8 mW | 0.913 mW | tt | B |
+| supply_ratio6 | at most 80 % | 70.7 % | tt | A |
+| supply_ratio6, final sources | at most 80 % | 71.8 % | tt | B |
+| threshold_systematic (own row) | at most 1 uA | 0.36 uA | ff_hot | A |
+| codes10_8mhz (stretch) | at most 6 LSB | 4 LSB | ff_hot | A |
+| model_agree, sndr10, ctrl_* | | not built | | pending |
+
+The copier benches also print, at tt in run A: copy offset 19 nA (N) and 4 nA (P), copy slope -21 nA (both), droop over 750 ns 1.9 nA (N) and 0.05 nA (P), and held-current noise 14.5 nA (N) and 15.5 nA (P) rms. The noise figures are estimates from `.noise`, the rms memory gate voltage in the sampling state times the memory gm, because ngspice has no periodic noise analysis.
+
+Rows that are not met, and parts that are not built, are listed in signoff/pending.
 
 ## Running it
 
@@ -49,7 +74,21 @@ make test       # unit tests, then signoff run on every configuration in signoff
 
 ## Bench CPU time
 
-CPU_TABLE
+Minutes of wall time of each run in run A, with all eight cores busy, so close to its CPU time on one core.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| adc10 | 9.7 | 7.8 | 7.1 |
+| adc6 | 9.6 | 7.0 | 6.3 |
+| adc10_8mhz | 9.4 | 6.7 | 5.8 |
+| adc_power | 7.7 | | |
+| copier_n, copier_p (each mismatch sample about the same) | 1.4 to 1.5 | 1.3 to 1.5 | 1.3 to 1.5 |
+| loop_copier_n, loop_copier_p | 0.2 | 0.2 | 0.1 |
+| loop_refsrc | 1.4 | 1.5 | 1.2 |
+| loop_offsrc | 0.5 | 0.6 | 0.4 |
+| threshold | 1.5 | 1.5 | 1.4 |
+
+Design review finding R9 allows 7 minutes for each whole-converter transient on one core. The converter benches miss it by up to 2.7 minutes, because every bench that contains the phase drivers needs `trtol=1` (see doc/design_notes.rst). The whole of run A took 35 minutes on 8 cores.
 
 ## Documents
 
