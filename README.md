@@ -59,6 +59,20 @@ The figures below come from two kinds of run, each named in the last column. Eve
 
 The copier benches also print, at tt in run A: copy offset 19 nA (N) and 4 nA (P), copy slope -21 nA (both), droop over 750 ns 1.9 nA (N) and 0.05 nA (P), and held-current noise 14.5 nA (N) and 15.5 nA (P) rms. The noise figures are estimates from `.noise`, the rms memory gate voltage in the sampling state times the memory gm, because ngspice has no periodic noise analysis.
 
+Rows of the project's own, from run C (`signoff sim` of one bench at each corner on commit 11e6955):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| edge_gate_lead | at least 2 ns | 3.77 ns | 6.50 ns | 2.75 ns |
+| edge_break | at least 3 ns | 5.40 ns | 9.31 ns | 3.83 ns |
+| edge_glitches | 0 | 0 | 0 | 0 |
+| edge_logic | 0 | 0 | 10 (pending) | 0 |
+| iref_pin | at most 0.3 V | 0.200 V | 0.181 V | 0.209 V |
+| master_startup, after a 100 us ramp | at least 19.5 uA | 19.99 uA | 19.99 uA | 19.99 uA |
+| source_recovery after power-down | at most 400 ns | 211 ns | 200 ns | 225 ns |
+
+The closing delay of the phase drivers (coarse edge to the last switch closing) is 13.8 ns at tt and 24.4 ns at ss_cold in the same runs.
+
 Rows that are not met, and parts that are not built, are listed in signoff/pending.
 
 ## Running it
