@@ -37,7 +37,7 @@ test: check-phases unit
 	@set -e; for config in $(CONFIGS); do \
 		echo "test: signoff run $$config"; \
 		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'; \
+		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
 
 clean:
