@@ -2,7 +2,11 @@ Design failures and their fixes
 ===============================
 
 Each entry is a failure met while the blocks were designed, with its cause and
-the fix that was made. Figures name the bench and corner that showed them.
+the fix that was made. Every figure is from the schematic (no block is drawn yet).
+Each names the bench and corner that showed it; the runs were ``signoff sim`` of that
+bench, or an ngspice run of the copier core alone where the text says open-loop run,
+on the tree of the day (2026-12-22), and none of them is repeated in CI except the
+rows of the README.
 
 Regulating loop of the N copier oscillates
 ------------------------------------------
