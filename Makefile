@@ -7,9 +7,20 @@ PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 	benches/phases/adc10.inc benches/phases/adc6.inc \
 	benches/phases/adc10_8mhz.inc benches/phases/adc_power.inc
 
-.PHONY: all phases check-phases unit convert test clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
-all: phases
+.PHONY: all phases check-phases unit layout convert test clean
+
+all: phases layout
+
+# draw every block from its Magic script
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
 
 # generate the bench phase sources
 phases:
@@ -32,7 +43,7 @@ convert:
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner tt --samples 0
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc6 --corner tt --samples 0
 
-test: check-phases unit
+test: check-phases unit layout
 	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
 		echo "test: signoff run $$config"; \

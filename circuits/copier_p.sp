@@ -22,10 +22,12 @@ xpd1 cg1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xcm1 mg1 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * copier 1 gate switch and half-size dummy
-xgsn1 sns g1 mg1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgsp1 sns g1b mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgsn1 gs1 g1 mg1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgsp1 gs1 g1b mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgdn1 mg1 g1b mg1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgdp1 mg1 g1 mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drain-side series resistor, about 150 Ohm; the loop benches break the sampling loop here
+xrs1 sns gs1 sky130_fd_pr__res_generic_po w=0.33 l=1
 
 * copier 1 sample, output and dump switches
 xsn1 sns s1 bus_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -48,10 +50,11 @@ xpd2 cg2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xcm2 mg2 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * copier 2 gate switch and dummy
-xgsn2 out2 g2 mg2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgsp2 out2 g2b mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgsn2 gs2 g2 mg2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgsp2 gs2 g2b mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgdn2 mg2 g2b mg2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgdp2 mg2 g2 mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs2 out2 gs2 sky130_fd_pr__res_generic_po w=0.33 l=1
 
 * copier 2 sample, output and dump switches
 xsn2 out2 s2 bus_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
