@@ -38,8 +38,13 @@ xload vdd vss bus_n bus_p sns_p vbn
 
 .control
 set num_threads=1
+
+* Gear integration with steps of at most 0.5 ns. The trapezoidal default moves the copy
+* error by 0.4 %FS between 0.1 and 0.5 ns steps; gear moves it by 0.02 %FS between
+* 0.25 and 0.5 ns, at a sixth of the CPU time of trapezoidal steps of 0.1 ns.
+option method=gear
 save i(vmi) i(vmo) v(sns_n) v(bus_n) v(bus_p) v(vdd) v(xdut.mg1) v(xdut.x1) v(xdut.cg1)
-tran 0.1n 4.8u
+tran 0.1n 4.8u 0 0.5n
 
 * measure each trial: sample ends at the clock edge, output read 60 ns after the gate opens
 let period = 250n

@@ -31,13 +31,14 @@ xload vdd vss bus_n bus_p sns_p vbn
 + p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2 p_o2b p_d2 p_d2b
 + pdb copier_p
 
-* Loop probes, each across a series element of the loop: the gate switch (sampling
-* loop) or the amplifier gate resistor (regulating loop). The series resistor is
-* switched between 1 mOhm (probe in use) and 1 TOhm (probe out).
-vprobe_s1 xdut.mg1 probe_s1 dc 0 ac 0
+* Loop probes, each across a series element of the loop: the drain-side resistor
+* ahead of the gate switch (sampling loop, so the switch stays inside it) or the
+* amplifier gate resistor (regulating loop). The probe branch is switched between
+* 1 mOhm (in use) and 1 TOhm (out).
+vprobe_s1 xdut.gs1 probe_s1 dc 0 ac 0
 rprobe_s1 probe_s1 sns_n 1t
 iprobe_s1 0 sns_n dc 0 ac 0
-vprobe_s2 xdut.mg2 probe_s2 dc 0 ac 0
+vprobe_s2 xdut.gs2 probe_s2 dc 0 ac 0
 rprobe_s2 probe_s2 xdut.out2 1t
 iprobe_s2 0 xdut.out2 dc 0 ac 0
 vprobe_r1 xdut.xg1 probe_r1 dc 0 ac 0
@@ -59,6 +60,7 @@ op
 let vsup = v(vdd)
 set vsup = "$&vsup"
 set worst = 1000
+set crossings = 0
 
 foreach copier 1 2
   foreach level 10u 50u
@@ -107,7 +109,7 @@ foreach copier 1 2
         if $copier = 2
           set drive = xdut.out2
         end
-        set load = xdut.mg$copier
+        set load = xdut.gs$copier
       else
         set probe = r$copier
         set drive = xdut.x$copier
@@ -129,21 +131,35 @@ foreach copier 1 2
       let gain = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
       let gain_db = db(gain)
       let phase = 180*cph(gain)/pi
-      meas ac unity when gain_db=0 fall=1
-      meas ac phase_unity find phase at=unity
-      let margin = 180 + phase_unity
-      let unity_mhz = unity/1e6
-      echo "* copier $copier $loop loop at $level: unity $&unity_mhz MHz, margin $&margin deg"
-      let previous = $worst
-      if margin < previous
-        set worst = "$&margin"
+      * a loop with no 0 dB crossing gives no margin
+      let top = vecmax(gain_db)
+      let bottom = vecmin(gain_db)
+      if (top > 0) & (bottom < 0)
+        meas ac unity when gain_db=0 fall=1
+        meas ac phase_unity find phase at=unity
+        let margin = 180 + phase_unity
+        let unity_mhz = unity/1e6
+        echo "* copier $copier $loop loop at $level: unity $&unity_mhz MHz, margin $&margin deg"
+        let count = $crossings + 1
+        set crossings = "$&count"
+        let previous = $worst
+        if margin < previous
+          set worst = "$&margin"
+        end
+        unlet unity
+        unlet phase_unity
+        unlet margin
+      else
+        echo "* copier $copier $loop loop at $level: no 0 dB crossing, no margin"
       end
-      unlet unity
-      unlet phase_unity
     end
     alter rhold$copier 1t
   end
 end
-echo "phase_margin_deg = $worst"
+if $crossings > 0
+  echo "phase_margin_deg = $worst"
+else
+  echo "loop_copier_n: no loop crossed 0 dB"
+end
 .endc
 .end

@@ -113,7 +113,8 @@ vpin_r irefrs irefr 0
 xref_r vddr 0 irefr 0 vddr vbnr vbpr idumpr thn25r thn35r thp25r thp35r busnr buspr
 + 0 vddr 0 vddr vddr 0 0 vddr 0 vddr vddr 0 refsrc
 xoff_r vddr 0 vbnr vbpr 0 vddr busnr buspr 0 vddr 0 vddr vddr 0 0 vddr 0 vddr vddr 0 offsrc
-xidump_r idumpr idumpr 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+vidump_r idumpr idumprd 0
+xidump_r idumprd idumprd 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 rbusnr busnr 0 1meg
 rbuspr buspr 0 1meg
 
@@ -281,16 +282,15 @@ end
 * Ramp the start-up copy from 0 V with the reference present throughout
 alter @vramp[pwl] = [ 0 0 100u $vhigh 1 $vhigh ]
 tran 20n 150u 0 100n uic
+* Judge start-up on what the master sets: the pin voltage it regulates and the
+* input dump current, a mirror of the master. A dead master leaves the bench source
+* charging the pin up to its clamp while the mirrors carry nothing.
 let n = length(time) - 1
-let ipin = i(vpin_r)
 let vpinr = v(irefr)
-let imaster = ipin[n]*1e6
+let idumpr = i(vidump_r)
 let vpin = vpinr[n]
-if abs(imaster - 20) < 0.2
-  echo "startup_master_ua = $&imaster"
-  echo "startup_pin_v = $&vpin"
-else
-  echo "start-up failed, master current $&imaster uA"
-end
+let idump_master = idumpr[n]*1e6
+echo "startup_pin_v = $&vpin"
+echo "startup_idump_ua = $&idump_master"
 .endc
 .end

@@ -1,5 +1,12 @@
 * Phase drivers, steering decode and decision registers
 
+* Delay stage: a weak inverter slews a MIM capacitor, a plain inverter squares the ramp
+.subckt glue_delay in out vdd vss size=20
+xslow in vss vss vdd vdd ramp sky130_fd_sc_hd__clkinvlp_2
+xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size}
+xsquare ramp vss vss vdd vdd out sky130_fd_sc_hd__inv_1
+.ends glue_delay
+
 .subckt glue vdd vss smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd q_hi q_lo
 + dp dq n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b n_o2 n_o2b n_d2 n_d2b
 + n_in n_inb n_id n_idb p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2
@@ -25,75 +32,32 @@ xq_lo_inv q_lo vss vss vdd vdd q_lo_eb sky130_fd_sc_hd__inv_1
 
 * Delay every coarse phase twice. The first delay (late) sets when switches open and
 * registers clock, at least 2 ns after the gate switches; the second (later) sets when
-* switches close, at least 3 ns after the first. Each stage is a weak inverter loaded
-* by a MIM capacitor and squared by an inverter.
-xsmp_n1_l_slow smp_n1_e vss vss vdd vdd smp_n1_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_n1_l smp_n1_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xsmp_n1_l_sq smp_n1_l_ramp vss vss vdd vdd smp_n1_l sky130_fd_sc_hd__inv_1
-xsmp_n1_ll_slow smp_n1_l vss vss vdd vdd smp_n1_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_n1_ll smp_n1_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xsmp_n1_ll_sq smp_n1_ll_ramp vss vss vdd vdd smp_n1_ll sky130_fd_sc_hd__inv_1
-xsmp_n2_l_slow smp_n2_e vss vss vdd vdd smp_n2_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_n2_l smp_n2_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xsmp_n2_l_sq smp_n2_l_ramp vss vss vdd vdd smp_n2_l sky130_fd_sc_hd__inv_1
-xsmp_n2_ll_slow smp_n2_l vss vss vdd vdd smp_n2_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_n2_ll smp_n2_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xsmp_n2_ll_sq smp_n2_ll_ramp vss vss vdd vdd smp_n2_ll sky130_fd_sc_hd__inv_1
-xsmp_p1_l_slow smp_p1_e vss vss vdd vdd smp_p1_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_p1_l smp_p1_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xsmp_p1_l_sq smp_p1_l_ramp vss vss vdd vdd smp_p1_l sky130_fd_sc_hd__inv_1
-xsmp_p1_ll_slow smp_p1_l vss vss vdd vdd smp_p1_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_p1_ll smp_p1_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xsmp_p1_ll_sq smp_p1_ll_ramp vss vss vdd vdd smp_p1_ll sky130_fd_sc_hd__inv_1
-xsmp_p2_l_slow smp_p2_e vss vss vdd vdd smp_p2_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_p2_l smp_p2_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xsmp_p2_l_sq smp_p2_l_ramp vss vss vdd vdd smp_p2_l sky130_fd_sc_hd__inv_1
-xsmp_p2_ll_slow smp_p2_l vss vss vdd vdd smp_p2_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcsmp_p2_ll smp_p2_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xsmp_p2_ll_sq smp_p2_ll_ramp vss vss vdd vdd smp_p2_ll sky130_fd_sc_hd__inv_1
-xout_n_l_slow out_n_e vss vss vdd vdd out_n_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcout_n_l out_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xout_n_l_sq out_n_l_ramp vss vss vdd vdd out_n_l sky130_fd_sc_hd__inv_1
-xout_n_ll_slow out_n_l vss vss vdd vdd out_n_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcout_n_ll out_n_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xout_n_ll_sq out_n_ll_ramp vss vss vdd vdd out_n_ll sky130_fd_sc_hd__inv_1
-xout_p_l_slow out_p_e vss vss vdd vdd out_p_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcout_p_l out_p_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xout_p_l_sq out_p_l_ramp vss vss vdd vdd out_p_l sky130_fd_sc_hd__inv_1
-xout_p_ll_slow out_p_l vss vss vdd vdd out_p_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcout_p_ll out_p_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xout_p_ll_sq out_p_ll_ramp vss vss vdd vdd out_p_ll sky130_fd_sc_hd__inv_1
-xfirst_l_slow first_e vss vss vdd vdd first_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcfirst_l first_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xfirst_l_sq first_l_ramp vss vss vdd vdd first_l sky130_fd_sc_hd__inv_1
-xfirst_ll_slow first_l vss vss vdd vdd first_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcfirst_ll first_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xfirst_ll_sq first_ll_ramp vss vss vdd vdd first_ll sky130_fd_sc_hd__inv_1
-xodd_l_slow odd_e vss vss vdd vdd odd_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcodd_l odd_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xodd_l_sq odd_l_ramp vss vss vdd vdd odd_l sky130_fd_sc_hd__inv_1
-xodd_ll_slow odd_l vss vss vdd vdd odd_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcodd_ll odd_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xodd_ll_sq odd_ll_ramp vss vss vdd vdd odd_ll sky130_fd_sc_hd__inv_1
-xcmp_l_slow cmp_e vss vss vdd vdd cmp_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcclk_reg cmp_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcmp_l_sq cmp_l_ramp vss vss vdd vdd clk_reg sky130_fd_sc_hd__inv_1
-xcmp_ll_slow clk_reg vss vss vdd vdd cmp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xccmp_ll cmp_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcmp_ll_sq cmp_ll_ramp vss vss vdd vdd cmp_ll sky130_fd_sc_hd__inv_1
-xpd_l_slow pd_e vss vss vdd vdd pd_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcpd_l pd_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xpd_l_sq pd_l_ramp vss vss vdd vdd pd_l sky130_fd_sc_hd__inv_1
+* switches close, at least 3 ns after the first.
+xsmp_n1_l smp_n1_e smp_n1_l vdd vss glue_delay size=20
+xsmp_n1_ll smp_n1_l smp_n1_ll vdd vss glue_delay size=18
+xsmp_n2_l smp_n2_e smp_n2_l vdd vss glue_delay size=20
+xsmp_n2_ll smp_n2_l smp_n2_ll vdd vss glue_delay size=18
+xsmp_p1_l smp_p1_e smp_p1_l vdd vss glue_delay size=20
+xsmp_p1_ll smp_p1_l smp_p1_ll vdd vss glue_delay size=18
+xsmp_p2_l smp_p2_e smp_p2_l vdd vss glue_delay size=20
+xsmp_p2_ll smp_p2_l smp_p2_ll vdd vss glue_delay size=18
+xout_n_l out_n_e out_n_l vdd vss glue_delay size=20
+xout_n_ll out_n_l out_n_ll vdd vss glue_delay size=18
+xout_p_l out_p_e out_p_l vdd vss glue_delay size=20
+xout_p_ll out_p_l out_p_ll vdd vss glue_delay size=18
+xfirst_l first_e first_l vdd vss glue_delay size=20
+xfirst_ll first_l first_ll vdd vss glue_delay size=18
+xodd_l odd_e odd_l vdd vss glue_delay size=20
+xodd_ll odd_l odd_ll vdd vss glue_delay size=18
+xcmp_l cmp_e clk_reg vdd vss glue_delay size=20
+xcmp_ll clk_reg cmp_ll vdd vss glue_delay size=18
+xpd_l pd_e pd_l vdd vss glue_delay size=20
 
 * decision registers, clocked late on the cycle edge
 xreg_dp clk_reg q_hi_e vss vss vdd vdd dp sky130_fd_sc_hd__dfxtp_1
 xreg_dq clk_reg q_lo_eb vss vss vdd vdd dq sky130_fd_sc_hd__dfxtp_1
-xdp_ll_slow dp vss vss vdd vdd dp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcdp_ll dp_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xdp_ll_sq dp_ll_ramp vss vss vdd vdd dp_ll sky130_fd_sc_hd__inv_1
-xdq_ll_slow dq vss vss vdd vdd dq_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcdq_ll dq_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xdq_ll_sq dq_ll_ramp vss vss vdd vdd dq_ll sky130_fd_sc_hd__inv_1
+xdp_ll dp dp_ll vdd vss glue_delay size=18
+xdq_ll dq dq_ll vdd vss glue_delay size=18
 
 * memory gate switches: open on the edge, close late
 xn_g1_n smp_n1_e smp_n1_ll vss vss vdd vdd n_g1b sky130_fd_sc_hd__nand2_1
@@ -155,25 +119,13 @@ xiso_n_e first_e pre_n_e vss vss vdd vdd iso_n_e sky130_fd_sc_hd__or2_1
 xeven_e odd_e first_e vss vss vdd vdd even_e sky130_fd_sc_hd__nor2_1
 xpre_nb_e pre_n_e vss vss vdd vdd pre_nb_e sky130_fd_sc_hd__inv_1
 xoddp_e odd_e pre_nb_e vss vss vdd vdd oddp_e sky130_fd_sc_hd__and2_1
-xiso_n_l_slow iso_n_e vss vss vdd vdd iso_n_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xciso_n_l iso_n_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xiso_n_l_sq iso_n_l_ramp vss vss vdd vdd iso_n_l sky130_fd_sc_hd__inv_1
-xiso_n_ll_slow iso_n_l vss vss vdd vdd iso_n_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xciso_n_ll iso_n_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xiso_n_ll_sq iso_n_ll_ramp vss vss vdd vdd iso_n_ll sky130_fd_sc_hd__inv_1
+xiso_n_l iso_n_e iso_n_l vdd vss glue_delay size=20
+xiso_n_ll iso_n_l iso_n_ll vdd vss glue_delay size=18
 
-xeven_l_slow even_e vss vss vdd vdd even_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xceven_l even_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xeven_l_sq even_l_ramp vss vss vdd vdd even_l sky130_fd_sc_hd__inv_1
-xeven_ll_slow even_l vss vss vdd vdd even_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xceven_ll even_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xeven_ll_sq even_ll_ramp vss vss vdd vdd even_ll sky130_fd_sc_hd__inv_1
-xoddp_l_slow oddp_e vss vss vdd vdd oddp_l_ramp sky130_fd_sc_hd__clkinvlp_2
-xcoddp_l oddp_l_ramp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xoddp_l_sq oddp_l_ramp vss vss vdd vdd oddp_l sky130_fd_sc_hd__inv_1
-xoddp_ll_slow oddp_l vss vss vdd vdd oddp_ll_ramp sky130_fd_sc_hd__clkinvlp_2
-xcoddp_ll oddp_ll_ramp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xoddp_ll_sq oddp_ll_ramp vss vss vdd vdd oddp_ll sky130_fd_sc_hd__inv_1
+xeven_l even_e even_l vdd vss glue_delay size=20
+xeven_ll even_l even_ll vdd vss glue_delay size=18
+xoddp_l oddp_e oddp_l vdd vss glue_delay size=20
+xoddp_ll oddp_l oddp_ll vdd vss glue_delay size=18
 
 * steering switches, break before make
 xiso_n_n iso_n_l iso_n_ll vss vss vdd vdd iso_nb sky130_fd_sc_hd__nand2_1
