@@ -65,7 +65,4 @@ xdn2 out2 d2 dmp2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=
 xdp2 out2 d2b dmp2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdd2 dmp2 dmp2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wire load estimate, sense and bus branches
-csns sns vss 15f
-cout2 out2 vss 15f
 .ends copier_p
