@@ -205,9 +205,10 @@ ctrkb trkb 0 30f
 cpdq pdq 0 30f
 cpdqb pdqb 0 30f
 
-* Tighten the step control: with the default trtol of 7 a register in the glue can
-* take its clock edge inside one long step and keep its old state.
-.option trtol=1
+* Tighten the step control. With the default trtol of 7 a register in the glue can take
+* its clock edge inside one long step and keep its old state, and with 5 ns steps a
+* register's master latch can flip while its clock is still high (edge_logic at ss_cold).
+.option trtol=1 method=gear
 
 .save v(vdd) v(smp_n1) v(smp_n2) v(smp_p1) v(smp_p2) v(out_n) v(out_p) v(pre_n) v(pre_p)
 + v(first) v(odd) v(cmp) v(pd) v(q_hi) v(q_lo) v(dp) v(dq) v(n_g1) v(n_g1b) v(n_s1) v(n_s1b)
@@ -221,7 +222,7 @@ cpdqb pdqb 0 30f
 
 .control
 set num_threads=1
-tran 1n 10.15u 0 5n
+tran 0.1n 10.15u 0 0.5n
 
 * Write the waveforms for scripts/edge_order.py
 set wr_singlescale

@@ -49,11 +49,14 @@ xfirst_l first_e first_l vdd vss glue_delay size=20
 xfirst_ll first_l first_ll vdd vss glue_delay size=18
 xodd_l odd_e odd_l vdd vss glue_delay size=20
 xodd_ll odd_l odd_ll vdd vss glue_delay size=18
-xcmp_l cmp_e clk_reg vdd vss glue_delay size=20
-xcmp_ll clk_reg cmp_ll vdd vss glue_delay size=18
+xcmp_l cmp_e cmp_l vdd vss glue_delay size=20
+xcmp_ll cmp_l cmp_ll vdd vss glue_delay size=18
 xpd_l pd_e pd_l vdd vss glue_delay size=20
 
 * decision registers, clocked late on the cycle edge
+* The squared ramp still falls over 5 ns at ss_cold, and a register whose clock falls that
+* slowly passes a new input straight through, so the clock is buffered to a sharp edge.
+xclk_reg_buf cmp_l vss vss vdd vdd clk_reg sky130_fd_sc_hd__clkbuf_2
 xreg_dp clk_reg q_hi_e vss vss vdd vdd dp sky130_fd_sc_hd__dfxtp_1
 xreg_dq clk_reg q_lo_eb vss vss vdd vdd dq sky130_fd_sc_hd__dfxtp_1
 xdp_ll dp dp_ll vdd vss glue_delay size=18
