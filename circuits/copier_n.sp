@@ -76,7 +76,4 @@ xid_p iin idb idump vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 p
 * input dump diode, memory size so the pin holds its sampling voltage
 xidd idump idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wire load estimate, sense and bus branches
-csns sns vss 15f
-cout2 out2 vss 15f
 .ends copier_n
