@@ -18,27 +18,23 @@ rhigh high_src high 100
 vlow low_src 0 0
 rlow low_src low 100
 
-* N input ramp, 22 to 38 uA over 20 us
-iin_src 0 iin_node pwl(0 22u 1u 22u 21u 38u)
+* N input ramp, 20 to 40 uA over 6.25 us, 0.8 uA a period
+iin_src 0 iin_node pwl(0 20u 0.5u 20u 6.75u 40u)
 rin iin_node 0 20meg
 cin iin_node 0 1p
 vmi_n iin_node iin 0
 
 * P input ramp sinking from bus_p
-ip_src ip_node 0 pwl(0 22u 1u 22u 21u 38u)
+ip_src ip_node 0 pwl(0 20u 0.5u 20u 6.75u 40u)
 rip ip_node 0 20meg
 cip ip_node 0 1p
 vmi_p bus_p ip_node 0
 
-* strobes: track in the first half of each period, sides alternate
+* strobes: track in the first half of each period
 vtrk trk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 rtrk trk_src trk_in 100
 xtrk trk_in vss vss vdd vdd trk sky130_fd_sc_hd__buf_2
 xtrkb trk_in vss vss vdd vdd trkb sky130_fd_sc_hd__inv_2
-vside side_src 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
-rside side_src side_in 100
-xside side_in vss vss vdd vdd side sky130_fd_sc_hd__buf_2
-xsideb side_in vss vss vdd vdd sideb sky130_fd_sc_hd__inv_2
 
 xref vdd vss iref low high vbn vbp idump vth_n25 vth_n35 vth_p25 vth_p35 bus_n_src bus_p_src
 + low high low high high low low high low high high low refsrc
@@ -55,27 +51,38 @@ cbus_p_src bus_p_src vss 40f
 cbus_p_n bus_p_n vss 40f
 cbus_n_p bus_n_p vss 40f
 
-xhi vdd vss sns_n sns_p vth_n35 vth_p35 side sideb trk trkb q_hi q_hib comparator
-xlo vdd vss sns_n sns_p vth_n25 vth_p25 side sideb trk trkb q_lo q_lob comparator
+* A pair of comparators for each side, strobed every period. Each sense node carries
+* two comparators as in the converter, and both sides are read at once.
+xhi0 vdd vss sns_n sns_p vth_n35 vth_p35 low high trk trkb q_hi0 q_hib0 comparator
+xlo0 vdd vss sns_n sns_p vth_n25 vth_p25 low high trk trkb q_lo0 q_lob0 comparator
+xhi1 vdd vss sns_n sns_p vth_n35 vth_p35 high low trk trkb q_hi1 q_hib1 comparator
+xlo1 vdd vss sns_n sns_p vth_n25 vth_p25 high low trk trkb q_lo1 q_lob1 comparator
 
-* next stage: a flip-flop input each
-xff_hi trk q_hi vss vss vdd vdd ff_hi sky130_fd_sc_hd__dfxtp_1
-xff_lo trk q_lo vss vss vdd vdd ff_lo sky130_fd_sc_hd__dfxtp_1
+* next stage: the input of a decision register, an inverter gate each
+xload_hi0 q_hi0 vss vss vdd vdd load_hi0 sky130_fd_sc_hd__inv_1
+xload_lo0 q_lo0 vss vss vdd vdd load_lo0 sky130_fd_sc_hd__inv_1
+xload_hi1 q_hi1 vss vss vdd vdd load_hi1 sky130_fd_sc_hd__inv_1
+xload_lo1 q_lo1 vss vss vdd vdd load_lo1 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(q_hi) v(q_lo) i(vmi_n) i(vmi_p) v(vdd) v(sns_n) v(sns_p) v(vth_n25) v(vth_n35) v(vth_p25) v(vth_p35)
-tran 1n 21.1u 0 2n
+
+* KLU cuts the factor time, and this bench runs no noise analysis. Gear steps, because
+* trapezoidal steps of 1 to 10 ns move the trip points by up to 1.2 uA; gear steps of
+* 2 and 5 ns agree within 1 nA.
+option klu method=gear
+save v(q_hi0) v(q_lo0) v(q_hi1) v(q_lo1) i(vmi_n) i(vmi_p) v(vdd) v(sns_n) v(sns_p) v(vth_n25) v(vth_n35) v(vth_p25) v(vth_p35)
+tran 1n 7u 0 5n
 let supply = v(vdd)[0]
 let half = supply/2
 
 * walk the strobes of each side and keep the first decision above each threshold
 foreach side 0 1
   foreach comparator hi lo
-    let strobe = 4 + $side
+    let strobe = 2
     let found = 0
     let previous_current = 0
-    while strobe < 84
+    while strobe < 28
       let when = 125n + strobe*250n
       let read = when + 60n
       if $side = 0
@@ -83,7 +90,7 @@ foreach side 0 1
       else
         meas tran current find i(vmi_p) at=$&when
       end
-      meas tran level find v(q_$comparator) at=$&read
+      meas tran level find v(q_$comparator$side) at=$&read
       if found = 0
         if level > half
           let trip = (current + previous_current)/2*1e6
@@ -94,7 +101,7 @@ foreach side 0 1
       let previous_current = current
       unlet current
       unlet level
-      let strobe = strobe + 2
+      let strobe = strobe + 1
     end
     if found = 0
       echo "threshold: comparator $comparator never tripped on side $side"
