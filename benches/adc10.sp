@@ -24,9 +24,8 @@ cdp dp vss 5f
 cdq dq vss 5f
 
 * KLU cuts the matrix factor time of these large transients; no noise analysis runs here.
-* Gear steps keep the glue's registers right with the default trtol, at about half the
-* CPU time of trapezoidal steps with trtol=1.
-.option klu method=gear
+* trtol=1 keeps the registers of the glue from taking a clock edge inside one long step.
+.option klu trtol=1
 
 .control
 set num_threads=1
