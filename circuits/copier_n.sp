@@ -26,8 +26,10 @@ xcm1 mg1 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * transmission gate, keeps the sampling loop pole high at ss and cold
 xgsn1 gs1 g1 mg1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgsp1 gs1 g1b mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half-size dummies on the complement
-xgdn1 mg1 g1b mg1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Dummies on the complement. The NMOS dummy is trimmed below half size because the
+* switch gives more than half its channel charge to the memory side, and 0.88 um holds
+* the drawn copy offset near zero at tt.
+xgdn1 mg1 g1b mg1 vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.35 ad=0.255 as=0.255 pd=2.34 ps=2.34
 xgdp1 mg1 g1 mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * drain-side series resistor, about 150 Ohm; the loop benches break the sampling loop here
 xrs1 sns gs1 sky130_fd_pr__res_generic_po w=0.33 l=1
@@ -55,7 +57,7 @@ xcm2 mg2 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * copier 2 gate switch and dummy
 xgsn2 gs2 g2 mg2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgsp2 gs2 g2b mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdn2 mg2 g2b mg2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgdn2 mg2 g2b mg2 vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.35 ad=0.255 as=0.255 pd=2.34 ps=2.34
 xgdp2 mg2 g2 mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs2 out2 gs2 sky130_fd_pr__res_generic_po w=0.33 l=1
 

@@ -21,11 +21,12 @@ xpd1 cg1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * memory capacitor to vdd, 1.25 pF plus 0.27 pF of gate
 xcm1 mg1 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* copier 1 gate switch and half-size dummy
+* copier 1 gate switch and dummy
 xgsn1 gs1 g1 mg1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgsp1 gs1 g1b mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdn1 mg1 g1b mg1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgdp1 mg1 g1 mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummies under half size, trimmed on the extracted offset, which the drawn gs coupling raises
+xgdn1 mg1 g1b mg1 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.35 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xgdp1 mg1 g1 mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.9 l=0.35 ad=0.261 as=0.261 pd=2.38 ps=2.38
 * drain-side series resistor, about 150 Ohm; the loop benches break the sampling loop here
 xrs1 sns gs1 sky130_fd_pr__res_generic_po w=0.33 l=1
 
@@ -52,8 +53,8 @@ xcm2 mg2 vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * copier 2 gate switch and dummy
 xgsn2 gs2 g2 mg2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgsp2 gs2 g2b mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdn2 mg2 g2b mg2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgdp2 mg2 g2 mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgdn2 mg2 g2b mg2 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.35 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xgdp2 mg2 g2 mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.9 l=0.35 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xrs2 out2 gs2 sky130_fd_pr__res_generic_po w=0.33 l=1
 
 * copier 2 sample, output and dump switches

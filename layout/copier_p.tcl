@@ -65,7 +65,7 @@ proc tag {name layer u y {port 0}} {
 }
 
 # Place a transistor in its guard ring, lower-left ring corner at (u, y)
-proc mos {name model u y w l nf gate {bare {}}} {
+proc mos {name model u y w l nf gate {bare {}} {extra {}}} {
     global side device
     set pmos [string match *pfet* $model]
     set pitch [expr {$l + 0.29}]
@@ -87,7 +87,7 @@ proc mos {name model u y w l nf gate {bare {}}} {
     foreach edge $bare {
         lappend contacts [dict get [list inner $inner outer $outer top gtc bottom gbc] $edge] 0
     }
-    device $model $name w $w l $l nf $nf {*}$contacts guard 1
+    device $model $name w $w l $l nf $nf {*}$contacts {*}$extra guard 1
 
     # record the strips and gate contacts in the copier frame
     set centre [expr {$u + $width / 2.0}]
@@ -102,7 +102,8 @@ proc mos {name model u y w l nf gate {bare {}}} {
     set first [expr {$centre - ($nf - 1) * $pitch / 2.0}]
     set last [expr {$centre + ($nf - 1) * $pitch / 2.0}]
     dict set device $name [dict create strips $strips centre $centre \
-        gate_y $gate_y strip_y $strip_y first $first last $last \
+        gate_y $gate_y strip_y $strip_y contact_y [expr {$strip_y + $w / 2.0 - 0.24}] \
+        first $first last $last \
         left $u right [expr {$u + $width}] bottom $y top [expr {$y + $height}]]
     return [expr {$u + $width}]
 }
@@ -155,10 +156,13 @@ proc copier {index direction out} {
     set u [mos xdp$index pfet_01v8_lvt [expr {$u + 1.0}] $row 3 0.35 2 bottom]
     set u [mos xop$index pfet_01v8_lvt $u $row 3 0.35 4 bottom]
     set u [mos xsp$index pfet_01v8_lvt $u $row 3 0.35 4 bottom]
-    set u [mos xgsp$index pfet_01v8_lvt $u $row 2 0.35 1 bottom inner]
-    set u [mos xgdp$index pfet_01v8_lvt $u $row 1 0.35 1 bottom inner]
-    set u [mos xgdn$index nfet_01v8_lvt [expr {$u + 1.0}] $row 1 0.35 1 bottom outer]
-    set edge [mos xgsn$index nfet_01v8_lvt $u $row 2 0.35 1 bottom]
+    set u [mos xgdp$index pfet_01v8_lvt $u $row 0.9 0.35 1 bottom {inner outer}]
+
+    # Keep one metal contact at the top of each gate switch strip. A full column
+    # of metal beside the other strip couples the gs step into mg.
+    set u [mos xgsp$index pfet_01v8_lvt $u $row 2 0.35 1 bottom {} {viadrn -10 viasrc -10}]
+    set u [mos xgsn$index nfet_01v8_lvt [expr {$u + 1.0}] $row 2 0.35 1 bottom {} {viadrn -10 viasrc -10}]
+    set edge [mos xgdn$index nfet_01v8_lvt $u $row 0.95 0.35 1 bottom inner]
 
     # phase pins
     phase xdn$index d$index
@@ -177,6 +181,14 @@ proc copier {index direction out} {
     wire m1 [get xgsp$index centre] 1.0 [get xgdn$index centre] 1.0
     via via1 [get xgsp$index centre] 1.0
     via via1 [get xgdn$index centre] 1.0
+
+    # fill the well notch over the short dummy
+    rect nwell [get xgdp$index left] [get xgdp$index top] [get xgdp$index right] [expr {[get xgsp$index top] + 0.265}]
+
+    # shield the first dummy strip from the bus_p strip beside it
+    set shield [get xgdp$index left]
+    foreach y {5.0 6.0} { via mcon $shield $y }
+    wire m1 $shield 5.0 $shield 8.3
 
     # tie the switch rings to the rails
     foreach u [list [get xdn$index left] [get xsn$index left] [get xgsn$index left]] {
@@ -212,27 +224,49 @@ proc copier {index direction out} {
     wire m2 0 10.5 [strip xop$index 4] 10.5 0.32
     wire m2 0 11.4 [strip xsp$index 4] 11.4 0.32
 
-    # gate switch group: memory gate on the lowest track, vdd shield, then gs
-    set gs [strip xgsp$index 0]
-    riser xgsp$index 1 9.6
-    foreach k {0 1} { riser xgdp$index $k 9.6; riser xgdn$index $k 9.6 }
-    riser xgsn$index 0 9.6
-    riser xgsn$index 1 11.4
+    # gate switch group: gs strips face each other across the well gap
     set corridor [expr {$edge + 0.97}]
-    wire m2 [strip xgsp$index 1] 9.6 $corridor 9.6 0.32
-    via via2 $corridor 9.6
-    wire m2 [expr {$gs + 0.97}] 10.5 [expr {$edge + 0.02}] 10.5 0.32
-    via via2 [expr {$edge + 0.02}] 10.5
-    wire m1 $gs [get xgsp$index strip_y] $gs 10.0
-    wire m2 $gs 11.4 [strip xgsn$index 1] 11.4 0.32
-    via via1 $gs 11.4
+    set gap [expr {([get xgsp$index right] + [get xgsn$index left]) / 2.0}]
+    set bridge 8.2
+    set crossing 9.6
+    set exit 7.0
 
-    # sample resistor between the output track and gs
-    set rs [expr {$side > 0 ? $gs - 0.165 : -$gs - 0.165}]
-    box [internal $rs] [internal 9.85] [internal $rs] [internal 9.85]
+    # join the gs strips just above the rings
+    set gs_p [strip xgsp$index 1]
+    set gs_n [strip xgsn$index 0]
+    wire m1 $gs_p [get xgsp$index contact_y] $gs_p $bridge
+    wire m1 $gs_n [get xgsn$index contact_y] $gs_n $bridge
+    wire m1 $gs_p $bridge $gs_n $bridge
+
+    # sample resistor standing on the gs bridge, top end on the output track
+    set rs [expr {$side > 0 ? $gap - 0.165 : -$gap - 0.165}]
+    box [internal $rs] [internal [expr {$bridge - 0.12}]] [internal $rs] [internal [expr {$bridge - 0.12}]]
     device res_generic_po xrs$index w 0.33 l 1 lmin 1 guard 0
-    via via1 $gs 14.1
-    wire m2 [strip xdn$index 1] 14.1 $gs 14.1 0.32
+    via via1 $gap 13.1
+    wire m2 $gap 13.1 $gap 14.1 0.32
+    wire m2 [strip xdn$index 1] 14.1 $gap 14.1 0.32
+
+    # shield the output track from the memory gate bar above
+    wire m2 [strip xsp$index 0] 15.0 [expr {$edge + 0.02}] 15.0 0.32
+    via via2 [expr {$edge + 0.02}] 15.0
+
+    # Take mg off each switch at the top of its far strip and straight over to
+    # the dummy, so that no mg metal runs beside a gs strip.
+    wire m1 [strip xgsp$index 0] [get xgsp$index contact_y] [strip xgdp$index 1] [get xgsp$index contact_y]
+    wire m1 [strip xgsn$index 1] [get xgsn$index contact_y] [strip xgdn$index 0] [get xgsn$index contact_y]
+    foreach k {0 1} { riser xgdp$index $k $exit; riser xgdn$index $k $exit }
+    wire m2 [strip xgdp$index 0] $exit [strip xgdp$index 1] $exit 0.32
+    wire m2 [strip xgdn$index 0] $exit $corridor $exit 0.32
+    via via2 $corridor $exit
+
+    # cross the gs side on metal 3 above a vdd plate
+    set left [get xgdp$index centre]
+    wire m2 $left $exit $left $crossing 0.32
+    via via2 $left $crossing
+    wire m3 $left $crossing $corridor $crossing 0.3
+    rect m2 [expr {$left + 0.45}] [expr {$crossing - 0.4}] [expr {$edge + 0.2}] [expr {$crossing + 0.4}]
+    wire m2 [expr {$edge + 0.02}] $crossing [expr {$edge + 0.02}] 10.5 0.37
+    via via2 [expr {$edge + 0.02}] 10.5
 
     # core: cascode and memory, then the two amplifier halves
     set lower 16.0
@@ -324,8 +358,8 @@ proc copier {index direction out} {
     via via3 $corridor 25.6
 
     # corridor between vdd shields
-    wire m3 $corridor 9.6 $corridor 25.6 0.5
-    wire m3 [expr {$edge + 0.02}] 9.2 [expr {$edge + 0.02}] 27.3 0.5
+    wire m3 $corridor $exit $corridor 25.6 0.5
+    wire m3 [expr {$edge + 0.02}] 10.5 [expr {$edge + 0.02}] 27.3 0.5
     set spine [expr {$corridor + 1.0}]
     wire m3 $spine 3.0 $spine 29.6 0.5
     rect m3 32.0 29.3 [expr {$spine + 0.25}] 29.9
@@ -335,7 +369,7 @@ proc copier {index direction out} {
     tag x$index m2 8.0 $x_track
     tag xg$index m1 8.5 [get xampa$index gate_y]
     tag cg$index m2 9.0 $cg_track
-    tag gs$index m2 [expr {$gs + 1.5}] 11.4
+    tag gs$index m1 [expr {($gs_p + $gap) / 2.0}] $bridge
     if {$out ne "sns"} { tag $out m2 12.0 14.1 }
     set side 1
     return $spine
