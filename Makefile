@@ -5,12 +5,13 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 	benches/phases/adc10.inc benches/phases/adc6.inc \
-	benches/phases/adc10_8mhz.inc benches/phases/adc_power.inc
+	benches/phases/adc10_8mhz.inc benches/phases/adc_power.inc \
+	benches/phases/adc_range.inc
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all phases check-phases unit layout convert test clean
+.PHONY: all phases check-phases unit layout convert mismatch test clean
 
 all: phases layout
 
@@ -30,6 +31,7 @@ phases:
 	$(PYTHON) scripts/phases.py words --modes 6,6,6,6,6 --output benches/phases/adc6.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10 --period-ns 125 --start-ns 2000 --output benches/phases/adc10_8mhz.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,6,6 --inputs 0.95,39.05,0.95,39.05 --output benches/phases/adc_power.inc
+	$(PYTHON) scripts/phases.py words --modes 10,10,10,10 --inputs 0,0.95,45,39.05 --output benches/phases/adc_range.inc
 
 # regenerate and compare with the committed files
 check-phases: phases
@@ -39,9 +41,15 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # the five inputs at typical, both modes
-convert:
+convert: layout
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner tt --samples 0
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc6 --corner tt --samples 0
+
+# adc10 in mismatch, five fixed seeds at each of two corners, outside CI
+MISMATCH_JOBS ?= 5
+mismatch: layout
+	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner tt --samples 5 -j $(MISMATCH_JOBS) --out build/mismatch/tt
+	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner ss_cold --samples 5 -j $(MISMATCH_JOBS) --out build/mismatch/ss_cold
 
 test: check-phases unit layout
 	@mkdir -p build

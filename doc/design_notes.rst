@@ -151,3 +151,197 @@ the source device, which leaves 30 to 65 mV for the cascode and the switch.
 Status: open and listed in signoff/pending. Referred to the input, a mismatch of the
 Ib source against the sink counts about one third, so -0.42% of 30 uA is about 1 LSB,
 and the converter benches still meet their code rows at ff_hot.
+
+Sampling loop measured around its gate switch
+---------------------------------------------
+
+The first loop benches opened the sampling loop across the memory gate switch, so
+the switch's on-resistance never entered the measured loop. With the switch of N
+copier 1 cut to w=0.42 l=1, ``loop_copier_n`` still reported the design's margin.
+
+Cause: the probe shorted the element whose pole it was meant to show.
+
+Fix: a poly resistor of about 150 Ohm now sits between the sense node and the gate
+switch of every copier, and the loop benches break the loop there, so the switch
+stays inside. A loop that never crosses 0 dB prints no margin. The sampling loop of
+copier 1, schematic, ``signoff sim`` at each corner on 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - tt
+     - ss_cold
+     - ff_hot
+   * - copier_n, 10 uA
+     - 88.5
+     - 87.9
+     - 88.7
+   * - copier_n, 50 uA
+     - 86.7
+     - 76.5
+     - 87.4
+   * - copier_p, 10 uA
+     - 84.3
+     - 78.2
+     - 85.7
+   * - copier_p, 50 uA
+     - 74.6
+     - 74.3
+     - 76.7
+   * - copier_n, switch 1 narrowed to w=0.42 l=1, 10 uA
+     - 66.7
+     - 56.6
+     - 72.0
+   * - copier_n, switch 1 narrowed to w=0.42 l=1, 50 uA
+     - 47.0
+     - 32.1
+     - 56.4
+
+Margins are in degrees. The narrowed switch now shows as a margin under the 55
+degrees of the specification.
+
+Copy error depended on the time step
+------------------------------------
+
+With trapezoidal steps, ``copier_n`` at tt gave 0.104% of full scale at a 0.1 ns
+maximum step, 0.19% at 0.2 ns and 0.48% at 0.5 ns, and the run at 0.1 ns took 72 s.
+
+Cause: trapezoidal integration rings on the switch edges, and the ringing lands on
+the memory gate.
+
+Fix: the copier benches use gear integration with steps of at most 0.5 ns. At tt
+that gives 0.104% in 16 s, against 0.088% at 0.25 ns and 0.126% at 1 ns.
+
+Decision register followed its input at ss_cold
+-----------------------------------------------
+
+``edges`` at ss_cold counted 10 wrong levels. A decision register's output followed
+its input about 6 ns after the comparator output changed, while the register clock was
+still high and about to fall.
+
+Cause: a simulation error. The bench allowed 5 ns trapezoidal steps, and in one long
+step the master latch of the kit flip-flop flipped although its clock had not fallen.
+A copy of the same run with 0.2 ns steps kept the register right. The register clock
+also fell over 5 ns at ss_cold, because it came straight from the squaring inverter of
+an RC delay.
+
+Fix: ``edges`` runs gear steps of at most 0.5 ns (edge_logic 0 at ss_cold, 178 s of
+CPU), and the register clock passes a kit clock buffer, which gives it an edge of
+about 0.1 ns. Gear steps with the default trtol were tried in the converter benches
+too: ``adc10`` at tt gave the same codes in 493 s, against 903 s with trtol=1, but at ff_hot a
+decision register changed in the middle of a period and the codes could not be read
+(dp and dq both high). The converter benches keep trapezoidal steps with trtol=1.
+
+Threshold trip points depended on the time step
+-----------------------------------------------
+
+With trapezoidal steps of 2, 5 and 10 ns, the P trip of 35 uA came out at 35.4, 34.3
+and 35.5 uA in otherwise equal runs of ``threshold`` at tt.
+
+Cause: ringing of trapezoidal integration on the sense node at every strobe.
+
+Fix: gear steps, with which 2 ns and 5 ns steps agree within 1 nA. The bench now
+strobes a comparator pair on each side every period and ramps 0.8 uA a period, so a
+run takes about 40 s of CPU instead of 84 s.
+
+Memory gate coupled to the sense side of its own switch
+-------------------------------------------------------
+
+The first copier_n layout that matched its schematic gave 0.549% of full scale at
+ff_hot in the extracted ``copier_n`` bench, over the 0.4% limit (0.104% on the
+schematic). Removing groups of extracted capacitors in scratch runs showed the cause.
+
+Cause: 0.89 fF between gs1 and mg1. gs1 follows the sense node once the gate switch
+has opened, and the sense node swings by about 0.5 V from the sampling to the output
+bus voltage, which moves the held current by about 110 nA per fF. The sense node to
+mg1 (0.2 fF) came second. The first copier_p layout showed the same coupling (0.88 fF)
+and a copy offset of 123 nA at ff_hot.
+
+Fix: the gate switches keep first metal only at one contact at the top of each
+stripe, the memory gate bar sits just above the switch diffusion, the far side of the
+switch joins gs away from the mg track, and a vss shield separates the cascode riser
+from the mg riser. gs1 to mg1 fell to 0.36 fF and sns to mg1 to 0.035 fF, and the
+extracted copy error at ff_hot to 0.364%. About 0.25 fF is inside the switch
+transistors' own stripes and stays.
+
+Layout devices lost to a shared cell name
+-----------------------------------------
+
+Magic names each generated device cell from a short hash of its parameters. Two
+different devices of the copier_p script got the same name, and the second was drawn
+into the first one's cell, so the layout held a device of the wrong size.
+
+Fix: the layout scripts rename each generated cell after its instance.
+
+Floating sources split the N regulating amplifier
+-------------------------------------------------
+
+The first LVS of copier_n counted 23 low-threshold NMOS devices against 19, with the
+xg and cg nets unmatched.
+
+Cause: the vss bar of the script ended short of the amplifier fingers and the
+power-down clamp, whose sources were left floating, so the fingers extracted as
+separate devices.
+
+Fix: the vss bar spans every source of the row.
+
+Copy offset and slope outside their budget
+------------------------------------------
+
+The plan gives each copy 20 nA of offset (the error at 30 uA) and 20 nA of slope (the
+error at 50 uA less that at 10 uA). On the schematic with half-size dummies,
+``copier_n`` gave offsets of 21, 22 and 77 nA and slopes of 26, -24 and 26 nA at tt,
+ss_cold and ff_hot, and ``copier_p`` slopes down to -48 nA at ff_hot.
+
+Cause: the net charge of the gate switch. At the memory gate voltage (0.57 to 0.82 V)
+the NMOS half of the transmission gate holds most of the channel charge, and the part
+of it that reaches the memory side changes with the corner, so no dummy size cancels
+it everywhere. The error scales with gm, so an offset at 30 uA also appears as a
+slope. The drawn pairs add the coupling between the memory gate and the switch's own
+sense-side stripe, which follows the 0.5 to 1 V swing of the sense node.
+
+Attempts, each at tt, ss_cold and ff_hot (offset / slope in nA, ``signoff sim`` of
+the copier bench, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_cold
+     - ff_hot
+   * - copier_n schematic, NMOS dummy 0.84 um
+     - -35 / -36
+     - -16 / -42
+     - 2 / -30
+   * - copier_n schematic, switches 1.4 um, dummies 0.64 and 0.6 um
+     - -2 / -23
+     - -10 / -13
+     - 27 / -39
+   * - copier_n extracted, half-size dummies
+     - 46 / 15
+     - 3 / -40
+     - 133 / -49
+   * - copier_n extracted, NMOS dummy 0.88 um (kept)
+     - 5 / -31
+     - -24 / -53
+     - 90 / -41
+   * - copier_n extracted, NMOS dummy 0.8 um
+     - -22 / -45
+     - -43 / -62
+     - 53 / -64
+   * - copier_p extracted, first layout
+     - 73 / -13
+     - 16 / -77
+     - 123 / -8
+   * - copier_p extracted, gs moved away from mg, dummies 0.95 and 0.9 um (kept)
+     - 2 / -34
+     - 12 / -35
+     - 12 / -39
+
+The extracted rows above have both pairs drawn. Status: the rows copy_offset_n,
+copy_slope_n, copy_offset_p and copy_slope_p miss and are listed in signoff/pending.
+At ff_hot a wider PMOS dummy raises both offset and slope and a wider NMOS dummy lowers
+both, so dummy sizes alone cannot meet both budgets there. A smaller switch, which the
+sampling loop margin allows, is the next step.

@@ -1,0 +1,39 @@
+* adc_range out-of-range inputs and the words after them
+.include ../circuits/cuscycleadc.sp
+.include phases/adc_range.inc
+
+* supply ramp, then the first word right after power-up
+vdd vdd 0 pwl(0 0 200n {vdd})
+vss vss 0 0
+
+* reference current with its source resistance and capacitance
+iref_src 0 iref 20u
+rref iref 0 20meg
+cref iref 0 0.5p
+
+* input source with its output resistance and capacitance
+rin iin_node 0 20meg
+cin iin_node 0 1p
+vmi iin_node iin 0
+
+xadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
++ dp dq cuscycleadc
+
+* controller input load estimate
+cdp dp vss 5f
+cdq dq vss 5f
+
+* KLU cuts the matrix factor time of these large transients; no noise analysis runs here.
+* trtol=1 keeps the registers of the glue from taking a clock edge inside one long step.
+.option klu trtol=1
+
+.control
+set num_threads=1
+rusage time
+save v(dp) v(dq) v(vdd) v(iin) v(xadc.bus_n) v(xadc.bus_p)
+tran 20n 22.5u
+rusage totiter
+wrdata decisions.txt v(dp) v(dq) v(vdd)
+
+.endc
+.end
