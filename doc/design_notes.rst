@@ -345,3 +345,21 @@ copy_slope_n, copy_offset_p and copy_slope_p miss and are listed in signoff/pend
 At ff_hot a wider PMOS dummy raises both offset and slope and a wider NMOS dummy lowers
 both, so dummy sizes alone cannot meet both budgets there. A smaller switch, which the
 sampling loop margin allows, is the next step.
+
+Comparator trip points spread in mismatch
+-----------------------------------------
+
+Ten mismatch seeds of ``threshold`` at ss_cold and -20 C (copiers extracted) gave trip
+sigmas of 1.62 uA (N side, 35 uA), 0.65 uA (N, 25 uA), 1.65 uA (P, 35 uA) and 1.48 uA
+(P, 25 uA), so three sigma is near 5 uA against the plan's 2.5 uA. The 25 and 35 uA
+trips of one side move together from seed to seed, which points at what they share:
+the sense node's own memory device and the mirror chain from the master that feeds
+every replica.
+
+Attempt: every mirror unit of refsrc doubled in width and length (4 times the area,
+the same W/L). Over ten seeds the 35 uA trips spread less (sigma 0.80 uA on the N side
+and 0.85 uA on the P side), but at tt every trip moved systematically, by -2.3 uA on
+the N side and +3 uA on the P side, so the change was not kept. The cause of the shift
+is not found yet.
+
+Status: the four threshold_mismatch rows miss and are listed in signoff/pending.
