@@ -349,7 +349,7 @@ sampling loop margin allows, is the next step.
 Comparator trip points spread in mismatch
 -----------------------------------------
 
-Ten mismatch seeds of ``threshold`` at ss_cold and -20 C (copiers extracted) gave trip
+Ten mismatch seeds of ``threshold`` at ss_cold and -20 C (copiers on the schematic) gave trip
 sigmas of 1.62 uA (N side, 35 uA), 0.65 uA (N, 25 uA), 1.65 uA (P, 35 uA) and 1.48 uA
 (P, 25 uA), so three sigma is near 5 uA against the plan's 2.5 uA. The 25 and 35 uA
 trips of one side move together from seed to seed, which points at what they share:
