@@ -358,7 +358,7 @@ every replica.
 
 Attempt: every mirror unit of refsrc doubled in width and length (4 times the area,
 the same W/L). Over ten seeds the 35 uA trips spread less (sigma 0.80 uA on the N side
-and 0.85 uA on the P side), but at tt every trip moved systematically, by -2.3 uA on
+and 0.85 uA on the P side, copiers extracted), but at tt every trip moved systematically, by -2.3 uA on
 the N side and +3 uA on the P side, so the change was not kept. The cause of the shift
 is not found yet.
 
