@@ -11,7 +11,7 @@ PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all phases check-phases unit layout convert mismatch test clean
+.PHONY: all phases check-phases unit layout images convert mismatch test clean
 
 all: phases layout
 
@@ -22,6 +22,12 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
+
+# layout pictures for the documents, with KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+images: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/copier_n.gds --output doc/img/copier_n.png
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/copier_p.gds --output doc/img/copier_p.png
 
 # generate the bench phase sources
 phases:
