@@ -110,3 +110,78 @@ below names the test or run that covers it and whether that test exists yet.
        and 39.05 uA with a 6-bit word.
      - ``sources`` and its row source_recovery (at most 400 ns). The mixed-mode
        sequence in ``adc10`` is not built yet and is listed in signoff/pending.
+
+Review of release 1
+-------------------
+
+Release 1 was reviewed against the specification with its benches and figures in
+hand. The reviewers re-ran benches with changes of their own (a narrowed switch, a
+dead master, mismatch seeds) and reported what the figures could not show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The sampling-loop probe sat across the memory gate switch, so a switch cut to
+       w=0.42 l=1 left the measured margin unchanged.
+     - serious
+     - A 150 Ohm poly resistor between the sense node and the gate switch, where the
+       loop benches now break the sampling loop.
+     - ``loop_copier_n`` and ``loop_copier_p`` at every corner. The narrowed switch
+       gives 32 degrees at 50 uA, ss_cold (design notes, sampling loop measured
+       around its gate switch).
+   * - V2
+     - The steered Iref and Ib currents were mirrors, and three mismatch seeds of
+       adc10 gave 19, 78 and 14 LSB.
+     - serious
+     - Calibrated cells for the Iref sink, Iref source and Ib sink (C1 to C6).
+     - ``calsrc`` and ``make mismatch``; see C1 to C6.
+   * - V3
+     - master_startup read the bench source's own current and passed with a dead
+       master.
+     - serious
+     - The row reads the input dump current, a mirror of the master, and a second
+       row the pin voltage that the master regulates.
+     - ``sources`` rows master_startup (10.05 uA at tt, at least 9.5) and
+       master_startup_pin (0.200 V, at most 0.3).
+   * - V4
+     - copier_n's copy offset was 65 nA at ff_hot, and both slopes exceeded 20 nA.
+     - moderate
+     - Cause found in the net charge of the gate switch and, once drawn, in the
+       coupling of the memory gate to the switch's sense-side stripe. Layout and
+       dummy trims bring copier_p's offset inside 20 nA at every corner.
+     - Rows copy_offset_n, copy_slope_n, copy_offset_p and copy_slope_p. Only
+       copy_offset_p is met; the others are listed in signoff/pending with their
+       attempts in the design notes.
+   * - V5
+     - The loop benches kept the previous loop's margin for a loop without a 0 dB
+       crossing.
+     - moderate
+     - The margin is cleared for every loop, and a loop without a crossing prints a
+       note and no figure.
+     - ``loop_copier_n``, ``loop_copier_p``.
+   * - V6
+     - edge_logic missed at ss_cold, and the register clocks came from RC ramps.
+     - moderate
+     - The miss was a step-size error of the bench, which now runs gear steps of at
+       most 0.5 ns; the register clock passes a kit clock buffer.
+     - ``edges`` edge_logic 0 at tt, ss_cold and ff_hot.
+   * - V7
+     - CI took 276 core-minutes.
+     - moderate
+     - Shorter copier and threshold benches; the CPU time of every bench is in the
+       README.
+     - README, bench CPU time.
+   * - V8
+     - The comparator trip points spread with a sigma of 1.0 to 1.6 uA in mismatch.
+     - serious
+     - Not fixed yet. Larger mirror units halved the spread of the 35 uA trips but
+       shifted every trip (design notes).
+     - Rows threshold_mismatch_n35, _n25, _p35 and _p25 over 30 seeds at ss_cold,
+       -20 and 85 C; listed in signoff/pending.
