@@ -6,7 +6,9 @@
 
 * copier 1 core
 * memory, lvt so vgs stays under 0.85 V at 50 uA, ss and cold
-xmem1 x1 mg1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Two 3 um fingers, as drawn, so that the replicas of refsrc see the same device.
+xmem1a x1 mg1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmem1b x1 mg1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cascode, weak inversion at 10 uA for a small saturation voltage
 xcas1 sns cg1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * regulating amplifier, wide and starved so x sits 0.15 V under the 10 uA memory vgs
@@ -45,7 +47,8 @@ xdp1 sns d1b dmp1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=
 xdd1 dmp1 dmp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * copier 2 core
-xmem2 x2 mg2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmem2a x2 mg2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmem2b x2 mg2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcas2 out2 cg2 x2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xamp2 cg2 xg2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrg2 x2 xg2 sky130_fd_pr__res_generic_po w=0.33 l=2

@@ -358,8 +358,24 @@ every replica.
 
 Attempt: every mirror unit of refsrc doubled in width and length (4 times the area,
 the same W/L). Over ten seeds the 35 uA trips spread less (sigma 0.80 uA on the N side
-and 0.85 uA on the P side, copiers extracted), but at tt every trip moved systematically, by -2.3 uA on
-the N side and +3 uA on the P side, so the change was not kept. The cause of the shift
-is not found yet.
+and 0.85 uA on the P side, copiers extracted). The same run also moved every trip, by
+-2.3 uA on the N side and +3 uA on the P side at tt, which turned out to come from the
+drawn copiers and not from the units (next entry).
 
 Status: the four threshold_mismatch rows miss and are listed in signoff/pending.
+
+Drawn memory devices no longer matched their replicas
+-----------------------------------------------------
+
+With both copier pairs simulated as extracted, ``threshold`` at tt moved every trip:
+32.7 and 23.1 uA on the N side, 38.4 and 28.0 uA on the P side, against 35.1, 24.7,
+35.2 and 24.8 uA on the schematic.
+
+Cause: the layouts draw the N memory as two 3 um fingers and the P memory as eight
+4 um fingers, while the replicas of refsrc that set the threshold voltages were single
+devices of 6 and 32 um. The narrow fingers have another threshold voltage, so a replica
+no longer gave the sense node voltage of its current.
+
+Fix: the schematics of both copiers and the replicas of refsrc write the memory
+devices finger by finger, as drawn (LVS merges them as before). The extracted trips at
+tt are 35.1, 24.7, 34.4 and 24.8 uA again.
