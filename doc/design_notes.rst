@@ -362,6 +362,13 @@ and 0.85 uA on the P side, copiers extracted). The same run also moved every tri
 -2.3 uA on the N side and +3 uA on the P side at tt, which turned out to come from the
 drawn copiers and not from the units (next entry).
 
+Second attempt: the same larger units with the memory fingers of the next entry in
+place, ten seeds at ss_cold and -20 C. The sigmas were 1.38 uA (N, 35 uA), 0.76 uA (N,
+25 uA), 0.93 uA (P, 35 uA) and 1.05 uA (P, 25 uA), so three sigma stays between 2.3 and
+4.1 uA, and the N 35 uA trip, whose feed and replica differ from the 25 uA ones only in
+their currents, still spreads most. The change was not kept, because the larger gates
+also load the mirror inputs that must recover after every power-down.
+
 Status: the four threshold_mismatch rows miss and are listed in signoff/pending.
 
 Drawn memory devices no longer matched their replicas
