@@ -386,3 +386,56 @@ no longer gave the sense node voltage of its current.
 Fix: the schematics of both copiers and the replicas of refsrc write the memory
 devices finger by finger, as drawn (LVS merges them as before). The extracted trips at
 tt are 35.1, 24.7, 34.4 and 24.8 uA again.
+
+Iref sink cell held 1 % too little
+----------------------------------
+
+The first calibrated Iref sink cell held 0.97 % (tt), 0.95 % (ss_cold) and 0.45 %
+(ff_hot) less than the bench current, against the 0.1 % of the budget (``calsrc``).
+The memory gate moved only 0.2 mV when the gate switch opened, so charge was not the
+main cause.
+
+Cause: both amplifiers of the cell pushed current into the memory drain. While the
+cell sampled, the cascode gate was clamped to the drain and the holding amplifier
+drove 0.24 uA into it; while it held, the parked sampling amplifier drove 0.38 uA. The
+drain also sat 5.45 mV apart in the two states, 31 nA through its 5.7 uS.
+
+Fix: the pin feeds the cascode drain, one amplifier holds the memory drain at an
+internal reference in both states, and the sampling amplifier runs only while its own
+cell refreshes, with its mirror gate and tail pulled down otherwise. The gate switches
+of the cells are of one type (NMOS on the N cells, PMOS on the P cells) with their own
+trimmed dummies, and every memory is 4 pF.
+
+Attempts that did not work: a 6 pF memory with an 8 uA sampling tail slewed for 450 ns
+from an empty cell and had not settled by the end of the refresh (+47 %); a 2 pF Miller
+capacitor with 1.8 kOhm rang at ff_hot (-0.19 %), 3 pF with 4 kOhm at ss_cold (+2.4 %);
+an amplifier switched off by its tail alone let its floating mirror gate draw up to
+46 nA from the drain (droop 25.9 nA); regular-threshold switches barely conducted at
+ss_cold (the source cell did not sample, -99.6 %); a half-size dummy gave -0.153,
++0.077 and -0.202 % at tt, ss_cold and ff_hot, because the charge split moves by about
+0.28 % between ss and ff.
+
+Droop of the held Iref cells
+----------------------------
+
+The cells drifted by 7 nA over their longest hold at ff_hot, over the 5 nA of the
+budget.
+
+Cause: not the memory gate, whose junction leakage moves it by about 1 uV/us. The open
+Miller network of the sampling amplifier ended below vss and recharged through its
+3 pF into the parked amplifier output and the memory drain (about 1.35 nA), and its
+middle node drifted until an open low-threshold switch leaked 0.6 nA.
+
+Fix: the middle nodes of the open network are tied to vss by small regular-threshold
+devices, and its switches are of regular threshold. Droop is 2.4, 2.7 and 3.4 nA at tt,
+ss_cold and ff_hot.
+
+Ib sink cell against the Ib source at ff_hot
+--------------------------------------------
+
+The Ib sink cell held 16.7 nA less than the Ib source at ff_hot, against 10 nA.
+
+Cause: the Ib source's output resistance (about 24 MOhm) between the refresh node
+(0.74 V) and the bus (0.99 V), not leakage (the open switches leak about 5 pA).
+
+Fix: offsrc's mirror units have four times the area, which also cuts their spread.
