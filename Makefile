@@ -10,7 +10,7 @@ PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all phases check-phases unit layout convert test clean
+.PHONY: all phases check-phases unit layout convert crossings test clean
 
 all: phases layout
 
@@ -42,6 +42,10 @@ unit:
 convert:
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner tt --samples 0
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc6 --corner tt --samples 0
+
+# each block's shortest bench at the crossings the signed corners leave out
+crossings: layout
+	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF) --output doc/crossings.rst
 
 test: check-phases unit layout
 	@mkdir -p build

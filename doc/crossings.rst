@@ -1,0 +1,5 @@
+Corner crossings
+================
+
+.. crossings table begins
+.. crossings table ends
