@@ -15,21 +15,20 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LOCKED_CONFIG = "signoff/cuscycleadc.toml"
-CROSSING_CONFIG = "tests/cases/crossings.toml"
+CONFIG = "tests/cases/crossings.toml"
 LIMIT_FILES = ["signoff/cuscycleadc.limits.toml", "signoff/cuscycleadc.toml"]
 RUN_FOLDER = "build/crossings"
 RECORD = "run.json"
 BEGIN_MARK = ".. crossings table begins"
 END_MARK = ".. crossings table ends"
 
-# name, configuration, corner, --at, heading
+# name, corner, --at, heading
 CROSSINGS = [
-    ("ss_hot", LOCKED_CONFIG, "ss_cold", "temp=85", "ss 85 C 1.62 V"),
-    ("ff_cold", LOCKED_CONFIG, "ff_hot", "temp=-20", "ff -20 C 1.98 V"),
-    ("ff_low_vdd", LOCKED_CONFIG, "ff_hot", "vdd=1.62", "ff 85 C 1.62 V"),
-    ("ss_low_rc", CROSSING_CONFIG, "ss_low_rc", None, "ss -20 C 1.62 V, RC low"),
-    ("ff_high_rc", CROSSING_CONFIG, "ff_high_rc", None, "ff 85 C 1.98 V, RC high"),
+    ("ss_hot", "ss_cold", "temp=85", "ss 85 C 1.62 V"),
+    ("ff_cold", "ff_hot", "temp=-20", "ff -20 C 1.98 V"),
+    ("ff_low_vdd", "ff_hot", "vdd=1.62", "ff 85 C 1.62 V"),
+    ("ss_low_rc", "ss_low_rc", None, "ss -20 C 1.62 V RC low"),
+    ("ff_high_rc", "ff_high_rc", None, "ff 85 C 1.98 V RC high"),
 ]
 
 BENCHES = ["copier_n", "copier_p", "threshold", "edges", "comparator", "sources",
@@ -68,10 +67,10 @@ def parse_output(bench, text):
 
 
 def run_one(signoff, crossing, bench, count, total):
-    name, config, corner, at, _ = crossing
+    name, corner, at, _ = crossing
     folder = os.path.join(RUN_FOLDER, name, bench)
     log = os.path.join(RUN_FOLDER, name, f"{bench}.log")
-    command = [signoff, "sim", config, bench, "--corner", corner, "--samples", "0",
+    command = [signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "-j", "1", "--out", folder]
     if at:
         command += ["--at", at]
@@ -171,7 +170,7 @@ def report(record):
     limits = load_limits()
     runs = {(run["crossing"], run["bench"]): run for run in record["runs"]}
     names = [crossing[0] for crossing in CROSSINGS]
-    headers = ["Figure", "Limit"] + [crossing[4] for crossing in CROSSINGS]
+    headers = ["Figure", "Limit"] + [crossing[3] for crossing in CROSSINGS]
     lines = []
     misses = []
     stopped = []
@@ -222,7 +221,7 @@ def report(record):
     text += ["", "Rows missed", "~~~~~~~~~~~", ""]
     if misses:
         text += table(["Figure", "Crossing", "Value", "Limit"],
-                      [[key, dict((c[0], c[4]) for c in CROSSINGS)[name], value, limit]
+                      [[key, dict((c[0], c[3]) for c in CROSSINGS)[name], value, limit]
                        for key, name, value, limit in misses])
     else:
         text.append("No row is missed at any crossing.")
