@@ -34,8 +34,9 @@ CROSSINGS = [
 BENCHES = ["copier_n", "copier_p", "threshold", "edges", "comparator", "sources",
            "loop_copier_n", "loop_copier_p", "loop_refsrc", "loop_offsrc"]
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^row (\S+), ([^:]+):")
+FIGURE_LOGS = ["run.log", "post.log"]
 
 print_lock = threading.Lock()
 
@@ -50,20 +51,43 @@ def git(*arguments):
     return result.stdout.strip()
 
 
-def parse_output(bench, text):
+def read_figures(folder, bench):
+    values = {}
+    spec = os.path.join(ROOT, folder, "spec", bench)
+    for where in sorted(os.listdir(spec)) if os.path.isdir(spec) else []:
+        for name in FIGURE_LOGS:
+            path = os.path.join(spec, where, name)
+            if not os.path.exists(path):
+                continue
+            with open(path, errors="replace") as handle:
+                for line in handle:
+                    match = FIGURE.match(line)
+                    if not match:
+                        continue
+                    try:
+                        number = float(match.group(2))
+                    except ValueError:
+                        continue
+                    values.setdefault(match.group(1), []).append((number, match.group(2)))
+
+    # a figure printed more than once is shown as its range
     figures = {}
+    for name, printed in values.items():
+        numbers = [number for number, _ in printed]
+        if min(numbers) == max(numbers):
+            figures[name] = printed[0][1]
+        else:
+            figures[name] = f"{min(numbers):.5g}..{max(numbers):.5g}"
+    return figures
+
+
+def read_rows(text):
     rows = {}
     for line in text.splitlines():
-        line = line.strip()
-        if line.startswith(f"{bench} ") and ": " in line and "=" in line:
-            for item in line.split(": ", 1)[1].split(", "):
-                match = FIGURE.match(item.strip())
-                if match:
-                    figures[match.group(1)] = match.group(2)
-        match = ROW.match(line)
+        match = ROW.match(line.strip())
         if match:
             rows[match.group(1)] = match.group(2)
-    return figures, rows
+    return rows
 
 
 def run_one(signoff, crossing, bench, count, total):
@@ -83,13 +107,14 @@ def run_one(signoff, crossing, bench, count, total):
     seconds = time.time() - started
     with open(os.path.join(ROOT, log)) as handle:
         text = handle.read()
-    figures, rows = parse_output(bench, text)
+    figures = read_figures(folder, bench)
+    rows = read_rows(text)
     say(f"[{count}/{total}] {bench} at {name} done in {seconds:.0f} s, "
         f"exit {result.returncode}, {len(figures)} figures")
     return {
         "crossing": name, "bench": bench, "command": " ".join(command),
         "exit": result.returncode, "seconds": round(seconds, 1), "figures": figures,
-        "rows": rows, "tail": text.strip().splitlines()[-6:], "log": log,
+        "rows": rows, "tail": text.strip().splitlines()[-6:], "folder": folder, "log": log,
     }
 
 
@@ -257,6 +282,9 @@ def main():
     if arguments.report_only:
         with open(os.path.join(ROOT, RUN_FOLDER, RECORD)) as handle:
             record = json.load(handle)
+        for run in record["runs"]:
+            folder = run.get("folder") or os.path.join(RUN_FOLDER, run["crossing"], run["bench"])
+            run["figures"] = read_figures(folder, run["bench"])
     else:
         record = run_all(arguments.signoff, arguments.workers)
 
