@@ -11,7 +11,7 @@ PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all phases check-phases unit layout images convert mismatch test clean
+.PHONY: all phases check-phases unit layout images convert mismatch crossings test clean
 
 all: phases layout
 
@@ -56,6 +56,10 @@ MISMATCH_JOBS ?= 5
 mismatch: layout
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner tt --samples 5 -j $(MISMATCH_JOBS) --out build/mismatch/tt
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner ss_cold --samples 5 -j $(MISMATCH_JOBS) --out build/mismatch/ss_cold
+
+# each block's shortest bench at the crossings the signed corners leave out
+crossings: layout
+	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF) --output doc/crossings.rst
 
 test: check-phases unit layout
 	@mkdir -p build
