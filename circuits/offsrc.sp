@@ -37,9 +37,8 @@ x2 d g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 .ends offsrc_punits
 
 * Core with every loop open between a pair of ports
-.subckt offsrc_core vdd vss vbn vbp pd pdb bus_n bus_p iso_n iso_nb iso_p iso_pb iso_d iso_db
-+ isi_n isi_nb isi_p isi_pb isi_d isi_db
-+ ndx ndxa ndo ng cpx cpxa pdx pdxa pdo pg sox soxa six sixa
+.subckt offsrc_core vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
++ iso_r iso_rb ndx ndxa ndo ng cpx cpxa pdx pdxa pdo pg sox soxa
 
 * Feed, five vbp units
 xf1 ndo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp device
@@ -68,33 +67,21 @@ xpdr vdd vss pdo pdx pdxa pdc vbn vdd offsrc_preg
 cpg pg vss 15f $ wire load estimate
 xpgc pg vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, slows the diode loop below the x node pole
 
-* Ib sink, six N units
-xsiu1 six ng vss offsrc_nunits
-xsiu2 six ng vss offsrc_nunits
-xsiu3 six ng vss offsrc_nunits
-xsir vdd vss si six sixa sic vbp pd offsrc_nreg
-xsin si bus_n isi_n isi_nb vdd vss offsrc_tg
-xsip si bus_p isi_p isi_pb vdd vss offsrc_tg
-xsid si sid isi_d isi_db vdd vss offsrc_tg
-* An N follower from vdd is used as the dump rather than a P diode, so that the
-* idle dump node stays well below vdd and the off P switch does not leak.
-xsidd vdd vdd sid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ N memory device
-
 * Ib source, six P units
 xsou1 sox pg vdd offsrc_punits
 xsou2 sox pg vdd offsrc_punits
 xsou3 sox pg vdd offsrc_punits
-xsor vdd vss so sox soxa soc vbn pdb offsrc_preg
+xsrg vdd vss so sox soxa soc vbn pdb offsrc_preg
 xson so bus_n iso_n iso_nb vdd vss offsrc_tg
 xsop so bus_p iso_p iso_pb vdd vss offsrc_tg
+xsor so ibr iso_r iso_rb vdd vss offsrc_tg
 xsod so sod iso_d iso_db vdd vss offsrc_tg
 xsodd sod sod vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump, N memory device
 .ends offsrc_core
 
-.subckt offsrc vdd vss vbn vbp pd pdb bus_n bus_p iso_n iso_nb iso_p iso_pb iso_d iso_db
-+ isi_n isi_nb isi_p isi_pb isi_d isi_db
-xcore vdd vss vbn vbp pd pdb bus_n bus_p iso_n iso_nb iso_p iso_pb iso_d iso_db
-+ isi_n isi_nb isi_p isi_pb isi_d isi_db
-+ ndx ndx ng ng cpx cpx pdx pdx pg pg sox sox six six
+.subckt offsrc vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
++ iso_r iso_rb
+xcore vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
++ iso_r iso_rb ndx ndx ng ng cpx cpx pdx pdx pg pg sox sox
 + offsrc_core
 .ends offsrc

@@ -55,9 +55,8 @@ xcap g vdd sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF memory
 .ends refsrc_pcore
 
 * Core with every loop open between a pair of ports
-.subckt refsrc_core vdd vss iref pd pdb vbn vbp idump vth_n25 vth_n35 vth_p25 vth_p35
-+ bus_n bus_p rso_n rso_nb rso_p rso_pb rso_d rso_db rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db
-+ ia co cg pdx pdxa pdo pg nfx nfxa ndx ndxa ndo ng sox soxa six sixa
+.subckt refsrc_core vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
++ hold holdb rf1 rf1b md ia co cg pdx pdxa pdo pg nfx nfxa ndx ndxa ndo ng
 + fn25x fn25xa fn35x fn35xa fp25x fp25xa fp35x fp35xa
 + rn25x rn25xa rn25g rn35x rn35xa rn35g rp25x rp25xa rp25g rp35x rp35xa rp35g
 
@@ -68,26 +67,53 @@ xcap g vdd sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF memory
 xclamp vdd vdd iref vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reference for the pin voltage, vdd/9
-xrtop vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrbot vref vss vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrtop vdd vpin vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrbot vpin vss vss sky130_fd_pr__res_high_po w=0.35 l=49
+xvpinc vpin vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, quiets the reference that the calibrated cells share
 
 * Master amplifier, biased through its own resistor so that it cannot rest at zero
 xrt1 vdd t1 vss sky130_fd_pr__res_high_po w=0.35 l=110 $ about 10 uA tail
 xa1 oa1 ia t1 t1 sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low source voltage
-xb1 mg vref t1 t1 sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xb1 oa vpin t1 t1 sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xla1 oa1 oa1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ master unit, output sits at vgs of the master
-xlb1 mg oa1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcc mg ccz sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF Miller capacitor
-xrz ccz iref vss sky130_fd_pr__res_high_po w=0.35 l=5 $ zero resistor
+xlb1 oa oa1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The Miller capacitor sits on the amplifier side of the hold switch and returns to the
+* master drain, so that neither the pin nor the capacitor moves the held gate.
+xcc oa ccz sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ 1.5 pF Miller capacitor
+xrz ccz md vss sky130_fd_pr__res_high_po w=0.35 l=5 $ zero resistor
+
+* Master hold switch and half-size dummies
+* Opens first and closes last around the refresh of an Iref sink cell; its charge moves
+* the biases only while the pin is taken, and the closed loop removes it.
+xhsn oa holdb mg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.2 kOhm, pole with the gates far above the loop
+xhsp oa hold mg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhdn mg hold mg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhdp mg holdb mg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Master, 20 uA at the pin
-xm1 iref mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5 uA unit
-xm2 iref mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm3 iref mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm4 iref mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1 md mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5 uA unit
+xm2 md mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm3 md mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm4 md mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpin iref rf1b md vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 mV at 20 uA and 0.2 V
 cmg mg vss 10f $ wire load estimate
 
-* Transfer mirror, drain held at the pin voltage
+* Stand-in while the pin is taken
+* Five P units feed the drain in place of the pin, and a sixth master unit on the
+* amplifier takes the excess, so the amplifier keeps the drain at its own voltage and
+* its output near the held gate. Out of hold the feed runs into a dump.
+xsf1 sfx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ P unit, 25 uA with the others
+xsf2 sfx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsf3 sfx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsf4 sfx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsf5 sfx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsfm sfx md rf1 rf1b vdd vss refsrc_tg
+xsfd sfx sfd rf1b rf1 vdd vss refsrc_tg
+xsfdd sfd sfd vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump, N memory device
+xms msd oa vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ master unit, 5 uA at the held gate voltage
+xmsw msd rf1 md vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Transfer mirror, drain held at the master drain voltage
 xt1 da mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ master unit
 xt2 da mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xt3 da mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -97,77 +123,77 @@ xtc2 pdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 xtc3 pdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtc4 pdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Transfer amplifier, da against the pin
+* Transfer amplifier, da against the master drain
 xrt2 vdd t2 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ about 10 uA tail
-xa2 oa2 iref t2 t2 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular vt lifts t2 above the cascode gate
+xa2 oa2 md t2 t2 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular vt lifts t2 above the cascode gate
 xb2 co da t2 t2 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xla2 oa2 oa2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode near the cascode gate voltage
 xlb2 co oa2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Internal vbp, 20 uA into ten units
+* Always-on vbp, 20 uA into ten units, also for the calibrated cells
 * Ten units rather than one give the port a low impedance, so that it settles within
 * the recovery time after its load has been held at vdd in power-down.
 xb3 db mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xb4 db mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xb5 db mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xb6 db mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xbc1 vbpi cg db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbc2 vbpi cg db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbc3 vbpi cg db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbc4 vbpi cg db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvp1 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp device
-xvp2 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvp3 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvp4 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvp5 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvp6 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvp7 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvp8 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvp9 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvp10 vbpi vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvpc vbpi vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, limits the step when the port reconnects
+xbc1 vbpa cg db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbc2 vbpa cg db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbc3 vbpa cg db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbc4 vbpa cg db vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvp1 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp device
+xvp2 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvp3 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvp4 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvp5 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvp6 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvp7 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvp8 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvp9 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvp10 vbpa vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvpc vbpa vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, limits the step when the port reconnects
 
-* Internal vbn, 20 uA into ten units
-xvf1 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvf2 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvf3 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvf4 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvf5 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvf6 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvf7 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvf8 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvf9 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvf10 vbni vbpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvn1 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn device
-xvn2 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvn3 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvn4 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvn5 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvn6 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvn7 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvn8 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvn9 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvn10 vbni vbni vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvnc vbni vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+* Always-on vbn, 20 uA into ten units
+xvf1 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvf2 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvf3 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvf4 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvf5 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvf6 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvf7 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvf8 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvf9 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvf10 vbna vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn1 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn device
+xvn2 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn3 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn4 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn5 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn6 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn7 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn8 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn9 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvn10 vbna vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvnc vbna vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 
 * Bias ports, forced off in power-down
-xgp vbpi vbp pdb pd vdd vss refsrc_tg
+xgp vbpa vbp pdb pd vdd vss refsrc_tg
 xup vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgn vbni vbn pdb pd vdd vss refsrc_tg
+xgn vbna vbn pdb pd vdd vss refsrc_tg
 xdn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P mirror input, a regulated cascode in its sampling state
 xpdu pdx pg vdd refsrc_punits
-xpdr vdd vss pdo pdx pdxa pdc vbni vdd refsrc_preg
+xpdr vdd vss pdo pdx pdxa pdc vbna vdd refsrc_preg
 cpg pg vss 20f $ wire load estimate
 
 * Feed of the N mirror input
 xnfu nfx pg vdd refsrc_punits
-xnfr vdd vss ndo nfx nfxa nfc vbni vdd refsrc_preg
+xnfr vdd vss ndo nfx nfxa nfc vbna vdd refsrc_preg
 
 * N mirror input
 xndu ndx ng vss refsrc_nunits
-xndr vdd vss ndo ndx ndxa ndc vbpi vss refsrc_nreg
+xndr vdd vss ndo ndx ndxa ndc vbpa vss refsrc_nreg
 cng ng vss 20f $ wire load estimate
 
 * Input dump source, 10 uA, always on
@@ -175,48 +201,29 @@ xid1 idx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 xid2 idx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xidc idump pdc idx vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of MP2, so idx sits at pdx
 
-* Iref source
-xsou sox pg vdd refsrc_punits
-xsor vdd vss so sox soxa soc vbni pdb refsrc_preg
-xson so bus_n rso_n rso_nb vdd vss refsrc_tg
-xsop so bus_p rso_p rso_pb vdd vss refsrc_tg
-xsod so sod rso_d rso_db vdd vss refsrc_tg
-xsodd sod sod vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump, N memory device
-
-* Iref sink
-xsiu six ng vss refsrc_nunits
-xsir vdd vss si six sixa sic vbpi pd refsrc_nreg
-xsin si bus_n rsi_n rsi_nb vdd vss refsrc_tg
-xsip si bus_p rsi_p rsi_pb vdd vss refsrc_tg
-xsid si sid rsi_d rsi_db vdd vss refsrc_tg
-* An N follower from vdd is used as the dump rather than a P diode. An idle P diode
-* rises to within a few tens of mV of vdd, where the off P switch leaks about 0.1 uA
-* into the sink at ff_hot.
-xsidd vdd vdd sid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ N memory device
-
 * 25 uA feed of the N replica
 xf25u fn25x pg vdd refsrc_punits
 xf25a fn25x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xf25r vdd vss vth_n25 fn25x fn25xa fn25c vbni pdb refsrc_preg
+xf25r vdd vss vth_n25 fn25x fn25xa fn25c vbna pdb refsrc_preg
 
 * 35 uA feed of the N replica
 xf35u fn35x pg vdd refsrc_punits
 xf35a fn35x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xf35b fn35x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xf35c fn35x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xf35r vdd vss vth_n35 fn35x fn35xa fn35c vbni pdb refsrc_preg
+xf35r vdd vss vth_n35 fn35x fn35xa fn35c vbna pdb refsrc_preg
 
 * 25 uA sink of the P replica
 xg25u fp25x ng vss refsrc_nunits
 xg25a fp25x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg25r vdd vss vth_p25 fp25x fp25xa fp25c vbpi pd refsrc_nreg
+xg25r vdd vss vth_p25 fp25x fp25xa fp25c vbpa pd refsrc_nreg
 
 * 35 uA sink of the P replica
 xg35u fp35x ng vss refsrc_nunits
 xg35a fp35x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xg35b fp35x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xg35c fp35x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg35r vdd vss vth_p35 fp35x fp35xa fp35c vbpi pd refsrc_nreg
+xg35r vdd vss vth_p35 fp35x fp35xa fp35c vbpa pd refsrc_nreg
 
 * Threshold replicas
 xrn25 vdd vss vth_n25 rn25x rn25xa rn25c rn25g vbp pd refsrc_ncore
@@ -225,11 +232,10 @@ xrp25 vdd vss vth_p25 rp25x rp25xa rp25c rp25g vbn pdb refsrc_pcore
 xrp35 vdd vss vth_p35 rp35x rp35xa rp35c rp35g vbn pdb refsrc_pcore
 .ends refsrc_core
 
-.subckt refsrc vdd vss iref pd pdb vbn vbp idump vth_n25 vth_n35 vth_p25 vth_p35
-+ bus_n bus_p rso_n rso_nb rso_p rso_pb rso_d rso_db rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db
-xcore vdd vss iref pd pdb vbn vbp idump vth_n25 vth_n35 vth_p25 vth_p35
-+ bus_n bus_p rso_n rso_nb rso_p rso_pb rso_d rso_db rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db
-+ iref cg cg pdx pdx pg pg nfx nfx ndx ndx ng ng sox sox six six
+.subckt refsrc vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
++ hold holdb rf1 rf1b
+xcore vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
++ hold holdb rf1 rf1b md md cg cg pdx pdx pg pg nfx nfx ndx ndx ng ng
 + fn25x fn25x fn35x fn35x fp25x fp25x fp35x fp35x
 + rn25x rn25x vth_n25 rn35x rn35x vth_n35 rp25x rp25x vth_p25 rp35x rp35x vth_p35
 + refsrc_core

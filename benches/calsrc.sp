@@ -1,0 +1,159 @@
+calsrc refresh of one word, then each held current against its reference
+.include ../circuits/refsrc.sp
+.include ../circuits/offsrc.sp
+.include ../circuits/calsrc.sp
+
+vdd vdd 0 {vdd}
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+
+* Control driver, a kit buffer and inverter as in the top level
+.subckt drive in out outb vdd vss
+xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
+xinv in vss vss vdd vdd outb sky130_fd_sc_hd__inv_2
+.ends drive
+
+* Bench reference, 20 uA with its source impedance
+iref 0 irefs dc 20u
+riref irefs 0 20meg
+ciref irefs 0 0.5p
+vpin irefs iref 0
+
+* Bus voltages, the calibrated cells and offsrc each on buses of their own
+vcbn cbns 0 {vdd/2}
+rcbn cbns cbus_n 10
+vcbp cbps 0 {vdd/2}
+rcbp cbps cbus_p 10
+vobn obns 0 {vdd/2}
+robn obns obus_n 10
+vobp obps 0 {vdd/2}
+robp obps obus_p 10
+
+* Input dump diode of copier_n
+xidump idump idump 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Blocks under test; cells a serve the first word and are never refreshed
+xref vdd 0 iref 0 vdd vbn vbp vbpa vbna vrefpin idump vth_n25 vth_n35 vth_p25 vth_p35
++ hold holdb rf1 rf1b refsrc
+xoff vdd 0 vbn vbp 0 vdd obus_n obus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
++ iso_r iso_rb offsrc
+xcal vdd 0 vbpa vbna vrefpin iref ibr cbus_n cbus_p word wordb rf1 rf1b rf2 rf2b rf3 rf3b
++ 0 vdd sink_gb sink_gbb 0 vdd src_gb src_gbb 0 vdd ib_gb ib_gbb
++ 0 vdd rso_p rso_pb rso_d rso_db rsi_n rsi_nb 0 vdd rsi_d rsi_db isi_n isi_nb 0 vdd isi_d isi_db
++ calsrc
+
+* Phases, periods of 250 ns from 500 ns
+* Refresh in periods 5 to 10 with cells b idle, word toggle in period 20, then cells b
+* on the buses: Iref sink and source in periods 21 and 22, Ib sink in 23 and 24, the
+* Iref pair again in 25 and 26 for droop. The Ib source is on obus_p but in 9 and 10.
+vhold hold_src 0 dc 0 pwl(0n 0 1500n 0 1501n {vdd} 2007n {vdd} 2008n 0)
+vrf1 rf1_src 0 dc 0 pwl(0n 0 1503n 0 1504n {vdd} 2003n {vdd} 2004n 0)
+vsink_gb sink_gb_src 0 dc 0 pwl(0n 0 1507n 0 1508n {vdd} 2000n {vdd} 2001n 0)
+vrf2 rf2_src 0 dc 0 pwl(0n 0 2007n 0 2008n {vdd} 2503n {vdd} 2504n 0)
+vsrc_gb src_gb_src 0 dc 0 pwl(0n 0 2007n 0 2008n {vdd} 2500n {vdd} 2501n 0)
+vrf3 rf3_src 0 dc 0 pwl(0n 0 2507n 0 2508n {vdd} 3003n {vdd} 3004n 0)
+vib_gb ib_gb_src 0 dc 0 pwl(0n 0 2507n 0 2508n {vdd} 3000n {vdd} 3001n 0)
+viso_r iso_r_src 0 dc 0 pwl(0n 0 2507n 0 2508n {vdd} 3003n {vdd} 3004n 0)
+vrsi_n rsi_n_src 0 dc 0 pwl(0n 0 5507n 0 5508n {vdd} 6003n {vdd} 6004n 0 6507n 0 6508n {vdd} 7000n {vdd} 7001n 0)
+vrso_p rso_p_src 0 dc 0 pwl(0n 0 5507n 0 5508n {vdd} 6003n {vdd} 6004n 0 6507n 0 6508n {vdd} 7000n {vdd} 7001n 0)
+visi_n isi_n_src 0 dc 0 pwl(0n 0 6007n 0 6008n {vdd} 6503n {vdd} 6504n 0)
+viso_p iso_p_src 0 dc {vdd} pwl(0n {vdd} 2503n {vdd} 2504n 0 3007n 0 3008n {vdd})
+viso_d iso_d_src 0 dc 0 pwl(0n 0 2503n 0 2504n {vdd} 2507n {vdd} 2508n 0 3003n 0 3004n {vdd} 3007n {vdd} 3008n 0)
+vword word_src 0 dc {vdd} pwl(0n {vdd} 5253n {vdd} 5254n 0)
+vrsi_d rsi_d_src 0 dc {vdd} pwl(0n {vdd} 5503n {vdd} 5504n 0 6007n 0 6008n {vdd} 6503n {vdd} 6504n 0)
+vrso_d rso_d_src 0 dc {vdd} pwl(0n {vdd} 5503n {vdd} 5504n 0 6007n 0 6008n {vdd} 6503n {vdd} 6504n 0)
+visi_d isi_d_src 0 dc {vdd} pwl(0n {vdd} 6003n {vdd} 6004n 0 6507n 0 6508n {vdd})
+rhold hold_src hold_in 100
+xhold hold_in hold holdb vdd 0 drive
+rrf1 rf1_src rf1_in 100
+xrf1 rf1_in rf1 rf1b vdd 0 drive
+rsink_gb sink_gb_src sink_gb_in 100
+xsink_gb sink_gb_in sink_gb sink_gbb vdd 0 drive
+rrf2 rf2_src rf2_in 100
+xrf2 rf2_in rf2 rf2b vdd 0 drive
+rsrc_gb src_gb_src src_gb_in 100
+xsrc_gb src_gb_in src_gb src_gbb vdd 0 drive
+rrf3 rf3_src rf3_in 100
+xrf3 rf3_in rf3 rf3b vdd 0 drive
+rib_gb ib_gb_src ib_gb_in 100
+xib_gb ib_gb_in ib_gb ib_gbb vdd 0 drive
+riso_r iso_r_src iso_r_in 100
+xiso_r iso_r_in iso_r iso_rb vdd 0 drive
+rrsi_n rsi_n_src rsi_n_in 100
+xrsi_n rsi_n_in rsi_n rsi_nb vdd 0 drive
+rrso_p rso_p_src rso_p_in 100
+xrso_p rso_p_in rso_p rso_pb vdd 0 drive
+risi_n isi_n_src isi_n_in 100
+xisi_n isi_n_in isi_n isi_nb vdd 0 drive
+riso_p iso_p_src iso_p_in 100
+xiso_p iso_p_in iso_p iso_pb vdd 0 drive
+riso_d iso_d_src iso_d_in 100
+xiso_d iso_d_in iso_d iso_db vdd 0 drive
+rword word_src word_in 100
+xword word_in word wordb vdd 0 drive
+rrsi_d rsi_d_src rsi_d_in 100
+xrsi_d rsi_d_in rsi_d rsi_db vdd 0 drive
+rrso_d rso_d_src rso_d_in 100
+xrso_d rso_d_in rso_d rso_db vdd 0 drive
+risi_d isi_d_src isi_d_in 100
+xisi_d isi_d_in isi_d isi_db vdd 0 drive
+
+.control
+set num_threads=1
+
+* Gear steps of at most 0.5 ns, as in the copier benches
+option method=gear
+save i(vcbn) i(vcbp) i(vobp) v(iref)
+tran 0.5n 7000n 0 0.5n
+
+* Read each figure once; a failed measure leaves its sentinel
+let ok = 1
+foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3
+  let $name = -1
+end
+meas tran ib4 find i(vobp) at=1498n
+meas tran ib7 find i(vobp) at=2248n
+meas tran ib9 find i(vobp) at=2498n
+meas tran pin avg v(iref) from=1900n to=1998n
+meas tran sink1 find i(vcbn) at=5998n
+meas tran source1 find i(vcbp) at=5998n
+meas tran ibsink find i(vcbn) at=6498n
+meas tran ibsource find i(vobp) at=6498n
+meas tran sink3 find i(vcbn) at=6998n
+meas tran source3 find i(vcbp) at=6998n
+foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3
+  if $name = -1
+    echo "measure $name failed"
+    let ok = 0
+  end
+end
+
+if ok = 1
+  let isink = -sink1
+  let isource = source1
+  let ibsnk = -ibsink
+  let sink_error = 100*(isink - 20u)/20u
+  let source_error = 100*(isource - isink)/20u
+  let ib_error = (ibsnk - ibsource)*1e9
+  let ib_abs = ibsource*1e6
+  let ib_abs_error = (ibsource - 30u)*1e6
+  let master7 = 100*(ib7 - ib4)/ib4
+  let master9 = 100*(ib9 - ib4)/ib4
+  * Scale the change over four periods to the longest hold, 37 periods
+  let droop_sink = abs(sink3 - sink1)*1e9*37/4
+  let droop_source = abs(source3 - source1)*1e9*37/4
+  let droop = droop_sink
+  if droop_source > droop
+    let droop = droop_source
+  end
+  echo "iref_sink_error_pct = $&sink_error"
+  echo "iref_source_error_pct = $&source_error"
+  echo "ib_sink_error_na = $&ib_error"
+  echo "ib_source_ua = $&ib_abs"
+  echo "ib_source_error_ua = $&ib_abs_error"
+  echo "iref_pin_refresh_v = $&pin"
+  echo "master_p7_pct = $&master7"
+  echo "master_p9_pct = $&master9"
+  echo "droop_na = $&droop"
+end
+.endc
+.end
