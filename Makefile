@@ -26,10 +26,10 @@ build/gds/%.gds: layout/%.tcl
 phases:
 	$(PYTHON) scripts/phases.py copier_n --start-ns 250 --output benches/phases/copier_n.inc
 	$(PYTHON) scripts/phases.py copier_p --start-ns 250 --output benches/phases/copier_p.inc
-	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10 --output benches/phases/adc10.inc
-	$(PYTHON) scripts/phases.py words --modes 6,6,6,6,6 --output benches/phases/adc6.inc
-	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10 --period-ns 125 --start-ns 2000 --output benches/phases/adc10_8mhz.inc
-	$(PYTHON) scripts/phases.py words --modes 10,10,6,6 --inputs 0.95,39.05,0.95,39.05 --output benches/phases/adc_power.inc
+	$(PYTHON) scripts/phases.py words --modes 6,10,10,10,10,10,6,10 --inputs 20.30,0.95,10.30,20.30,30.30,39.05,20.30,39.05 --output benches/phases/adc10.inc
+	$(PYTHON) scripts/phases.py words --modes 6,6,6,6,6,6 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --output benches/phases/adc6.inc
+	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10,10 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --period-ns 125 --start-ns 2000 --output benches/phases/adc10_8mhz.inc
+	$(PYTHON) scripts/phases.py words --modes 10,10,10,6,6 --inputs 20.30,0.95,39.05,0.95,39.05 --output benches/phases/adc_power.inc
 
 # regenerate and compare with the committed files
 check-phases: phases

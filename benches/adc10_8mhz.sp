@@ -2,7 +2,7 @@
 .include ../circuits/cuscycleadc.sp
 .include phases/adc10_8mhz.inc
 
-* supply ramp, then the first word right after power-up
+* supply ramp, then the calibration word right after power-up
 vdd vdd 0 pwl(0 0 200n {vdd})
 vss vss 0 0
 
@@ -17,7 +17,7 @@ cin iin_node 0 1p
 vmi iin_node iin 0
 
 xadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
-+ dp dq cuscycleadc
++ rf1 rf2 rf3 word dp dq cuscycleadc
 
 * controller input load estimate
 cdp dp vss 5f
@@ -31,13 +31,13 @@ cdq dq vss 5f
 set num_threads=1
 rusage time
 save v(dp) v(dq) v(vdd) v(iin) v(xadc.bus_n) v(xadc.bus_p)
-tran 20n 14.75u
+tran 20n 17.25u
 rusage totiter
 wrdata decisions.txt v(dp) v(dq) v(vdd)
 
-* input pin step at the cycle 0 sample of the first word
-meas tran pin_dump find v(iin) at=1990n
-meas tran pin_sample find v(iin) at=2240n
+* input pin step at the cycle 0 sample of the first judged word
+meas tran pin_dump find v(iin) at=4490n
+meas tran pin_sample find v(iin) at=4740n
 let pin_step = abs(pin_sample - pin_dump)*1e3
 echo "input_pin_step_mv = $&pin_step"
 .endc

@@ -2,7 +2,7 @@
 .include ../circuits/cuscycleadc.sp
 .include phases/adc_power.inc
 
-* supply ramp; only this source counts towards power
+* supply ramp and a calibration word; only this source counts towards power
 vdd vdd 0 pwl(0 0 200n {vdd})
 vss vss 0 0
 
@@ -17,7 +17,7 @@ cin iin_node 0 1p
 vmi iin_node iin 0
 
 xadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
-+ dp dq cuscycleadc
++ rf1 rf2 rf3 word dp dq cuscycleadc
 
 * controller input load estimate
 cdp dp vss 5f
@@ -31,15 +31,15 @@ cdq dq vss 5f
 set num_threads=1
 rusage time
 save i(vdd) v(vdd) v(dp) v(dq)
-tran 20n 22.5u
+tran 20n 27.5u
 rusage totiter
 
-* average supply current of each word, 5 us from its first clock edge
+* average supply current of each word after the calibration word, 5 us from its first clock edge
 let supply = v(vdd)[length(v(vdd)) - 1]
-meas tran current10_low avg i(vdd) from=2u to=7u
-meas tran current10_high avg i(vdd) from=7u to=12u
-meas tran current6_low avg i(vdd) from=12u to=17u
-meas tran current6_high avg i(vdd) from=17u to=22u
+meas tran current10_low avg i(vdd) from=7u to=12u
+meas tran current10_high avg i(vdd) from=12u to=17u
+meas tran current6_low avg i(vdd) from=17u to=22u
+meas tran current6_high avg i(vdd) from=22u to=27u
 
 * supply current flows out of the source's positive node
 let power10_low = -current10_low*supply*1e3

@@ -5,6 +5,8 @@ vdd vdd 0 {vdd}
 
 * Coarse phases from 50 ns, period 250 ns, 1 ns edges through 100 Ohm
 * The run starts in period 20 of an earlier 10-bit word and ends in period 1 of the next.
+* word falls at the start of period 20, so the 10-bit word refreshes cells b and the
+* 6-bit word cells a.
 vsmp_n1 smp_n1_src 0 pwl(
 + 0n {vdd} 300n {vdd} 301n 0 1050n 0 1051n {vdd} 1300n {vdd}
 + 1301n 0 2050n 0 2051n {vdd} 2300n {vdd} 2301n 0 3050n 0
@@ -90,6 +92,25 @@ vpd pd_src 0 pwl(
 + 0n 0 7800n 0 7801n {vdd} 9800n {vdd} 9801n 0
 + )
 rpd pd_src pd 100
+vrf1 rf1_src 0 pwl(
++ 0n 0 1050n 0 1051n {vdd} 1550n {vdd} 1551n 0 6050n 0
++ 6051n {vdd} 6550n {vdd} 6551n 0
++ )
+rrf1 rf1_src rf1 100
+vrf2 rf2_src 0 pwl(
++ 0n 0 1550n 0 1551n {vdd} 2050n {vdd} 2051n 0 6550n 0
++ 6551n {vdd} 7050n {vdd} 7051n 0
++ )
+rrf2 rf2_src rf2 100
+vrf3 rf3_src 0 pwl(
++ 0n 0 2050n 0 2051n {vdd} 2550n {vdd} 2551n 0 7050n 0
++ 7051n {vdd} 7550n {vdd} 7551n 0
++ )
+rrf3 rf3_src rf3 100
+vword word_src 0 pwl(
++ 0n {vdd} 4800n {vdd} 4801n 0 9800n 0 9801n {vdd}
++ )
+rword word_src word 100
 vcmp cmp_src 0 pwl(
 + 0n 0 50n 0 51n {vdd} 175n {vdd} 176n 0 550n 0
 + 551n {vdd} 675n {vdd} 676n 0 1050n 0 1051n {vdd} 1175n {vdd}
@@ -128,12 +149,16 @@ vq_lo q_lo_src 0 pwl(
 + )
 rq_lo q_lo_src q_lo 100
 
-xglue vdd 0 smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd q_hi q_lo
+xglue vdd 0 smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
++ rf1 rf2 rf3 word q_hi q_lo
 + dp dq n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b
 + n_o2 n_o2b n_d2 n_d2b n_in n_inb n_id n_idb p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b
 + p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2 p_o2b p_d2 p_d2b iso_n iso_nb iso_p iso_pb
-+ iso_d iso_db isi_n isi_nb isi_p isi_pb isi_d isi_db rso_n rso_nb rso_p rso_pb rso_d rso_db
-+ rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db side sideb trk trkb pdq pdqb glue
++ iso_d iso_db iso_r iso_rb isi_n isi_nb isi_p isi_pb isi_d isi_db
++ rso_n rso_nb rso_p rso_pb rso_d rso_db rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db
++ c_rf1 c_rf1b c_rf2 c_rf2b c_rf3 c_rf3b c_word c_wordb sink_ga sink_gab sink_gb sink_gbb
++ src_ga src_gab src_gb src_gbb ib_ga ib_gab ib_gb ib_gbb hold holdb
++ side sideb trk trkb pdq pdqb glue
 
 * 30 fF on each output, the estimated load of the transmission-gate gates and wire
 cdp dp 0 30f
@@ -180,6 +205,8 @@ ciso_p iso_p 0 30f
 ciso_pb iso_pb 0 30f
 ciso_d iso_d 0 30f
 ciso_db iso_db 0 30f
+ciso_r iso_r 0 30f
+ciso_rb iso_rb 0 30f
 cisi_n isi_n 0 30f
 cisi_nb isi_nb 0 30f
 cisi_p isi_p 0 30f
@@ -198,6 +225,28 @@ crsi_p rsi_p 0 30f
 crsi_pb rsi_pb 0 30f
 crsi_d rsi_d 0 30f
 crsi_db rsi_db 0 30f
+cc_rf1 c_rf1 0 70f $ master pin and stand-in switches on the same control
+cc_rf1b c_rf1b 0 70f
+cc_rf2 c_rf2 0 60f
+cc_rf2b c_rf2b 0 60f
+cc_rf3 c_rf3 0 30f
+cc_rf3b c_rf3b 0 30f
+csink_ga sink_ga 0 30f
+csink_gab sink_gab 0 30f
+csink_gb sink_gb 0 30f
+csink_gbb sink_gbb 0 30f
+csrc_ga src_ga 0 30f
+csrc_gab src_gab 0 30f
+csrc_gb src_gb 0 30f
+csrc_gbb src_gbb 0 30f
+cib_ga ib_ga 0 30f
+cib_gab ib_gab 0 30f
+cib_gb ib_gb 0 30f
+cib_gbb ib_gbb 0 30f
+chold hold 0 30f
+choldb holdb 0 30f
+cc_word c_word 0 250f $ the twelve cell select gates of calsrc
+cc_wordb c_wordb 0 250f
 cside side 0 30f
 csideb sideb 0 30f
 ctrk trk 0 30f
@@ -218,7 +267,10 @@ cpdqb pdqb 0 30f
 + v(iso_nb) v(iso_p) v(iso_pb) v(iso_d) v(iso_db) v(isi_n) v(isi_nb) v(isi_p) v(isi_pb)
 + v(isi_d) v(isi_db) v(rso_n) v(rso_nb) v(rso_p) v(rso_pb) v(rso_d) v(rso_db) v(rsi_n)
 + v(rsi_nb) v(rsi_p) v(rsi_pb) v(rsi_d) v(rsi_db) v(side) v(sideb) v(trk) v(trkb) v(pdq)
-+ v(pdqb) v(xglue.clk_reg)
++ v(pdqb) v(xglue.clk_reg) v(rf1) v(rf2) v(rf3) v(word) v(iso_r) v(iso_rb) v(c_rf1) v(c_rf1b)
++ v(c_rf2) v(c_rf2b) v(c_rf3) v(c_rf3b) v(c_word) v(c_wordb) v(sink_ga) v(sink_gab) v(sink_gb)
++ v(sink_gbb) v(src_ga) v(src_gab) v(src_gb) v(src_gbb) v(ib_ga) v(ib_gab) v(ib_gb) v(ib_gbb)
++ v(hold) v(holdb)
 
 .control
 set num_threads=1
@@ -228,6 +280,6 @@ tran 0.1n 10.15u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata edges.dat v(vdd) v(smp_n1) v(smp_n2) v(smp_p1) v(smp_p2) v(out_n) v(out_p) v(pre_n) v(pre_p) v(first) v(odd) v(cmp) v(pd) v(q_hi) v(q_lo) v(dp) v(dq) v(n_g1) v(n_g1b) v(n_s1) v(n_s1b) v(n_o1) v(n_o1b) v(n_d1) v(n_d1b) v(n_g2) v(n_g2b) v(n_s2) v(n_s2b) v(n_o2) v(n_o2b) v(n_d2) v(n_d2b) v(n_in) v(n_inb) v(n_id) v(n_idb) v(p_g1) v(p_g1b) v(p_s1) v(p_s1b) v(p_o1) v(p_o1b) v(p_d1) v(p_d1b) v(p_g2) v(p_g2b) v(p_s2) v(p_s2b) v(p_o2) v(p_o2b) v(p_d2) v(p_d2b) v(iso_n) v(iso_nb) v(iso_p) v(iso_pb) v(iso_d) v(iso_db) v(isi_n) v(isi_nb) v(isi_p) v(isi_pb) v(isi_d) v(isi_db) v(rso_n) v(rso_nb) v(rso_p) v(rso_pb) v(rso_d) v(rso_db) v(rsi_n) v(rsi_nb) v(rsi_p) v(rsi_pb) v(rsi_d) v(rsi_db) v(side) v(sideb) v(trk) v(trkb) v(pdq) v(pdqb) v(xglue.clk_reg)
+wrdata edges.dat v(vdd) v(smp_n1) v(smp_n2) v(smp_p1) v(smp_p2) v(out_n) v(out_p) v(pre_n) v(pre_p) v(first) v(odd) v(cmp) v(pd) v(q_hi) v(q_lo) v(dp) v(dq) v(n_g1) v(n_g1b) v(n_s1) v(n_s1b) v(n_o1) v(n_o1b) v(n_d1) v(n_d1b) v(n_g2) v(n_g2b) v(n_s2) v(n_s2b) v(n_o2) v(n_o2b) v(n_d2) v(n_d2b) v(n_in) v(n_inb) v(n_id) v(n_idb) v(p_g1) v(p_g1b) v(p_s1) v(p_s1b) v(p_o1) v(p_o1b) v(p_d1) v(p_d1b) v(p_g2) v(p_g2b) v(p_s2) v(p_s2b) v(p_o2) v(p_o2b) v(p_d2) v(p_d2b) v(iso_n) v(iso_nb) v(iso_p) v(iso_pb) v(iso_d) v(iso_db) v(isi_n) v(isi_nb) v(isi_p) v(isi_pb) v(isi_d) v(isi_db) v(rso_n) v(rso_nb) v(rso_p) v(rso_pb) v(rso_d) v(rso_db) v(rsi_n) v(rsi_nb) v(rsi_p) v(rsi_pb) v(rsi_d) v(rsi_db) v(side) v(sideb) v(trk) v(trkb) v(pdq) v(pdqb) v(xglue.clk_reg) v(rf1) v(rf2) v(rf3) v(word) v(iso_r) v(iso_rb) v(c_rf1) v(c_rf1b) v(c_rf2) v(c_rf2b) v(c_rf3) v(c_rf3b) v(c_word) v(c_wordb) v(sink_ga) v(sink_gab) v(sink_gb) v(sink_gbb) v(src_ga) v(src_gab) v(src_gb) v(src_gbb) v(ib_ga) v(ib_gab) v(ib_gb) v(ib_gbb) v(hold) v(holdb)
 .endc
 .end

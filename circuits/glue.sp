@@ -7,11 +7,14 @@ xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={size} l={size}
 xsquare ramp vss vss vdd vdd out sky130_fd_sc_hd__inv_1
 .ends glue_delay
 
-.subckt glue vdd vss smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd q_hi q_lo
+.subckt glue vdd vss smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
++ rf1 rf2 rf3 word q_hi q_lo
 + dp dq n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b n_o2 n_o2b n_d2 n_d2b
 + n_in n_inb n_id n_idb p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2
-+ p_o2b p_d2 p_d2b iso_n iso_nb iso_p iso_pb iso_d iso_db isi_n isi_nb isi_p isi_pb isi_d isi_db
-+ rso_n rso_nb rso_p rso_pb rso_d rso_db rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db side sideb trk
++ p_o2b p_d2 p_d2b iso_n iso_nb iso_p iso_pb iso_d iso_db iso_r iso_rb isi_n isi_nb isi_p isi_pb
++ isi_d isi_db rso_n rso_nb rso_p rso_pb rso_d rso_db rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db
++ c_rf1 c_rf1b c_rf2 c_rf2b c_rf3 c_rf3b c_word c_wordb sink_ga sink_gab sink_gb sink_gbb
++ src_ga src_gab src_gb src_gbb ib_ga ib_gab ib_gb ib_gbb hold holdb side sideb trk
 + trkb pdq pdqb
 
 * input buffers
@@ -27,6 +30,12 @@ xfirst_buf first vss vss vdd vdd first_e sky130_fd_sc_hd__buf_1
 xodd_buf odd vss vss vdd vdd odd_e sky130_fd_sc_hd__buf_1
 xcmp_buf cmp vss vss vdd vdd cmp_e sky130_fd_sc_hd__buf_1
 xpd_buf pd vss vss vdd vdd pd_e sky130_fd_sc_hd__buf_1
+xrf1_buf rf1 vss vss vdd vdd rf1_e sky130_fd_sc_hd__buf_1
+xrf2_buf rf2 vss vss vdd vdd rf2_e sky130_fd_sc_hd__buf_1
+xrf3_buf rf3 vss vss vdd vdd rf3_e sky130_fd_sc_hd__buf_1
+xrf1_inv rf1 vss vss vdd vdd rf1b_e sky130_fd_sc_hd__inv_1
+xword_buf word vss vss vdd vdd word_e sky130_fd_sc_hd__buf_1
+xword_inv word_e vss vss vdd vdd wordb_e sky130_fd_sc_hd__inv_1
 xq_hi_buf q_hi vss vss vdd vdd q_hi_e sky130_fd_sc_hd__buf_1
 xq_lo_inv q_lo vss vss vdd vdd q_lo_eb sky130_fd_sc_hd__inv_1
 
@@ -52,6 +61,15 @@ xodd_ll odd_l odd_ll vdd vss glue_delay size=18
 xcmp_l cmp_e cmp_l vdd vss glue_delay size=20
 xcmp_ll cmp_l cmp_ll vdd vss glue_delay size=18
 xpd_l pd_e pd_l vdd vss glue_delay size=20
+xrf1_l rf1_e rf1_l vdd vss glue_delay size=20
+xrf1_ll rf1_l rf1_ll vdd vss glue_delay size=18
+xrf1b_l rf1b_e rf1b_l vdd vss glue_delay size=20
+xrf1b_ll rf1b_l rf1b_ll vdd vss glue_delay size=18
+xrf2_l rf2_e rf2_l vdd vss glue_delay size=20
+xrf2_ll rf2_l rf2_ll vdd vss glue_delay size=18
+xrf3_l rf3_e rf3_l vdd vss glue_delay size=20
+xrf3_ll rf3_l rf3_ll vdd vss glue_delay size=18
+xword_l word_e word_l vdd vss glue_delay size=20
 
 * decision registers, clocked late on the cycle edge
 * The squared ramp still falls over 5 ns at ss_cold, and a register whose clock falls that
@@ -148,8 +166,12 @@ xrso_n_drv rso_nb vss vss vdd vdd rso_n sky130_fd_sc_hd__inv_2
 xrso_p_n rso_p_l rso_p_ll vss vss vdd vdd rso_pb sky130_fd_sc_hd__nand2_1
 xrso_p_drv rso_pb vss vss vdd vdd rso_p sky130_fd_sc_hd__inv_2
 
-* source dumps take the current while neither bus does
-xiso_d_nor iso_n iso_p vss vss vdd vdd iso_d sky130_fd_sc_hd__nor2_1
+* Ib source into the refresh route during the Ib sink refresh
+xiso_r_n rf3_l rf3_ll vss vss vdd vdd iso_rb sky130_fd_sc_hd__nand2_1
+xiso_r_drv iso_rb vss vss vdd vdd iso_r sky130_fd_sc_hd__inv_2
+
+* source dumps take the current while neither bus nor the refresh route does
+xiso_d_nor iso_n iso_p iso_r vss vss vdd vdd iso_d sky130_fd_sc_hd__nor3_1
 xiso_d_inv iso_d vss vss vdd vdd iso_db sky130_fd_sc_hd__inv_1
 xisi_d_nor isi_n isi_p vss vss vdd vdd isi_d sky130_fd_sc_hd__nor2_1
 xisi_d_inv isi_d vss vss vdd vdd isi_db sky130_fd_sc_hd__inv_1
@@ -157,6 +179,39 @@ xrso_d_nor rso_n rso_p vss vss vdd vdd rso_d sky130_fd_sc_hd__nor2_1
 xrso_d_inv rso_d vss vss vdd vdd rso_db sky130_fd_sc_hd__inv_1
 xrsi_d_nor rsi_n rsi_p vss vss vdd vdd rsi_d sky130_fd_sc_hd__nor2_1
 xrsi_d_inv rsi_d vss vss vdd vdd rsi_db sky130_fd_sc_hd__inv_1
+
+* refresh paths, break before make
+xc_rf1_n rf1_l rf1_ll vss vss vdd vdd c_rf1b sky130_fd_sc_hd__nand2_1
+xc_rf1_drv c_rf1b vss vss vdd vdd c_rf1 sky130_fd_sc_hd__inv_2
+xc_rf2_n rf2_l rf2_ll vss vss vdd vdd c_rf2b sky130_fd_sc_hd__nand2_1
+xc_rf2_drv c_rf2b vss vss vdd vdd c_rf2 sky130_fd_sc_hd__inv_2
+xc_rf3_n rf3_l rf3_ll vss vss vdd vdd c_rf3b sky130_fd_sc_hd__nand2_1
+xc_rf3_drv c_rf3b vss vss vdd vdd c_rf3 sky130_fd_sc_hd__inv_2
+
+* calibrated cell gate switches: the idle cell of each pair, open on the edge, close late
+xsink_ga_n rf1_e rf1_ll wordb_e vss vss vdd vdd sink_gab sky130_fd_sc_hd__nand3_1
+xsink_ga_drv sink_gab vss vss vdd vdd sink_ga sky130_fd_sc_hd__inv_2
+xsink_gb_n rf1_e rf1_ll word_e vss vss vdd vdd sink_gbb sky130_fd_sc_hd__nand3_1
+xsink_gb_drv sink_gbb vss vss vdd vdd sink_gb sky130_fd_sc_hd__inv_2
+xsrc_ga_n rf2_e rf2_ll wordb_e vss vss vdd vdd src_gab sky130_fd_sc_hd__nand3_1
+xsrc_ga_drv src_gab vss vss vdd vdd src_ga sky130_fd_sc_hd__inv_2
+xsrc_gb_n rf2_e rf2_ll word_e vss vss vdd vdd src_gbb sky130_fd_sc_hd__nand3_1
+xsrc_gb_drv src_gbb vss vss vdd vdd src_gb sky130_fd_sc_hd__inv_2
+xib_ga_n rf3_e rf3_ll wordb_e vss vss vdd vdd ib_gab sky130_fd_sc_hd__nand3_1
+xib_ga_drv ib_gab vss vss vdd vdd ib_ga sky130_fd_sc_hd__inv_2
+xib_gb_n rf3_e rf3_ll word_e vss vss vdd vdd ib_gbb sky130_fd_sc_hd__nand3_1
+xib_gb_drv ib_gbb vss vss vdd vdd ib_gb sky130_fd_sc_hd__inv_2
+
+* Master hold, high while its gate switch is open
+* The switch is a gate switch on the complement of rf1: it opens on the edge that gives
+* the pin to a cell and closes late on the edge that returns it. The complement has
+* delays of its own, because a falling delay output is some 3 ns early for a closing.
+xhold_n rf1b_e rf1b_ll vss vss vdd vdd hold sky130_fd_sc_hd__nand2_1
+xhold_drv hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_2
+
+* word toggle: each pair's serving and idle cells swap with the openings
+xc_word_drv word_l vss vss vdd vdd c_word sky130_fd_sc_hd__buf_4
+xc_wordb_drv word_l vss vss vdd vdd c_wordb sky130_fd_sc_hd__inv_4
 
 * comparator strobe: falls on cmp's falling edge, rises after the registers clock
 xtrk_n cmp_e cmp_ll vss vss vdd vdd trkb sky130_fd_sc_hd__nand2_1

@@ -13,18 +13,23 @@ GLITCH_NS = 2.0
 LAST_SAMPLE_NS = 30.0
 
 COARSE = ["smp_n1", "smp_n2", "smp_p1", "smp_p2", "out_n", "out_p",
-          "pre_n", "pre_p", "first", "odd", "cmp", "pd"]
+          "pre_n", "pre_p", "first", "odd", "cmp", "pd", "rf1", "rf2", "rf3", "word"]
 COMPARATOR = ["q_hi", "q_lo"]
-GATES = ["n_g1", "n_g2", "p_g1", "p_g2"]
+COPIER_GATES = ["n_g1", "n_g2", "p_g1", "p_g2"]
+CELL_GATES = ["sink_ga", "sink_gb", "src_ga", "src_gb", "ib_ga", "ib_gb"]
+GATES = COPIER_GATES + CELL_GATES + ["hold"]
+# The master hold switch is open while hold is high, the other way round from the rest
+OPEN_HIGH = ["hold"]
 SWITCHES = GATES + [
     "n_s1", "n_o1", "n_d1", "n_s2", "n_o2", "n_d2", "n_in", "n_id",
     "p_s1", "p_o1", "p_d1", "p_s2", "p_o2", "p_d2",
-    "iso_n", "iso_p", "iso_d", "isi_n", "isi_p", "isi_d",
-    "rso_n", "rso_p", "rso_d", "rsi_n", "rsi_p", "rsi_d", "trk"]
+    "iso_n", "iso_p", "iso_r", "iso_d", "isi_n", "isi_p", "isi_d",
+    "rso_n", "rso_p", "rso_d", "rsi_n", "rsi_p", "rsi_d",
+    "c_rf1", "c_rf2", "c_rf3", "trk"]
 # Parking switches hold a node while its other switches are open, so they close as
 # those open and open just after one of them closes; break before make skips them.
 PARKING = ["n_d1", "n_d2", "p_d1", "p_d2", "n_id", "iso_d", "isi_d", "rso_d", "rsi_d"]
-LEVELS = ["side", "pdq"]
+LEVELS = ["side", "pdq", "c_word"]
 REGISTERS = ["dp", "dq"]
 PAIRS = SWITCHES + LEVELS
 OUTPUTS = REGISTERS + [name + suffix for name in PAIRS for suffix in ("", "b")]
@@ -137,13 +142,22 @@ def expected_levels(inputs, dp, dq):
     level["n_id"] = not first
     level["iso_n"] = first or pre_n
     level["iso_p"] = odd and not pre_n
-    level["iso_d"] = not (level["iso_n"] or level["iso_p"])
+    level["iso_r"] = inputs["rf3"]
+    level["iso_d"] = not (level["iso_n"] or level["iso_p"] or level["iso_r"])
     level["isi_n"] = not odd and not first
     level["isi_p"] = first
     level["isi_d"] = not (level["isi_n"] or level["isi_p"])
     level["side"] = odd
     level["trk"] = inputs["cmp"]
     level["pdq"] = pd
+    word = inputs["word"]
+    level["c_word"] = word
+    level["hold"] = inputs["rf1"]
+    for step, cell in ((1, "sink"), (2, "src"), (3, "ib")):
+        refresh = inputs[f"rf{step}"]
+        level[f"c_rf{step}"] = refresh
+        level[f"{cell}_ga"] = refresh and not word
+        level[f"{cell}_gb"] = refresh and word
     if dp is not None:
         level["rsi_n"] = first or (not odd and not first and dp)
         level["rsi_p"] = odd and not pre_n and dq
@@ -166,7 +180,7 @@ def event_kind(signal, direction):
     pair = signal[:-1] if signal.endswith("b") and signal[:-1] in PAIRS else signal
     if pair in LEVELS:
         return "change"
-    closing = (direction > 0) == (signal == pair)
+    closing = ((direction > 0) == (signal == pair)) != (pair in OPEN_HIGH)
     if pair in PARKING:
         return "park_close" if closing else "park_open"
     if closing:
@@ -228,7 +242,7 @@ def measure(table):
         if opened and closed:
             breaks.append((min(closed) - max(opened)) * scale)
         closes += [(moment - edge) * scale for moment in closed]
-        for gate_name in GATES:
+        for gate_name in COPIER_GATES:
             sample_name = gate_name.replace("_g", "_s")
             gate_close = [moment for moment, name, kind in events
                           if kind == "close" and name in (gate_name, gate_name + "b")]

@@ -3,10 +3,11 @@
 
 The deck writes decisions.txt into its run folder with wrdata, one row a time
 point: time, v(dp), time, v(dq), time, v(vdd).  The words (mode and input
-current), the start of the first word and the clock period are read from the
-schedule line of the deck's generated phase file.  Decision d_k of a word is
-read in the middle of the period that follows the register update at the end
-of cycle k.
+current), the start of the first word, the clock period and the number of
+leading calibration words are read from the schedule line of the deck's
+generated phase file.  Decision d_k of a word is read in the middle of the
+period that follows the register update at the end of cycle k.  Calibration
+words are rebuilt and printed but not judged.
 """
 
 import argparse
@@ -44,7 +45,7 @@ def read_columns(path, width):
 
 
 def read_schedule(path):
-    """Return (start in s, period in s, [(bits, current in uA), ...]) from a phase file."""
+    """Return (start in s, period in s, [(bits, current in uA), ...], calibration words)."""
     if not os.path.isfile(path):
         raise BenchDataError(f"missing file {path}")
     with open(path) as handle:
@@ -60,6 +61,7 @@ def read_schedule(path):
         period = float(fields["period_ns"]) * 1e-9
         modes = [int(mode) for mode in fields["bits"].split(",")]
         currents = [float(current) for current in fields["inputs_ua"].split(",")]
+        calibration = int(fields["calibration_words"])
     except (KeyError, ValueError) as error:
         raise BenchDataError(f"{path}: garbled schedule line ({error})")
     if len(modes) != len(currents) or not modes:
@@ -68,7 +70,9 @@ def read_schedule(path):
         raise BenchDataError(f"{path}: a word mode is neither 6 nor 10 bits")
     if period <= 0:
         raise BenchDataError(f"{path}: period must be positive")
-    return start, period, list(zip(modes, currents))
+    if not 0 <= calibration < len(modes):
+        raise BenchDataError(f"{path}: {calibration} calibration words leave no word to judge")
+    return start, period, list(zip(modes, currents)), calibration
 
 
 def read_decisions(path):
@@ -142,15 +146,16 @@ def worst_error(errors):
 
 
 def rebuild(folder, schedule_path, bits_wanted):
-    start, period, schedule = read_schedule(schedule_path)
+    start, period, schedule, calibration = read_schedule(schedule_path)
     record = read_decisions(os.path.join(folder, "decisions.txt"))
     results = []
     for word, (bits, current) in enumerate(schedule):
         digits = word_digits(word, bits, start, period, record)
         code = code_from_digits(digits)
-        results.append((word, bits, current, digits, code, code - ideal_code(current, bits)))
-    judged = [result[5] for result in results if result[1] == bits_wanted]
-    return results, worst_error(judged)
+        judged = word >= calibration
+        results.append((word, bits, current, digits, code, code - ideal_code(current, bits), judged))
+    errors = [result[5] for result in results if result[6] and result[1] == bits_wanted]
+    return results, worst_error(errors)
 
 
 def main(argv=None):
@@ -168,8 +173,12 @@ def main(argv=None):
         print(f"rebuild_codes: {error}", file=sys.stderr)
         return 1
 
-    for word, bits, current, digits, code, error in results:
+    for word, bits, current, digits, code, error, judged in results:
         text = " ".join(f"{value:+d}" for value in digits)
+        if not judged:
+            print(f"* word {word + 1}: calibration, {bits} bits, {current:.2f} uA, digits {text}, "
+                  f"code {code}, not judged")
+            continue
         print(f"* word {word + 1}: {bits} bits, {current:.2f} uA, digits {text}, code {code}, error {error:+d}")
         print(f"code{bits}_word{word + 1} = {code}")
     print(f"code_error{args.bits}_lsb = {worst}")

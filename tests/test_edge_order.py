@@ -29,10 +29,14 @@ HIGH = {
     "out_n": {3, 4, 7, 8, 11, 12, 15, 16, 19}, "out_p": {5, 6, 9, 10, 13, 14, 17, 18},
     "pre_n": {20}, "pre_p": {1, 2}, "first": {1, 2},
     "odd": {3, 4, 7, 8, 11, 12, 15, 16, 19, 20}, "pd": set(),
+    "rf1": {5, 6}, "rf2": {7, 8}, "rf3": {9, 10}, "word": set(range(1, 21)),
 }
 # Comparator outputs left by the strobes of periods 1, 3 and 5
 Q_HI = [1, 0, 1]
 Q_LO = [1, 1, 0]
+
+# Switches whose control is high while they are open
+OPEN_HIGH = {"hold"}
 
 TIMING = {"gate_open": 0.5, "open": 3.0, "close": 7.0, "gate_close": 7.1,
           "clock": 2.8, "register": 3.5, "skew": 0.1}
@@ -42,6 +46,7 @@ def reference(inputs, dp, dq):
     """Output levels written out from the equations, one line each."""
     first, odd, pre_n, pd = (inputs[name] for name in ("first", "odd", "pre_n", "pd"))
     out_n, out_p = inputs["out_n"], inputs["out_p"]
+    rf1, rf2, rf3, word = (inputs[name] for name in ("rf1", "rf2", "rf3", "word"))
     level = {
         "n_g1": inputs["smp_n1"], "n_s1": inputs["smp_n1"], "n_o1": out_n,
         "n_d1": not inputs["smp_n1"] and not out_n and not pd,
@@ -52,12 +57,16 @@ def reference(inputs, dp, dq):
         "p_g2": inputs["smp_p2"], "p_s2": inputs["smp_p2"], "p_o2": out_p,
         "p_d2": not inputs["smp_p2"] and not out_p and not pd,
         "n_in": first, "n_id": not first,
-        "iso_n": first or pre_n, "iso_p": odd and not pre_n,
-        "iso_d": not first and not pre_n and not odd,
+        "iso_n": first or pre_n, "iso_p": odd and not pre_n, "iso_r": rf3,
+        "iso_d": not first and not pre_n and not odd and not rf3,
         "isi_n": not odd and not first, "isi_p": first, "isi_d": odd and not first,
         "rsi_n": first or (not odd and dp), "rsi_p": odd and not pre_n and dq,
         "rso_n": not odd and not first and dq, "rso_p": odd and not pre_n and dp,
         "side": odd, "trk": inputs["cmp"], "pdq": pd, "dp": dp, "dq": dq,
+        "c_rf1": rf1, "c_rf2": rf2, "c_rf3": rf3, "c_word": word, "hold": rf1,
+        "sink_ga": rf1 and not word, "sink_gb": rf1 and word,
+        "src_ga": rf2 and not word, "src_gb": rf2 and word,
+        "ib_ga": rf3 and not word, "ib_gb": rf3 and word,
     }
     level["rsi_d"] = not level["rsi_n"] and not level["rsi_p"]
     level["rso_d"] = not level["rso_n"] and not level["rso_p"]
@@ -115,7 +124,7 @@ def synthesize(overrides=None, extra=None):
                 old = waves[name][-1][1]
                 if old == target:
                     continue
-                closing = levels[pair]
+                closing = levels[pair] != (pair in OPEN_HIGH)
                 if pair in edge_order.REGISTERS:
                     delay = timing["register"]
                 elif pair in edge_order.GATES or (pair == "trk" and not closing):

@@ -29,17 +29,18 @@ def reference_digits(current_ua, bits):
     return digits
 
 
-def write_schedule(path, words, period=PERIOD):
+def write_schedule(path, words, period=PERIOD, calibration=0):
     modes = ",".join(str(bits) for bits, _, _ in words)
     currents = ",".join(f"{current}" for _, current, _ in words)
     with open(path, "w") as handle:
         handle.write("* Generated for a test\n")
-        handle.write(f"* schedule start_ns={START * 1e9:g} period_ns={period * 1e9:g} bits={modes} inputs_ua={currents}\n")
+        handle.write(f"* schedule start_ns={START * 1e9:g} period_ns={period * 1e9:g} bits={modes} "
+                     f"inputs_ua={currents} calibration_words={calibration}\n")
 
 
-def write_case(folder, words):
+def write_case(folder, words, calibration=0):
     """Write a schedule and decisions.txt for words of (bits, current, digits)."""
-    write_schedule(os.path.join(folder, "phases.inc"), words)
+    write_schedule(os.path.join(folder, "phases.inc"), words, calibration=calibration)
     points = [(0.0, 0, 0)]
     for word, (bits, _, digits) in enumerate(words):
         for cycle, value in enumerate(digits):
@@ -121,6 +122,32 @@ class Waveforms(unittest.TestCase):
             _, worst = rebuild.rebuild(folder, os.path.join(folder, "phases.inc"), 10)
         self.assertGreater(worst, 100)
 
+    def test_calibration_word_is_skipped(self):
+        print("rebuild: a wrong calibration word is printed but not judged")
+        wrong = [-value for value in reference_digits(30.30, 10)]
+        words = [(10, 30.30, wrong), (10, 0.95, reference_digits(0.95, 10))]
+        with tempfile.TemporaryDirectory() as folder:
+            write_case(folder, words, calibration=1)
+            results, worst = rebuild.rebuild(folder, os.path.join(folder, "phases.inc"), 10)
+            status, out, _ = run_main(["--bits", "10", "--folder", folder,
+                                       "--schedule", os.path.join(folder, "phases.inc")])
+        self.assertLessEqual(worst, 1)
+        self.assertFalse(results[0][6])
+        self.assertTrue(results[1][6])
+        self.assertEqual(status, 0)
+        self.assertIn("calibration", out)
+        self.assertNotIn("code10_word1 =", out)
+        self.assertIn("code10_word2 =", out)
+
+    def test_judged_wrong_word_is_caught(self):
+        print("rebuild: the same wrong word without calibration counts")
+        wrong = [-value for value in reference_digits(30.30, 10)]
+        words = [(10, 30.30, wrong), (10, 0.95, reference_digits(0.95, 10))]
+        with tempfile.TemporaryDirectory() as folder:
+            write_case(folder, words, calibration=0)
+            _, worst = rebuild.rebuild(folder, os.path.join(folder, "phases.inc"), 10)
+        self.assertGreater(worst, 100)
+
     def test_wrong_period_is_caught(self):
         print("rebuild: a period off by a factor of 2 is caught")
         words = [(10, 10.30, reference_digits(10.30, 10)), (10, 30.30, reference_digits(30.30, 10))]
@@ -137,14 +164,18 @@ class Waveforms(unittest.TestCase):
         print("rebuild: garbled schedule line fails")
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "phases.inc")
-            with open(path, "w") as handle:
-                handle.write("* schedule start_ns=2000 period_ns=250 bits=10,12 inputs_ua=1,2\n")
-            with self.assertRaises(rebuild.BenchDataError):
-                rebuild.read_schedule(path)
-            with open(path, "w") as handle:
-                handle.write("* schedule start_ns=2000 bits=10 inputs_ua=1\n")
-            with self.assertRaises(rebuild.BenchDataError):
-                rebuild.read_schedule(path)
+            garbled = [
+                "start_ns=2000 period_ns=250 bits=10,12 inputs_ua=1,2 calibration_words=1",
+                "start_ns=2000 bits=10 inputs_ua=1 calibration_words=0",
+                "start_ns=2000 period_ns=250 bits=6,10 inputs_ua=1,2",
+                "start_ns=2000 period_ns=250 bits=6,10 inputs_ua=1,2 calibration_words=2",
+                "start_ns=2000 period_ns=250 bits=6,10 inputs_ua=1,2 calibration_words=one",
+            ]
+            for fields in garbled:
+                with open(path, "w") as handle:
+                    handle.write(f"* schedule {fields}\n")
+                with self.assertRaises(rebuild.BenchDataError, msg=fields):
+                    rebuild.read_schedule(path)
 
     def test_undecided_level_fails(self):
         with self.assertRaises(rebuild.BenchDataError):
@@ -174,7 +205,7 @@ class BadInput(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_case(folder, [(10, 20.30, reference_digits(20.30, 10))])
             write_schedule(os.path.join(folder, "phases.inc"),
-                           [(10, 20.30, None), (10, 30.30, None)])
+                           [(10, 20.30, None), (10, 30.30, None)], calibration=1)
             status, out, _ = run_main(["--bits", "10", "--folder", folder,
                                        "--schedule", os.path.join(folder, "phases.inc")])
         self.assertEqual(status, 1)
