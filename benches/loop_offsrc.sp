@@ -1,6 +1,7 @@
 offsrc regulating loop gains
 .include ../circuits/refsrc.sp
 .include ../circuits/offsrc.sp
+.include ../circuits/calsrc.sp
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -25,28 +26,24 @@ vsop sopc 0 0
 rsop sopc iso_p 100
 vsopb sopbc 0 {vdd}
 rsopb sopbc iso_pb 100
-vsin sinc 0 0
-rsin sinc isi_n 100
-vsinb sinbc 0 {vdd}
-rsinb sinbc isi_nb 100
-vsip sipc 0 {vdd}
-rsip sipc isi_p 100
-vsipb sipbc 0 0
-rsipb sipbc isi_pb 100
+vsor sorc 0 0
+rsor sorc iso_r 100
+vsorb sorbc 0 {vdd}
+rsorb sorbc iso_rb 100
 vdump dumpc 0 0
 rdump dumpc rdump 100
 vdumpb dumpbc 0 {vdd}
 rdumpb dumpbc rdumpb 100
 
 * Bias from refsrc, with its sources parked on the dumps
-xbias vdd vss iref pd pdb vbn vbp idump th_n25 th_n35 th_p25 th_p35
-+ park_n park_p vss vdd vss vdd vdd vss vss vdd vss vdd vdd vss refsrc
+xbias vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump th_n25 th_n35 th_p25 th_p35
++ vss vdd vss vdd refsrc
 xidump idump idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 vparkn park_n 0 0.7
 vparkp park_p 0 1.1
 
 * The cell itself, loops closed, beside its probed core and parked on its dumps
-xcell vdd vss vbn vbp pd pdb park_n park_p vss vdd vss vdd vdd vss vss vdd vss vdd vdd vss offsrc
+xcell vdd vss vbn vbp pd pdb park_n park_p park_n vss vdd vss vdd vdd vss vss vdd offsrc
 
 * Bus loads, copier cores in their sampling state
 xloadn vdd vss bus_n lnx lnx lnc bus_n vbp pd refsrc_ncore
@@ -60,12 +57,16 @@ cpbus bus_p 0 1p
 cbusw_n bus_n 0 50f $ wire load estimate
 cbusw_p bus_p 0 50f $ wire load estimate
 
+* Refresh route load, an Ib sink cell of calsrc sampling through its two switches
+xroute ibr route vdd vss vdd vss calsrc_tg
+xselect route cell vdd vss vdd vss calsrc_tg
+xibsink vdd vss cell vbpa vdd vss calsrc_nsink
+
 * Device under test with a probe in every loop
 * offsrc_core is offsrc with each loop opened between a pair of ports, which offsrc ties together.
-xdut vdd vss vbn vbp pd pdb bus_n bus_p iso_n iso_nb iso_p iso_pb rdump rdumpb
-+ isi_n isi_nb isi_p isi_pb rdump rdumpb
-+ d_ndreg l_ndreg d_nddiode l_nddiode d_copy l_copy d_pdreg l_pdreg d_pddiode l_pddiode
-+ d_source l_source d_sink l_sink
+xdut vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb rdump rdumpb
++ iso_r iso_rb d_ndreg l_ndreg d_nddiode l_nddiode d_copy l_copy d_pdreg l_pdreg
++ d_pddiode l_pddiode d_source l_source
 + offsrc_core
 
 * Probes, a 0 V source and a 0 A source at each break
@@ -81,8 +82,6 @@ vp_pddiode d_pddiode l_pddiode dc 0 ac 0
 ip_pddiode 0 l_pddiode dc 0 ac 0
 vp_source d_source l_source dc 0 ac 0
 ip_source 0 l_source dc 0 ac 0
-vp_sink d_sink l_sink dc 0 ac 0
-ip_sink 0 l_sink dc 0 ac 0
 
 .control
 set num_threads=1
@@ -92,9 +91,10 @@ set vhigh = $&vdc
 set worst = 1000
 set failed = 0
 
-* Measure every internal loop once, then the two output loops with each bus and load
-foreach lc 0 1 2 3 4
-  set loops = ( source sink )
+* Measure every internal loop once, then the output loop with each bus and load and
+* into the refresh route
+foreach lc 0 1 2 3 4 5
+  set loops = ( source )
   let jload = 10u
   if $lc = 0
     set label = internal
@@ -114,21 +114,27 @@ foreach lc 0 1 2 3 4
     set label = busp50
     let jload = 50u
   end
+  if $lc = 5
+    set label = refresh
+  end
 
-  * Steer the source to bus_n and the sink to bus_p, or the other way round
+  * Steer the source to bus_n, bus_p or the refresh route
   let inb = jload - 30u
-  let ipb = jload - 30u
+  let ipb = jload
   if $lc >= 3
     alter vson dc=0
     alter vsonb dc=$vhigh
     alter vsop dc=$vhigh
     alter vsopb dc=0
-    alter vsin dc=$vhigh
-    alter vsinb dc=0
-    alter vsip dc=0
-    alter vsipb dc=$vhigh
-    let inb = jload + 30u
+    let inb = jload
     let ipb = jload + 30u
+  end
+  if $lc = 5
+    alter vsop dc=0
+    alter vsopb dc=$vhigh
+    alter vsor dc=$vhigh
+    alter vsorb dc=0
+    let ipb = jload
   end
 
   * Balance each bus so that its load core carries jload

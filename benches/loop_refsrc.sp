@@ -4,10 +4,10 @@ refsrc regulating loop gains
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Bench reference, 20 uA with its source impedance, into the pin (d_master)
-iref 0 d_master dc 20u
-riref d_master 0 20meg
-ciref d_master 0 0.5p
+* Bench reference, 20 uA with its source impedance, into the pin
+iref 0 iref dc 20u
+riref iref 0 20meg
+ciref iref 0 0.5p
 
 * Power-down released
 vpd pdc 0 0
@@ -15,61 +15,34 @@ rpd pdc pd 100
 vpdb pdbc 0 {vdd}
 rpdb pdbc pdb 100
 
-* Steering controls, altered per load case
-vson sonc 0 {vdd}
-rson sonc rso_n 100
-vsonb sonbc 0 0
-rsonb sonbc rso_nb 100
-vsop sopc 0 0
-rsop sopc rso_p 100
-vsopb sopbc 0 {vdd}
-rsopb sopbc rso_pb 100
-vsin sinc 0 0
-rsin sinc rsi_n 100
-vsinb sinbc 0 {vdd}
-rsinb sinbc rsi_nb 100
-vsip sipc 0 {vdd}
-rsip sipc rsi_p 100
-vsipb sipbc 0 0
-rsipb sipbc rsi_pb 100
-vdump dumpc 0 0
-rdump dumpc rdump 100
-vdumpb dumpbc 0 {vdd}
-rdumpb dumpbc rdumpb 100
-
-* Bias of the load cores from a refsrc of their own, with its sources parked on the dumps
-ibias 0 ibias dc 20u
-ribias ibias 0 20meg
-cibias ibias 0 0.5p
-xbias vdd vss ibias pd pdb vbn_load vbp_load idump_load thn25 thn35 thp25 thp35
-+ bias_n bias_p vss vdd vss vdd vdd vss vss vdd vss vdd vdd vss refsrc
-xbiasdump idump_load idump_load vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-vbiasn bias_n 0 0.7
-vbiasp bias_p 0 1.1
-
-* Bus loads, copier cores in their sampling state
-xloadn vdd vss bus_n lnx lnx lnc bus_n vbp_load pd refsrc_ncore
-xloadp vdd vss bus_p lpx lpx lpc bus_p vbn_load pdb refsrc_pcore
-inbus 0 bus_n dc -10u
-rnbus bus_n 0 20meg
-cnbus bus_n 0 1p
-ipbus bus_p 0 dc -10u
-rpbus bus_p 0 20meg
-cpbus bus_p 0 1p
-cbusw_n bus_n 0 50f $ wire load estimate
-cbusw_p bus_p 0 50f $ wire load estimate
+* Master on its pin with its hold switch closed, so that the master loop runs through the switch
+vhold holdc 0 0
+rhold holdc hold 100
+vholdb holdbc 0 {vdd}
+rholdb holdbc holdb 100
+vrf1 rf1c 0 0
+rrf1 rf1c rf1 100
+vrf1b rf1bc 0 {vdd}
+rrf1b rf1bc rf1b 100
 
 * Input dump diode of copier_n
 xidump idump idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Comparator inputs on the thresholds are left open
 
+* The cell itself, loops closed, beside its probed core, on a reference of its own
+icell 0 cell_iref dc 20u
+ricell cell_iref 0 20meg
+cicell cell_iref 0 0.5p
+xcell vdd vss cell_iref pd pdb cell_vbn cell_vbp cell_vbpa cell_vbna cell_vpin cell_idump
++ cell_th_n25 cell_th_n35 cell_th_p25 cell_th_p35 hold holdb rf1 rf1b refsrc
+xcelldump cell_idump cell_idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * Device under test with a probe in every loop
 * refsrc_core is refsrc with each loop opened between a pair of ports, which refsrc ties together.
-xdut vdd vss d_master pd pdb vbn vbp idump d_rn25d d_rn35d d_rp25d d_rp35d
-+ bus_n bus_p rso_n rso_nb rso_p rso_pb rdump rdumpb rsi_n rsi_nb rsi_p rsi_pb rdump rdumpb
-+ l_master d_transfer l_transfer d_pdreg l_pdreg d_pddiode l_pddiode
-+ d_ndfeed l_ndfeed d_ndreg l_ndreg d_nddiode l_nddiode d_source l_source d_sink l_sink
+xdut vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump d_rn25d d_rn35d d_rp25d d_rp35d
++ hold holdb rf1 rf1b d_master l_master d_transfer l_transfer d_pdreg l_pdreg d_pddiode l_pddiode
++ d_ndfeed l_ndfeed d_ndreg l_ndreg d_nddiode l_nddiode
 + d_feedn25 l_feedn25 d_feedn35 l_feedn35 d_feedp25 l_feedp25 d_feedp35 l_feedp35
 + d_rn25r l_rn25r l_rn25d d_rn35r l_rn35r l_rn35d d_rp25r l_rp25r l_rp25d d_rp35r l_rp35r l_rp35d
 + refsrc_core
@@ -89,10 +62,6 @@ vp_ndreg d_ndreg l_ndreg dc 0 ac 0
 ip_ndreg 0 l_ndreg dc 0 ac 0
 vp_nddiode d_nddiode l_nddiode dc 0 ac 0
 ip_nddiode 0 l_nddiode dc 0 ac 0
-vp_source d_source l_source dc 0 ac 0
-ip_source 0 l_source dc 0 ac 0
-vp_sink d_sink l_sink dc 0 ac 0
-ip_sink 0 l_sink dc 0 ac 0
 vp_feedn25 d_feedn25 l_feedn25 dc 0 ac 0
 ip_feedn25 0 l_feedn25 dc 0 ac 0
 vp_feedn35 d_feedn35 l_feedn35 dc 0 ac 0
@@ -121,107 +90,57 @@ ip_rp35d 0 l_rp35d dc 0 ac 0
 .control
 set num_threads=1
 op
-let vdc = v(vdd)
-set vhigh = $&vdc
 set worst = 1000
 set failed = 0
 
-* Measure every internal loop once, then the two output loops with each bus and load
-foreach lc 0 1 2 3 4
-  set loops = ( source sink )
-  let jload = 10u
-  if $lc = 0
-    set label = internal
-    set loops = ( master transfer pdreg pddiode ndfeed ndreg nddiode feedn25 feedn35 feedp25 feedp35 rn25r rn25d rn35r rn35d rp25r rp25d rp35r rp35d )
-  end
-  if $lc = 1
-    set label = busn10
-  end
-  if $lc = 2
-    set label = busn50
-    let jload = 50u
-  end
-  if $lc = 3
-    set label = busp10
-  end
-  if $lc = 4
-    set label = busp50
-    let jload = 50u
-  end
+* Measure every loop once
+foreach k master transfer pdreg pddiode ndfeed ndreg nddiode feedn25 feedn35 feedp25 feedp35 rn25r rn25d rn35r rn35d rp25r rp25d rp35r rp35d
+  * Inject a voltage, then a current, at the break
+  alter vp_$k acmag=1
+  ac dec 20 1 10g
+  let tv = -v(d_$k)/v(l_$k)
+  set vplot = $curplot
+  alter vp_$k acmag=0
+  alter ip_$k acmag=1
+  ac dec 20 1 10g
+  alter ip_$k acmag=0
+  let ti = -i(vp_$k)/(i(vp_$k) + 1)
+  let tvi = {$vplot}.tv
+  let gain = (tvi*ti - 1)/(tvi + ti + 2)
+  let gaindb = db(gain)
+  let phase = 180/pi*cph(gain)
+  let freq = real(frequency)
 
-  * Steer the source to bus_n and the sink to bus_p, or the other way round
-  let inb = jload - 20u
-  let ipb = jload - 20u
-  if $lc >= 3
-    alter vson dc=0
-    alter vsonb dc=$vhigh
-    alter vsop dc=$vhigh
-    alter vsopb dc=0
-    alter vsin dc=$vhigh
-    alter vsinb dc=0
-    alter vsip dc=0
-    alter vsipb dc=$vhigh
-    let inb = jload + 20u
-    let ipb = jload + 20u
-  end
-
-  * Balance each bus so that its load core carries jload
-  alter inbus dc=$&inb
-  alter ipbus dc=$&ipb
-
-  foreach k $loops
-    * Inject a voltage, then a current, at the break
-    alter vp_$k acmag=1
-    ac dec 20 1 10g
-    let tv = -v(d_$k)/v(l_$k)
-    set vplot = $curplot
-    alter vp_$k acmag=0
-    alter ip_$k acmag=1
-    ac dec 20 1 10g
-    alter ip_$k acmag=0
-    let ti = -i(vp_$k)/(i(vp_$k) + 1)
-    let tvi = {$vplot}.tv
-    let gain = (tvi*ti - 1)/(tvi + ti + 2)
-    let gaindb = db(gain)
-    let phase = 180/pi*cph(gain)
-    let freq = real(frequency)
-
-    * Find the first 0 dB crossing
-    let ugf = -1
-    let pm = -1
-    let npts = length(gaindb)
-    let n = 1
-    while n < npts
-      if ugf < 0
-        if gaindb[n-1] >= 0
-          if gaindb[n] < 0
-            let fa = log10(freq[n-1])
-            let fb = log10(freq[n])
-            let fr = gaindb[n-1]/(gaindb[n-1] - gaindb[n])
-            let ugf = 10^(fa + fr*(fb - fa))
-            let pm = 180 + phase[n-1] + fr*(phase[n] - phase[n-1])
-          end
+  * Find the first 0 dB crossing
+  let ugf = -1
+  let pm = -1
+  let npts = length(gaindb)
+  let n = 1
+  while n < npts
+    if ugf < 0
+      if gaindb[n-1] >= 0
+        if gaindb[n] < 0
+          let fa = log10(freq[n-1])
+          let fb = log10(freq[n])
+          let fr = gaindb[n-1]/(gaindb[n-1] - gaindb[n])
+          let ugf = 10^(fa + fr*(fb - fa))
+          let pm = 180 + phase[n-1] + fr*(phase[n] - phase[n-1])
         end
       end
-      let n = n + 1
     end
+    let n = n + 1
+  end
 
-    * Report this loop
-    if ugf < 0
-      set failed = 1
-      echo "loop $k in case $label never crosses 0 dB"
-    else
-      let ugfmhz = ugf/1e6
-      if $lc = 0
-        echo "ugf_{$k}_mhz = $&ugfmhz"
-        echo "pm_{$k}_deg = $&pm"
-      else
-        echo "ugf_{$k}_{$label}_mhz = $&ugfmhz"
-        echo "pm_{$k}_{$label}_deg = $&pm"
-      end
-      if pm < $worst
-        set worst = $&pm
-      end
+  * Report this loop
+  if ugf < 0
+    set failed = 1
+    echo "loop $k never crosses 0 dB"
+  else
+    let ugfmhz = ugf/1e6
+    echo "ugf_{$k}_mhz = $&ugfmhz"
+    echo "pm_{$k}_deg = $&pm"
+    if pm < $worst
+      set worst = $&pm
     end
   end
 end

@@ -12,7 +12,7 @@ iref_src 0 iref 20u
 rref iref 0 20meg
 cref iref 0 0.5p
 
-* static controls: copier 1 of each pair sampling, sources on their dumps
+* static controls: copier 1 of each pair sampling, master on its pin
 vhigh high_src 0 {vdd}
 rhigh high_src high 100
 vlow low_src 0 0
@@ -36,8 +36,8 @@ rtrk trk_src trk_in 100
 xtrk trk_in vss vss vdd vdd trk sky130_fd_sc_hd__buf_2
 xtrkb trk_in vss vss vdd vdd trkb sky130_fd_sc_hd__inv_2
 
-xref vdd vss iref low high vbn vbp idump vth_n25 vth_n35 vth_p25 vth_p35 bus_n_src bus_p_src
-+ low high low high high low low high low high high low refsrc
+xref vdd vss iref low high vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
++ low high low high refsrc
 xcopier_n vdd vss iin bus_n bus_p_n sns_n vbp idump
 + high low high low low high low high low high low high low high high low
 + high low low high low copier_n
@@ -45,9 +45,7 @@ xcopier_p vdd vss bus_n_p bus_p sns_p vbn
 + high low high low low high low high low high low high low high high low
 + high copier_p
 
-* source dumps carry the steered currents; keep the unused bus ports on their own nodes
-cbus_n_src bus_n_src vss 40f
-cbus_p_src bus_p_src vss 40f
+* keep the unused bus ports on their own nodes
 cbus_p_n bus_p_n vss 40f
 cbus_n_p bus_n_p vss 40f
 
