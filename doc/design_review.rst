@@ -108,5 +108,6 @@ below names the test or run that covers it and whether that test exists yet.
      - serious
      - Sources recover within 400 ns of pd falling; adc10 precedes words at 0.95
        and 39.05 uA with a 6-bit word.
-     - ``sources`` and its row source_recovery (at most 400 ns). The mixed-mode
-       sequence in ``adc10`` is not built yet and is listed in signoff/pending.
+     - ``sources`` and its row source_recovery (at most 400 ns); ``adc10``
+       converts 0.95 uA after its 6-bit calibration word and 39.05 uA after a
+       6-bit word at 20.30 uA, and both codes count in code_error10_lsb.

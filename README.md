@@ -8,28 +8,34 @@ cuscycleadc is a current-input cyclic analog-to-digital converter for SKY130 (sk
                          iref (20 uA from the chip)
                           |
                        refsrc --- vbn vbp, idump, vth_n25 vth_n35 vth_p25 vth_p35 ----+
-                          | Iref source and sink                                       |
+                          | master, gate held while a cell takes the pin               |
                           v                                                            v
-   iin --> copier_n <-- bus_n <-- copier_p drives out          comparator hi (35 uA), lo (25 uA)
-           N1, N2         ^                                    sense sns of N1 or P1
-             | drives out +-- offsrc (Ib), refsrc (Iref)                 | q_hi, q_lo
-             v                                                           v
-           bus_p --> copier_p                                  glue: phase drivers, steering,
-             ^        P1, P2                                   decision registers dp, dq
-             +-- offsrc (Ib), refsrc (Iref)                    (sky130_fd_sc_hd cells)
-                                                                         ^ coarse phases
+                       calsrc: Iref sink, Iref source and Ib sink     comparator hi (35 uA), lo (25 uA)
+                          |    cells, two of each; Ib refresh         sense sns of N1 or P1
+                          |    from offsrc through ibr                          | q_hi, q_lo
+                          v                                                     v
+   iin --> copier_n <-- bus_n <-- copier_p drives out          glue: phase drivers, steering,
+           N1, N2         ^                                    refresh decode, decision
+             | drives out +-- offsrc (Ib), calsrc (Iref, Ib)   registers dp, dq
+             v                                                 (sky130_fd_sc_hd cells)
+           bus_p --> copier_p                                            ^ coarse phases
+             ^        P1, P2
+             +-- offsrc (Ib), calsrc (Iref, Ib)
 ```
 
 A word takes 20 clock periods: the input sample (cycle 0) and nine residue cycles of two periods each. The pair that samples alternates every cycle, copier 1 in the first period and copier 2 in the second, while the other pair holds the residue and drives twice its current onto the sampling bus. The offset source (Ib, 30 uA) and the reference source (Iref, 20 uA) are steered onto the sampling bus by the registered decision of the previous cycle.
+
+The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. One cell of each pair serves a whole word while the other is refreshed: the idle Iref sink from the iref pin in periods 5 and 6 (rf1, while the master holds its gate), the idle Iref source from that sink in periods 7 and 8 (rf2), and the idle Ib sink from the Ib source in periods 9 and 10 (rf3). The coarse input word toggles at the start of period 20 and swaps the cells; cells a serve while it is high. No cell holds a current after power-up, so the first word is a calibration word whose code is not valid, and the converter benches skip it.
 
 | Block | File | Function |
 |---|---|---|
 | copier_n | circuits/copier_n.sp | two NMOS regulated-cascode copiers, gate switches with dummies, bus, output and parking switches, input switch and input dump diode |
 | copier_p | circuits/copier_p.sp | two PMOS regulated-cascode copiers with the same switches |
-| refsrc | circuits/refsrc.sp | reference master, amplifier biases, steered Iref source and sink, input dump current, threshold replicas |
-| offsrc | circuits/offsrc.sp | steered Ib source and sink |
+| refsrc | circuits/refsrc.sp | reference master with its hold switch, amplifier biases, input dump current, threshold replicas |
+| offsrc | circuits/offsrc.sp | Ib source, steered onto a bus, its dump or the refresh route ibr |
+| calsrc | circuits/calsrc.sp | calibrated Iref sink, Iref source and Ib sink cells, two of each, with their steering |
 | comparator | circuits/comparator.sp | strobed cross-coupled latch with transmission-gate inputs, two instances |
-| glue | circuits/glue.sp | phase drivers, steering decode and decision registers from sky130_fd_sc_hd cells |
+| glue | circuits/glue.sp | phase drivers, steering decode, refresh and cell gate decode, and decision registers from sky130_fd_sc_hd cells |
 | cuscycleadc | circuits/cuscycleadc.sp | top netlist |
 
 ## Results
