@@ -79,6 +79,23 @@ Rows of the project's own, from run C (`signoff sim` of one bench at each corner
 
 The closing delay of the phase drivers (coarse edge to the last switch closing) is 13.8 ns at tt and 24.4 ns at ss_cold in the same runs.
 
+Run D is `signoff sim` of one bench at tt with the calibrated cells of calsrc in the top netlist (commit 1f904b9 of the cells), each bench on one core. The cells still hold an Iref sink about 1 % low, which sets the gain error of the codes.
+
+| Bench | Figures at tt | CPU minutes |
+|---|---|---|
+| adc10 | codes 23, 264, 523, 781, 1007 for 0.95 to 39.05 uA, 1007 for 39.05 uA after a 6-bit word; worst 8 LSB (codes10 misses 6) | 23.0 |
+| adc6 | codes 1, 16, 32, 49, 63; worst 1 LSB | 17.4 |
+| adc10_8mhz | codes 25, 266, 524, 782, 1008; worst 9 LSB | 18.4 |
+| adc_power | power10 1.13 mW, supply_ratio6 81.6 % (misses 80 %) | 13.7 |
+| calsrc | Iref sink -0.97 % (misses 0.1 %), source against sink -0.010 %, Ib sink against source 0.44 nA, pin 0.205 V, droop 9.9 nA (misses 5 nA), master 0.003 % at period 7 | 1.1 |
+| edges | gate lead 4.72 ns, break 4.89 ns, no glitch, no logic error | 5.8 |
+| sources | pin 0.204 V, start-up 10.05 uA and 0.204 V, Ib source recovery 197 ns | 0.5 |
+| loop_refsrc | 68.9 deg worst, master loop through its hold switch 81.7 deg | 0.8 |
+| loop_offsrc | 67.8 deg worst, Ib source into the refresh route 70.9 deg | 0.4 |
+| threshold | 0.26 uA worst | 0.9 |
+
+Each converter bench now converts a calibration word first, so adc10 runs eight words; at 23 minutes it is more than three times the 7 minutes of review finding R9.
+
 Rows that are not met, and parts that are not built, are listed in signoff/pending.
 
 ## Running it
