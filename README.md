@@ -79,7 +79,7 @@ Rows of the project's own, from run C (`signoff sim` of one bench at each corner
 
 The closing delay of the phase drivers (coarse edge to the last switch closing) is 13.8 ns at tt and 24.4 ns at ss_cold in the same runs.
 
-Run D is `signoff sim` of one bench at tt with the calibrated cells of calsrc in the top netlist (commit 1f904b9 of the cells), each bench on one core. The cells still hold an Iref sink about 1 % low, which sets the gain error of the codes.
+Run D is `signoff sim` of one bench at tt on commit 02718da, with the calibrated cells of calsrc (as in commit 1f904b9) in the top netlist, each bench on one core. The cells still hold an Iref sink about 1 % low, which sets the gain error of the codes.
 
 | Bench | Figures at tt | CPU minutes |
 |---|---|---|
