@@ -2,7 +2,7 @@
 .include ../circuits/cuscycleadc.sp
 .include phases/adc_range.inc
 
-* supply ramp, then the first word right after power-up
+* supply ramp, then the calibration word right after power-up
 vdd vdd 0 pwl(0 0 200n {vdd})
 vss vss 0 0
 
@@ -17,7 +17,7 @@ cin iin_node 0 1p
 vmi iin_node iin 0
 
 xadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
-+ dp dq cuscycleadc
++ rf1 rf2 rf3 word dp dq cuscycleadc
 
 * controller input load estimate
 cdp dp vss 5f
@@ -31,7 +31,7 @@ cdq dq vss 5f
 set num_threads=1
 rusage time
 save v(dp) v(dq) v(vdd) v(iin) v(xadc.bus_n) v(xadc.bus_p)
-tran 20n 22.5u
+tran 20n 27.5u
 rusage totiter
 wrdata decisions.txt v(dp) v(dq) v(vdd)
 

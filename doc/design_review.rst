@@ -108,8 +108,9 @@ below names the test or run that covers it and whether that test exists yet.
      - serious
      - Sources recover within 400 ns of pd falling; adc10 precedes words at 0.95
        and 39.05 uA with a 6-bit word.
-     - ``sources`` and its row source_recovery (at most 400 ns). The mixed-mode
-       sequence in ``adc10`` is not built yet and is listed in signoff/pending.
+     - ``sources`` and its row source_recovery (at most 400 ns); ``adc10``
+       converts 0.95 uA after its 6-bit calibration word and 39.05 uA after a
+       6-bit word at 20.30 uA, and both codes count in code_error10_lsb.
 
 Review of release 1
 -------------------
@@ -181,7 +182,7 @@ dead master, mismatch seeds) and reported what the figures could not show.
    * - V8
      - The comparator trip points spread with a sigma of 1.0 to 1.6 uA in mismatch.
      - serious
-     - Not fixed yet. Larger mirror units halved the spread of the 35 uA trips but
-       shifted every trip (design notes).
+     - Not fixed yet. Larger mirror units cut the spread of the 35 uA trips to a
+       sigma of 0.9 to 1.4 uA, not enough (design notes).
      - Rows threshold_mismatch_n35, _n25, _p35 and _p25 over 30 seeds at ss_cold,
        -20 and 85 C; listed in signoff/pending.
