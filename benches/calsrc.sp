@@ -5,6 +5,8 @@ calsrc refresh of one word, then each held current against its reference
 
 vdd vdd 0 {vdd}
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
+* KLU cuts the matrix factor time; no noise analysis runs here.
+.option klu
 
 * Control driver, a kit buffer and inverter as in the top level
 .subckt drive in out outb vdd vss
@@ -41,27 +43,27 @@ xcal vdd 0 vbpa vbna vrefpin iref ibr cbus_n cbus_p word wordb rf1 rf1b rf2 rf2b
 + 0 vdd rso_p rso_pb rso_d rso_db rsi_n rsi_nb 0 vdd rsi_d rsi_db isi_n isi_nb 0 vdd isi_d isi_db
 + calsrc
 
-* Phases, periods of 250 ns from 500 ns
-* Refresh in periods 5 to 10 with cells b idle, word toggle in period 20, then cells b
-* on the buses: Iref sink and source in periods 21 and 22, Ib sink in 23 and 24, the
-* Iref pair again in 25 and 26 for droop. The Ib source is on obus_p but in 9 and 10.
-vhold hold_src 0 dc 0 pwl(0n 0 1500n 0 1501n {vdd} 2007n {vdd} 2008n 0)
-vrf1 rf1_src 0 dc 0 pwl(0n 0 1503n 0 1504n {vdd} 2003n {vdd} 2004n 0)
-vsink_gb sink_gb_src 0 dc 0 pwl(0n 0 1507n 0 1508n {vdd} 2000n {vdd} 2001n 0)
-vrf2 rf2_src 0 dc 0 pwl(0n 0 2007n 0 2008n {vdd} 2503n {vdd} 2504n 0)
-vsrc_gb src_gb_src 0 dc 0 pwl(0n 0 2007n 0 2008n {vdd} 2500n {vdd} 2501n 0)
-vrf3 rf3_src 0 dc 0 pwl(0n 0 2507n 0 2508n {vdd} 3003n {vdd} 3004n 0)
-vib_gb ib_gb_src 0 dc 0 pwl(0n 0 2507n 0 2508n {vdd} 3000n {vdd} 3001n 0)
-viso_r iso_r_src 0 dc 0 pwl(0n 0 2507n 0 2508n {vdd} 3003n {vdd} 3004n 0)
-vrsi_n rsi_n_src 0 dc 0 pwl(0n 0 5507n 0 5508n {vdd} 6003n {vdd} 6004n 0 6507n 0 6508n {vdd} 7000n {vdd} 7001n 0)
-vrso_p rso_p_src 0 dc 0 pwl(0n 0 5507n 0 5508n {vdd} 6003n {vdd} 6004n 0 6507n 0 6508n {vdd} 7000n {vdd} 7001n 0)
-visi_n isi_n_src 0 dc 0 pwl(0n 0 6007n 0 6008n {vdd} 6503n {vdd} 6504n 0)
-viso_p iso_p_src 0 dc {vdd} pwl(0n {vdd} 2503n {vdd} 2504n 0 3007n 0 3008n {vdd})
-viso_d iso_d_src 0 dc 0 pwl(0n 0 2503n 0 2504n {vdd} 2507n {vdd} 2508n 0 3003n 0 3004n {vdd} 3007n {vdd} 3008n 0)
-vword word_src 0 dc {vdd} pwl(0n {vdd} 5253n {vdd} 5254n 0)
-vrsi_d rsi_d_src 0 dc {vdd} pwl(0n {vdd} 5503n {vdd} 5504n 0 6007n 0 6008n {vdd} 6503n {vdd} 6504n 0)
-vrso_d rso_d_src 0 dc {vdd} pwl(0n {vdd} 5503n {vdd} 5504n 0 6007n 0 6008n {vdd} 6503n {vdd} 6504n 0)
-visi_d isi_d_src 0 dc {vdd} pwl(0n {vdd} 6003n {vdd} 6004n 0 6507n 0 6508n {vdd})
+* Phases, periods of 250 ns from 250 ns
+* Refresh in the bench periods 1 to 6 with cells b idle, word toggle 10 ns after them,
+* then cells b on the buses: Iref sink and source for two periods, Ib sink for two, the
+* Iref pair again for droop. The Ib source is on obus_p but in bench periods 5 and 6.
+vhold hold_src 0 dc 0 pwl(0n 0 250n 0 251n {vdd} 757n {vdd} 758n 0)
+vrf1 rf1_src 0 dc 0 pwl(0n 0 253n 0 254n {vdd} 753n {vdd} 754n 0)
+vsink_gb sink_gb_src 0 dc 0 pwl(0n 0 257n 0 258n {vdd} 750n {vdd} 751n 0)
+vrf2 rf2_src 0 dc 0 pwl(0n 0 757n 0 758n {vdd} 1253n {vdd} 1254n 0)
+vsrc_gb src_gb_src 0 dc 0 pwl(0n 0 757n 0 758n {vdd} 1250n {vdd} 1251n 0)
+vrf3 rf3_src 0 dc 0 pwl(0n 0 1257n 0 1258n {vdd} 1753n {vdd} 1754n 0)
+vib_gb ib_gb_src 0 dc 0 pwl(0n 0 1257n 0 1258n {vdd} 1750n {vdd} 1751n 0)
+viso_r iso_r_src 0 dc 0 pwl(0n 0 1257n 0 1258n {vdd} 1753n {vdd} 1754n 0)
+vrsi_n rsi_n_src 0 dc 0 pwl(0n 0 1771n 0 1772n {vdd} 2253n {vdd} 2254n 0 2757n 0 2758n {vdd} 3250n {vdd} 3251n 0)
+vrso_p rso_p_src 0 dc 0 pwl(0n 0 1771n 0 1772n {vdd} 2253n {vdd} 2254n 0 2757n 0 2758n {vdd} 3250n {vdd} 3251n 0)
+visi_n isi_n_src 0 dc 0 pwl(0n 0 2257n 0 2258n {vdd} 2753n {vdd} 2754n 0)
+viso_p iso_p_src 0 dc {vdd} pwl(0n {vdd} 1253n {vdd} 1254n 0 1757n 0 1758n {vdd})
+viso_d iso_d_src 0 dc 0 pwl(0n 0 1253n 0 1254n {vdd} 1257n {vdd} 1258n 0 1753n 0 1754n {vdd} 1757n {vdd} 1758n 0)
+vword word_src 0 dc {vdd} pwl(0n {vdd} 1763n {vdd} 1764n 0)
+vrsi_d rsi_d_src 0 dc {vdd} pwl(0n {vdd} 1767n {vdd} 1768n 0 2257n 0 2258n {vdd} 2753n {vdd} 2754n 0)
+vrso_d rso_d_src 0 dc {vdd} pwl(0n {vdd} 1767n {vdd} 1768n 0 2257n 0 2258n {vdd} 2753n {vdd} 2754n 0)
+visi_d isi_d_src 0 dc {vdd} pwl(0n {vdd} 2253n {vdd} 2254n 0 2757n 0 2758n {vdd})
 rhold hold_src hold_in 100
 xhold hold_in hold holdb vdd 0 drive
 rrf1 rf1_src rf1_in 100
@@ -100,26 +102,26 @@ xisi_d isi_d_in isi_d isi_db vdd 0 drive
 .control
 set num_threads=1
 
-* Gear steps of at most 0.5 ns, as in the copier benches
+* Gear steps of at most 1 ns
 option method=gear
 save i(vcbn) i(vcbp) i(vobp) v(iref)
-tran 0.5n 7000n 0 0.5n
+tran 1n 3250n 0 1n
 
 * Read each figure once; a failed measure leaves its sentinel
 let ok = 1
 foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3
   let $name = -1
 end
-meas tran ib4 find i(vobp) at=1498n
-meas tran ib7 find i(vobp) at=2248n
-meas tran ib9 find i(vobp) at=2498n
-meas tran pin avg v(iref) from=1900n to=1998n
-meas tran sink1 find i(vcbn) at=5998n
-meas tran source1 find i(vcbp) at=5998n
-meas tran ibsink find i(vcbn) at=6498n
-meas tran ibsource find i(vobp) at=6498n
-meas tran sink3 find i(vcbn) at=6998n
-meas tran source3 find i(vcbp) at=6998n
+meas tran ib4 find i(vobp) at=248n
+meas tran ib7 find i(vobp) at=998n
+meas tran ib9 find i(vobp) at=1248n
+meas tran pin avg v(iref) from=650n to=748n
+meas tran sink1 find i(vcbn) at=2248n
+meas tran source1 find i(vcbp) at=2248n
+meas tran ibsink find i(vcbn) at=2748n
+meas tran ibsource find i(vobp) at=2748n
+meas tran sink3 find i(vcbn) at=3248n
+meas tran source3 find i(vcbp) at=3248n
 foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3
   if $name = -1
     echo "measure $name failed"

@@ -4,24 +4,36 @@
 .subckt calsrc_amp vdd vss plus minus out vb
 xtail1 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
 xtail2 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplus dn plus t vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ regular vt lifts t above the cascode gate; large against offset
-xminus out minus t vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdiode dn dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long against offset
+xplus dn plus t vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long regular vt lifts t, so the output reaches the cascode gate from a 0.12 V input
+xminus out minus t vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode dn dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for gain
 xmirror out dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends calsrc_amp
 
 * Fast P-input amplifier for the sampling loop, output follows plus
-* The pair runs in strong inversion, so that the tail current slews the Miller capacitor
-* several times faster than a weak-inversion pair of the same gm would.
-.subckt calsrc_fastamp vdd vss plus minus out vb
-xtail1 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
+* The pair runs in strong inversion, so that the tail current slews the memory and the
+* Miller capacitor several times faster than a weak-inversion pair of the same gm would.
+.subckt calsrc_fastamp vdd vss plus minus out vb offa offb
+xtail1 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, 16 uA slews the memory from zero in 150 ns
 xtail2 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail3 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail4 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xplus dn plus t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of 2, about 0.25 V overdrive at 4 uA
-xminus out minus t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode dn dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror out dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail5 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail6 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail7 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail8 t vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplus dn plus t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L of 4, about 0.25 V overdrive at 8 uA
+xminus out minus t vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode dn dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror out dn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Pull the mirror gate and the tail node down while the amplifier is off. A floating
+* mirror gate decays for microseconds, and the mirror draws that current from the node
+* the output is parked on; the off tail still leaks 2 nA at 85 C into the output.
+xoffa dn offa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffb dn offb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xofta t offa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoftb t offb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends calsrc_fastamp
 
 * Transmission gate
@@ -30,41 +42,45 @@ xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=
 xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends calsrc_tg
 
-* Iref sink cell, sampled at its memory drain from the pin
-.subckt calsrc_isink vdd vss out pin vpin vbpa sel selb path pathb g gb
+* Iref sink cell, sampled through its cascode from the pin
+.subckt calsrc_isink vdd vss out pin vpin xref vbpa sel selb path pathb g gb
 
 * memory and regulated cascode
-* Memory drain at the pin voltage; W/L of 24 keeps it saturated at 0.18 V, ss and cold.
-xmem x mg vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xcas out cg x vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion at 20 uA, drain down to 0.35 V
-xhold vdd vss vpin x cg vbpa calsrc_amp
-xcg cg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, dominant pole of the regulating loop; slews back in 20 ns
-xcm mg vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF memory, plus 0.8 pF of gate
+* The regulating amplifier holds the memory drain at xref while the cell samples and while
+* it holds, so the drain does not move across the switch-over and no offset between two
+* amplifiers enters the held current.
+xmem x mg vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ near weak inversion, saturated at 0.13 V
+xcas out cg x vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ weak inversion at 20 uA, carries it with 70 mV across
+xhold vdd vss xref x cg vbpa calsrc_amp
+xcg cg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, dominant pole of the regulating loop
+xcm mg vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF memory, plus 0.8 pF of gate
 
-* Sampling amplifier
-* It holds the memory drain at the pin reference through the gate switch, as the master
-* holds its pin, so the memory drain voltage is the same in sampling and in hold.
-xsample vdd vss x vpin so vbpa calsrc_fastamp
-xcc so cz sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.85 pF Miller capacitor, 6 MHz with the memory pole at 10 MHz
-xrz cz x vss sky130_fd_pr__res_high_po w=0.35 l=2.8 $ 2.5 kOhm, about 1/gm of the memory
-
-* gate switch and half-size dummies
-xgsn so g mg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pole with the memory at 25 MHz
-xgsp so gb mg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdn mg gb mg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgdp mg g mg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Park the amplifier output on the memory drain while the cell holds. Left open-loop it
-* drifts for microseconds and couples through the open gate switch into the memory. The
-* park follows the pin path, 3 ns after the gate switch has opened.
+* sampling amplifier, on only while the cell refreshes
+* It holds the cascode drain at the pin reference through the gate switch. Idle, it is
+* switched off and parked on the memory drain, so that it puts no current into that node.
+xsample vdd vss out vpin so sb pathb selb calsrc_fastamp
+xsbp vbpa path sbm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbs sbm sel sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbup sb path vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsbus sb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xparka so pathb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xparkb so selb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pin switch, and cascode held off while the pin feeds the memory drain
-* The cascode gate is held at its source rather than at vss, so that it has less far
-* to go back when the pin is released and the memory drain sags for less time.
-xpin pin sel x vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 V, N alone has the drive
-xoffa cg path coff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoffb coff sel x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Miller network, on the cascode drain only while the cell refreshes
+* Left on, it would load the bus with 3 pF whenever the cell drives out.
+xcc so cz sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF Miller capacitor, under 3 MHz against the memory pole near 10 MHz
+xrz cz cr vss sky130_fd_pr__res_high_po w=0.35 l=2 $ zero resistor with the switches, about 1/gm of the memory
+xccp cr path crm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs crm sel out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* gate switch and dummy
+* N alone at the fixed gate voltage of 0.5 V. Low threshold keeps its pole with the
+* memory above 10 MHz at ss and cold; off, its gate sits 0.1 V below the parked side.
+xgs so g mg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgd mg gb mg vss sky130_fd_pr__nfet_01v8_lvt w=0.62 l=0.35 ad=0.18 as=0.18 pd=1.82 ps=1.82 $ a quarter over half, for the 40 to 80 uV the half-size dummy left
+
+* pin switch onto the cascode drain
+xpin pin sel out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 V, N alone has the drive
 
 * wire load estimate
 cx x vss 20f
@@ -79,13 +95,13 @@ xamp cg xg vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58
 xrg x xg sky130_fd_pr__res_generic_po w=0.33 l=2
 xld cg vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, always on
 xcc cg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as copier_n
-xcm mg vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, twice the copier's for a third of its feedthrough
+xcm mg vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF memory, three times the copier's against feedthrough and droop
 
-* gate switch and half-size dummies
-xgsn gs g mg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgsp gs gb mg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdn mg gb mg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgdp mg g mg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate switch and half-size dummy
+* N alone at the fixed gate voltage of 0.7 V. Low threshold, because a regular one
+* barely turns on at ss and cold; off, its gate sits 0.7 V below the held node.
+xgs gs g mg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgd mg gb mg vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xrs out gs sky130_fd_pr__res_generic_po w=0.33 l=1
 
 cout out vss 15f
@@ -99,13 +115,14 @@ xampa cg xg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.5
 xampb cg xg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrg x xg sky130_fd_pr__res_generic_po w=0.33 l=2
 xld cg vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, always on
-xcm mg vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF memory to vdd
+xcm mg vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF memory to vdd
 
-* gate switch and half-size dummies
-xgsn gs g mg vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgsp gs gb mg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdn mg gb mg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgdp mg g mg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate switch and half-size dummy
+* P alone at the fixed gate voltage, about 0.6 V below vdd, and long for low leakage.
+* Low threshold, because a regular one barely turns on at ss and cold; off, its gate
+* sits at vdd, 0.6 V above the held node.
+xgs gs gb mg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgd mg g mg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs out gs sky130_fd_pr__res_generic_po w=0.33 l=1
 
 cout out vss 15f
@@ -116,10 +133,15 @@ cout out vss 15f
 + ib_ga ib_gab ib_gb ib_gbb rso_n rso_nb rso_p rso_pb rso_d rso_db
 + rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db isi_n isi_nb isi_p isi_pb isi_d isi_db
 
+* Memory drain reference of the Iref sink cells, vdd/15
+xrtop vdd xref vss sky130_fd_pr__res_high_po w=0.35 l=420
+xrbot xref vss vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrefc xref vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+
 * Iref sink cells; a serves while word is high, b while it is low
 xpath iref rf1 pin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series with the cell switch, 20 mV at 20 uA
-xsink_a vdd vss sink_a pin vpin vbpa wordb word rf1 rf1b sink_ga sink_gab calsrc_isink
-xsink_b vdd vss sink_b pin vpin vbpa word wordb rf1 rf1b sink_gb sink_gbb calsrc_isink
+xsink_a vdd vss sink_a pin vpin xref vbpa wordb word rf1 rf1b sink_ga sink_gab calsrc_isink
+xsink_b vdd vss sink_b pin vpin xref vbpa word wordb rf1 rf1b sink_gb sink_gbb calsrc_isink
 xsink_as sink_a si word wordb vdd vss calsrc_tg
 xsink_ai sink_a si_idle wordb word vdd vss calsrc_tg
 xsink_bs sink_b si wordb word vdd vss calsrc_tg
@@ -135,7 +157,9 @@ xsidd vdd vdd sid vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.
 
 * idle Iref sink into the idle Iref source, else on its dump
 xsirf si_idle so_idle rf2 rf2b vdd vss calsrc_tg
-xsipk si_idle sip rf2b rf2 vdd vss calsrc_tg
+* The dump is also off while a cell refreshes from the pin, whose output is then the pin.
+xsipk si_idle sipm rf2b rf2 vdd vss calsrc_tg
+xsipr sipm sip rf1b rf1 vdd vss calsrc_tg
 xsipd vdd vdd sip vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ N memory device
 
 * Iref source cells
