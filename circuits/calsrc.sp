@@ -70,14 +70,20 @@ xparkb so selb x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * Left on, it would load the bus with 3 pF whenever the cell drives out.
 xcc so cz sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF Miller capacitor, under 3 MHz against the memory pole near 10 MHz
 xrz cz cr vss sky130_fd_pr__res_high_po w=0.35 l=2 $ zero resistor with the switches, about 1/gm of the memory
-xccp cr path crm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccs crm sel out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccs cr sel crm vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular vt, off with 1.5 V across it at 85 C
+xccp crm path out vss sky130_fd_pr__nfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Tie the open network to vss. Left floating, its plate ends below vss when the cell
+* stops sampling and recharges through junctions, and that current reaches the memory
+* drain through the capacitor and the parked amplifier.
+xcrs cr selb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcrp crm pathb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate switch and dummy
 * N alone at the fixed gate voltage of 0.5 V. Low threshold keeps its pole with the
 * memory above 10 MHz at ss and cold; off, its gate sits 0.1 V below the parked side.
 xgs so g mg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgd mg gb mg vss sky130_fd_pr__nfet_01v8_lvt w=0.62 l=0.35 ad=0.18 as=0.18 pd=1.82 ps=1.82 $ a quarter over half, for the 40 to 80 uV the half-size dummy left
+xgd mg gb mg vss sky130_fd_pr__nfet_01v8_lvt w=0.58 l=0.35 ad=0.17 as=0.17 pd=1.74 ps=1.74 $ a sixth over half, centred between ss_cold and ff_hot
 
 * pin switch onto the cascode drain
 xpin pin sel out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 V, N alone has the drive
@@ -117,12 +123,12 @@ xrg x xg sky130_fd_pr__res_generic_po w=0.33 l=2
 xld cg vbna vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit, always on
 xcm mg vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF memory to vdd
 
-* gate switch and half-size dummy
+* gate switch and dummy
 * P alone at the fixed gate voltage, about 0.6 V below vdd, and long for low leakage.
 * Low threshold, because a regular one barely turns on at ss and cold; off, its gate
 * sits at vdd, 0.6 V above the held node.
 xgs gs gb mg vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgd mg g mg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgd mg g mg vdd sky130_fd_pr__pfet_01v8_lvt w=0.97 l=0.5 ad=0.28 as=0.28 pd=2.52 ps=2.52 $ 3 % under half, for the 11 nA a half-size dummy leaves at ff_hot
 xrs out gs sky130_fd_pr__res_generic_po w=0.33 l=1
 
 cout out vss 15f
