@@ -439,3 +439,33 @@ Cause: the Ib source's output resistance (about 24 MOhm) between the refresh nod
 (0.74 V) and the bus (0.99 V), not leakage (the open switches leak about 5 pA).
 
 Fix: offsrc's mirror units have four times the area, which also cuts their spread.
+
+Calibrated cells in mismatch
+----------------------------
+
+Over 30 seeds at ss_cold (``calsrc``, cells of commit 88ed4ea), the Iref sink held
+0.079 % on average with a sigma of 0.030 % (11 seeds above 0.1 %), the Iref source
+against the sink spread from -0.019 to 0.263 % in two groups (sigma 0.089 %), and the
+Ib source's absolute error had a mean of 0.25 uA and a sigma of 0.80 uA, 2.64 uA at
+three sigma against 2 uA.
+
+Cause of the two groups: the PMOS gate switch of the Iref source cell has almost no
+drive at the 0.86 V memory gate of ss_cold (about 38 kOhm, 180 ns with the 4.8 pF
+memory), so in seeds of higher threshold the sampling loop is still moving when the
+switch opens (0.66 mV across the switch and about 50 nA in seed 14).
+
+Attempts, none kept:
+
+- A PMOS switch of 6 um settled in time but its feedthrough spread too much (seed 14
+  at 0.054 %).
+- A PMOS switch of 4 um by 0.35 um gave 0.015 % at ss_cold but -0.122 % at tt and
+  -0.236 % at ff_hot.
+- The PMOS switch with an NMOS half beside it (2 or 1 um, with dummies) held every
+  tried seed within 0.015 % and the corners within 0.037 %, but the source cell then
+  drooped by 5.1 nA at tt and 6.9 nA at ff_hot, over the 5 nA budget.
+- The Ib source from 15 units straight on vbp, without offsrc's two mirror stages,
+  gave 1.97 uA at three sigma, but the long units left saturation at ff_hot (Ib
+  8.95 uA low).
+
+Status: the rows calsrc_gain_mismatch, calsrc_source_mismatch and calsrc_ib_abs miss
+and are listed in signoff/pending.
