@@ -186,3 +186,61 @@ dead master, mismatch seeds) and reported what the figures could not show.
        sigma of 0.9 to 1.4 uA, not enough (design notes).
      - Rows threshold_mismatch_n35, _n25, _p35 and _p25 over 30 seeds at ss_cold,
        -20 and 85 C; listed in signoff/pending.
+
+Review of the calibrated cells
+------------------------------
+
+The plan's change to calibrated Iref and Ib cells was reviewed before the cells were
+built. The figures in the last column are ``signoff sim`` runs of the cells of commit
+88ed4ea (``calsrc`` at each corner, 30 seeds at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A refresh in periods 1 to 4 would hold the master while cycles 0 and 1 use
+       the Ib source at full and half weight.
+     - serious
+     - Refresh in periods 5 to 10; the master within 0.4 % by period 7 and 0.05 %
+       by period 9.
+     - ``calsrc`` rows calsrc_master_p7 (-0.10, -0.15 and -0.21 % at tt, ss_cold,
+       ff_hot) and calsrc_master_p9 (at most 0.001 %).
+   * - C2
+     - The first word after power-up runs on empty cells.
+     - serious
+     - One calibration word after power-up, its code not valid; every converter
+       bench converts it first and does not judge it.
+     - ``adc10``, ``adc6``, ``adc10_8mhz``, ``adc_power``, ``adc_range`` and
+       ``edges``; the controller's bench follows in release 3.
+   * - C3
+     - The thresholds sit at fixed currents, so the Ib source's absolute error adds
+       to the comparator's.
+     - serious
+     - Ib within 2 uA at three sigma, beside the comparator's 2.5 uA.
+     - Row calsrc_ib_abs: 2.64 uA at three sigma, missed and listed in
+       signoff/pending; the comparator's rows threshold_mismatch_* miss as well (V8).
+   * - C4
+     - A plain copier input sits near 0.7 V at ss_cold, so the pin loses 0.18 %.
+     - moderate
+     - The Iref sink cell holds its memory drain at an internal reference through
+       an amplifier, and the pin feeds the cascode drain.
+     - Row calsrc_pin: 0.207, 0.189 and 0.222 V (at most 0.3).
+   * - C5
+     - The budget's new lines were undercounted and the cells' droop had none.
+     - moderate
+     - Gain 0.1 %, source against sink 0.05 % and 10 nA, droop 5 nA.
+     - Rows calsrc_gain (-0.046, +0.088, -0.067 %), calsrc_source (at most
+       0.025 %), calsrc_offset (at most 3.2 nA) and calsrc_droop (2.4 to 3.4 nA) at
+       the three corners. In mismatch the gain and source rows miss (design notes,
+       calibrated cells in mismatch).
+   * - C6
+     - The cells lengthen adc10, and only converter mismatch runs would prove them.
+     - moderate
+     - A short cell bench in CI and ``make mismatch`` outside it.
+     - ``calsrc`` runs 33 times in CI; ``make mismatch`` codes are in the README.
