@@ -119,7 +119,9 @@ xsf4 sfx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 xsf5 sfx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsfm sfx md rf1 rf1b vdd vss refsrc_tg
 xsfd sfx sfd rf1b rf1 vdd vss refsrc_tg
-xsfdd sfd sfd vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump, N memory device
+* Cut the dump in power-down, so that the feed stops until the next word's refresh
+xsfp sfd sfe pdb pd vdd vss refsrc_tg
+xsfdd sfe sfe vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump, N memory device
 xms msd oa vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ master unit, 5 uA at the held gate voltage
 xmsw msd rf1 md vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
