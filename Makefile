@@ -51,11 +51,13 @@ convert: layout
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner tt --samples 0
 	$(SIGNOFF) sim signoff/cuscycleadc.toml adc6 --corner tt --samples 0
 
-# adc10 in mismatch, five fixed seeds at each of two corners, outside CI
+# adc10 in mismatch, five fixed seeds at each of two corners, outside CI; make -j2 runs
+# the corners side by side
 MISMATCH_JOBS ?= 5
-mismatch: layout
-	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner tt --samples 5 -j $(MISMATCH_JOBS) --out build/mismatch/tt
-	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner ss_cold --samples 5 -j $(MISMATCH_JOBS) --out build/mismatch/ss_cold
+mismatch: mismatch-tt mismatch-ss_cold
+
+mismatch-%: layout
+	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner $* --samples 5 -j $(MISMATCH_JOBS) --out build/mismatch/$*
 
 # each block's shortest bench at the crossings the signed corners leave out
 crossings: layout

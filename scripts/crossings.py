@@ -31,7 +31,7 @@ CROSSINGS = [
     ("ff_high_rc", "ff_high_rc", None, "ff 85 C 1.98 V RC high"),
 ]
 
-BENCHES = ["copier_n", "copier_p", "threshold", "edges", "comparator", "sources",
+BENCHES = ["copier_n", "copier_p", "threshold", "calsrc", "edges", "comparator", "sources",
            "loop_copier_n", "loop_copier_p", "loop_refsrc", "loop_offsrc"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

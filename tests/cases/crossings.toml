@@ -7,7 +7,7 @@ include = "signoff/cuscycleadc.limits.toml"
 name = "crossings"
 
 [library]
-cells = ["copier_n", "copier_p", "refsrc", "offsrc", "comparator"]
+cells = ["copier_n", "copier_p", "refsrc", "offsrc", "calsrc", "comparator"]
 schematic = "circuits/{cell}.sp"
 
 [[cell]]
@@ -31,6 +31,11 @@ reason = "a bias and reference source with no logic function; its loop bench hol
 name = "offsrc"
 bench = "loop_offsrc"
 reason = "an offset current source with no logic function; its loop bench holds it"
+
+[[cell]]
+name = "calsrc"
+bench = "calsrc"
+reason = "calibrated current cells with no logic function; their bench holds them to the held-current rows"
 
 [[cell]]
 name = "comparator"
@@ -82,6 +87,10 @@ deck = "benches/loop_offsrc.sp"
 [[bench]]
 name = "sources"
 deck = "benches/sources.sp"
+
+[[bench]]
+name = "calsrc"
+deck = "benches/calsrc.sp"
 
 [[bench]]
 name = "comparator"
