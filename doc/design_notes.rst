@@ -469,3 +469,23 @@ Attempts, none kept:
 
 Status: the rows calsrc_gain_mismatch, calsrc_source_mismatch and calsrc_ib_abs miss
 and are listed in signoff/pending.
+
+make test over its CPU budget
+-----------------------------
+
+A clean CI run (`.ci/run`, commit 35a75b5, 2026-12-23) took 367 core-minutes of
+``make test`` against the 200 that a 2-core CI machine needs.
+
+Cause: the whole-converter transients. With the calibrated cells and the calibration
+word, ``adc10`` takes about 24 CPU minutes on one core (it took 9 in release 1), and
+twelve converter runs make up more than half of the total. The 120 copier mismatch
+samples and the 60 threshold samples come next.
+
+Attempts: the copier benches run gear steps of 0.5 ns (16 s a run on the schematic
+instead of 72 s at the trapezoidal 0.1 ns that their accuracy needed); the threshold
+bench strobes both sides every period with a coarser ramp (about 40 s instead of
+84 s); gear steps in the converter benches halved ``adc10`` at tt (493 s against
+903 s) but let a decision register change in the middle of a period at ff_hot, so
+they were not kept.
+
+Status: open and listed in signoff/pending.

@@ -40,92 +40,141 @@ The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. O
 
 ## Results
 
-The figures below come from two kinds of run, each named in the last column. Every figure is from the schematic (no block is drawn yet), at the corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). Run A is `signoff run signoff/cuscycleadc.toml` in a clean clone of commit 1ef5c6f on 2026-12-23, with the reference and offset sources of that commit. Run B is `signoff sim` of one bench at tt on commit 11e6955, which carries the final reference and offset sources.
+Run E is `.ci/run` in a clean clone of commit 35a75b5 on 2026-12-23, with ../shared beside it: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
-| Row | Limit | Worst | Where | Run |
-|---|---|---|---|---|
-| copy_error_n, NMOS copy error 60 ns after sampling | at most 0.4 %FS | 0.217 %FS | ff_hot | A |
-| copy_error_p, PMOS copy error | at most 0.4 %FS | 0.070 %FS | ss_cold | A |
-| copy_mismatch_n, 30 samples at 1.62 V, ss, -20 and 85 C | at most 0.6 %FS | 0.253 %FS | -20 C, sample 4 | A |
-| copy_mismatch_p | at most 0.6 %FS | 0.171 %FS | -20 C, sample 3 | A |
-| loop_pm_copier_n | at least 55 deg | 71.4 deg | ff_hot | A |
-| loop_pm_copier_p | at least 55 deg | 60.3 deg | ff_hot | A |
-| loop_pm_refsrc | at least 55 deg | 67.1 deg | ff_hot | A |
-| loop_pm_offsrc | at least 55 deg | 64.9 deg | ff_hot | A |
-| codes10, five inputs, 10-bit | at most 6 LSB | 3 LSB | tt | A |
-| codes10 at tt, final sources | at most 6 LSB | 1 LSB (codes 23, 263, 519, 775, 999) | tt | B |
-| codes6, five inputs, 6-bit | at most 1 LSB | 1 LSB | ss_cold | A |
-| power10 | at most 1.8 mW | 0.873 mW | tt | A |
-| power10, final sources | at most 1.8 mW | 0.913 mW | tt | B |
-| supply_ratio6 | at most 80 % | 70.7 % | tt | A |
-| supply_ratio6, final sources | at most 80 % | 71.8 % | tt | B |
-| threshold_systematic (own row) | at most 1 uA | 0.36 uA | ff_hot | A |
-| codes10_8mhz (stretch) | at most 6 LSB | 4 LSB | ff_hot | A |
-| model_agree, sndr10, ctrl_* | | not built | | pending |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| NMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.28352 | %FS | ff_hot | 0.0627 | 0.28352 | met on the schematic |
+| PMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.078575 | %FS | ff_hot | 0.04665 | 0.078575 | met on the schematic |
+| NMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.1691 | %FS | ss_cold temp=-20 sample 6 | 0.031775 | 0.1691 | met on the schematic |
+| PMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.1794 | %FS | ss_cold temp=85 sample 12 | 0.049125 | 0.1794 | met on the schematic |
+| NMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 72.533 | deg | ff_hot | 72.533 | 74.836 | met on the schematic |
+| PMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 57.636 | deg | tt | 57.636 | 61.908 | met on the schematic |
+| reference source regulating loops, worst phase margin | at least 55 | 67.841 | deg | ff_hot | 67.841 | 72.082 | met on the schematic |
+| offset source regulating loops, worst phase margin | at least 55 | 63.719 | deg | ff_hot | 63.719 | 71.385 | met on the schematic |
+| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 10 | LSB | ff_hot | 1 | 10 | missed on the schematic |
+| five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
+| average supply power in 10-bit mode (schematic) | at most 1.8 | 1.1043 | mW | tt | 1.1043 | 1.1043 | met on the schematic |
+| 6-bit average supply current over the 10-bit figure, same word rate (schematic) | at most 80 | 79.234 | % | tt | 79.234 | 79.234 | met on the schematic |
+| model codes against transistor codes on the five DC inputs | at most 2 |  | LSB |  |  |  | not measured |
+| 10-bit SNDR, coherent sine near 10 kHz, corner parameters and estimated noise (model) | at least 46 |  | dB |  |  |  | not measured |
+| self-checking controller bench, failed checks | at most 0 |  |  |  |  |  | not measured |
+| controller outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| controller routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| controller worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| controller worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| 10-bit SNDR at the typical corner (model) | at least 52 |  | dB |  |  |  | not measured (stretch) |
+| five DC inputs, 10-bit mode at 400 kS/s with an 8 MHz clock (transistors) | at most 6 | 142 | LSB | ss_cold | 31 | 142 | missed on the schematic (stretch) |
+| comparator trip points against 25 and 35 uA on both sides, half the RSD margin kept for mismatch (schematic) | at most 1 | 1.3446 | uA | ff_hot | 0.2759 | 1.3446 | missed on the schematic |
+| memory gate switches open ahead of every other event on the same edge (phase drivers, schematic) | at least 2 | 2.742 | ns | ff_hot | 2.742 | 10.737 | met on the schematic |
+| break before make between the switches of one edge (phase drivers, schematic) | at least 3 | 3.432 | ns | ff_hot | 3.432 | 8.487 | met on the schematic |
+| pulses shorter than 2 ns on any switch control but the parking switches (phase drivers, schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| switch controls and registers against their equations in the middle of every period (phase drivers, schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| reference input pin voltage, which sets the loss into the bench source's 20 MOhm (schematic) | at most 0.3 | 0.21302 | V | ff_hot | 0.18436 | 0.21302 | met on the schematic |
+| input dump current, a mirror of the reference master, after a 100 us supply ramp from zero (schematic) | at least 9.5 | 10.014 | uA | ss_cold | 10.014 | 10.398 | met on the schematic |
+| reference pin voltage, which the master regulates, after a 100 us supply ramp from zero (schematic) | at most 0.3 | 0.21302 | V | ff_hot | 0.18436 | 0.21302 | met on the schematic |
+| Ib source back within 0.05% after power-down ends, before the next input sample (schematic) | at most 400 | 232.48 | ns | ff_hot | 197.71 | 232.48 | met on the schematic |
+| 10-bit code of a 0 uA input, which drives the residue below range (schematic) | at most 0 | 3 |  | ff_hot | 0 | 3 | missed on the schematic |
+| 10-bit code of a 45 uA input, above full scale (schematic) | at least 1023 | 1023 |  | ss_cold | 1023 | 1023 | met on the schematic |
+| worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 10 | LSB | ff_hot | 3 | 10 | missed on the schematic |
+| NMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 90.285 | nA | ff_hot | -24.225 | 90.285 | missed on the schematic |
+| NMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -53.16 | nA | ss_cold | -53.16 | -31.18 | missed on the schematic |
+| PMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 12.15 | nA | ss_cold | 1.74 | 12.15 | met on the schematic |
+| PMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -38.76 | nA | ff_hot | -38.76 | -34.11 | missed on the schematic |
+| N side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 39.205 | uA | ss_cold temp=-20, 3sigma of 30 samples | 31.254 | 39.205 | missed on the schematic |
+| N side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 28.549 | uA | ss_cold temp=-20, 3sigma of 30 samples | 21.965 | 28.549 | missed on the schematic |
+| P side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 30.489 | uA | ss_cold temp=-20, 3sigma of 30 samples | 30.489 | 39.433 | missed on the schematic |
+| P side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 28.607 | uA | ss_cold temp=-20, 3sigma of 30 samples | 21.846 | 28.607 | missed on the schematic |
+| held Iref sink cell against the bench reference, pin loss included (schematic) | at least -0.1, at most 0.1 | 0.08765 | % | ss_cold | -0.06705 | 0.08765 | met on the schematic |
+| held Iref source cell against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | 0.0249 | % | ff_hot | 0.0007 | 0.0249 | met on the schematic |
+| held Ib sink cell against the Ib source (schematic) | at least -10, at most 10 | 3.24 | nA | ff_hot | -3.2 | 3.24 | met on the schematic |
+| reference pin voltage while it refreshes an Iref sink cell (schematic) | at most 0.3 | 0.22227 | V | ff_hot | 0.18893 | 0.22227 | met on the schematic |
+| held Iref cells' change over four periods, scaled to the longest hold of 37 periods (schematic) | at most 5 | 3.4225 | nA | ff_hot | 2.405 | 3.4225 | met on the schematic |
+| Ib source at the end of period 7 against period 4, after the master's hold (schematic) | at least -0.4, at most 0.4 | -0.20549 | % | ff_hot | -0.20549 | -0.10124 | met on the schematic |
+| Ib source at the start of period 9 against period 4, after the master's hold (schematic) | at least -0.05, at most 0.05 | -0.0010684 | % | ss_cold | -0.0010684 | -0.00029853 | met on the schematic |
+| Ib source against 30 uA, three sigma about the mean over 30 mismatch samples (schematic) | at least -2, at most 2 | -2.6744 | uA | ss_cold, 3sigma of 30 samples | -2.6744 | 2.5981 | missed on the schematic |
+| held Iref sink cell against the bench reference in 30 mismatch samples (schematic) | at least -0.1, at most 0.1 | 0.1704 | % | ss_cold sample 6 | 0.03575 | 0.1704 | missed on the schematic |
+| held Iref source cell against the Iref sink cell in 30 mismatch samples (schematic) | at least -0.05, at most 0.05 | 0.7023 | % | ss_cold sample 26 | -0.0237 | 0.7023 | missed on the schematic |
+| held Ib sink cell against the Ib source in 30 mismatch samples (schematic) | at least -10, at most 10 | -3.21 | nA | ss_cold sample 29 | -3.21 | -0.09 | met on the schematic |
 
-The copier benches also print, at tt in run A: copy offset 19 nA (N) and 4 nA (P), copy slope -21 nA (both), droop over 750 ns 1.9 nA (N) and 0.05 nA (P), and held-current noise 14.5 nA (N) and 15.5 nA (P) rms. The noise figures are estimates from `.noise`, the rms memory gate voltage in the sampling state times the memory gm, because ngspice has no periodic noise analysis.
+The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses by far at 8 MHz (142 LSB at ss_cold). Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in doc/design_notes.rst.
 
-Rows of the project's own, from run C (`signoff sim` of one bench at each corner on commit 11e6955):
+### Drawn copier pairs
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| edge_gate_lead | at least 2 ns | 3.77 ns | 6.50 ns | 2.75 ns |
-| edge_break | at least 3 ns | 5.40 ns | 9.31 ns | 3.83 ns |
-| edge_glitches | 0 | 0 | 0 | 0 |
-| edge_logic | 0 | 0 | 10 (pending) | 0 |
-| iref_pin | at most 0.3 V | 0.200 V | 0.181 V | 0.209 V |
-| master_startup, after a 100 us ramp | at least 19.5 uA | 19.99 uA | 19.99 uA | 19.99 uA |
-| source_recovery after power-down | at most 400 ns | 211 ns | 200 ns | 225 ns |
+| Pair | Script | Picture | DRC (KLayout, Magic) | LVS | Copy error as drawn, worst |
+|---|---|---|---|---|---|
+| copier_n | layout/copier_n.tcl | doc/img/copier_n.png | 0, 0 | match | 0.268 %FS at ff_hot (limit 0.4) |
+| copier_p | layout/copier_p.tcl | doc/img/copier_p.png | 0, 0 | match | 0.081 %FS at ff_hot (limit 0.4) |
 
-The closing delay of the phase drivers (coarse edge to the last switch closing) is 13.8 ns at tt and 24.4 ns at ss_cold in the same runs.
+The pictures are made by scripts/layout_png.py (`make images`). Copier 1 and copier 2 of each pair come from one procedure and are mirrored, each gate switch sits beside its dummy, and the memory gates and sense nodes run clear of every switch phase line.
 
-Run D is `signoff sim` of one bench at tt on commit 02718da, with the calibrated cells of calsrc (as in commit 1f904b9) in the top netlist, each bench on one core. The cells still hold an Iref sink about 1 % low, which sets the gain error of the codes.
+![copier_n](doc/img/copier_n.png)
 
-| Bench | Figures at tt | CPU minutes |
-|---|---|---|
-| adc10 | codes 23, 264, 523, 781, 1007 for 0.95 to 39.05 uA, 1007 for 39.05 uA after a 6-bit word; worst 8 LSB (codes10 misses 6) | 23.0 |
-| adc6 | codes 1, 16, 32, 49, 63; worst 1 LSB | 17.4 |
-| adc10_8mhz | codes 25, 266, 524, 782, 1008; worst 9 LSB | 18.4 |
-| adc_power | power10 1.13 mW, supply_ratio6 81.6 % (misses 80 %) | 13.7 |
-| calsrc | Iref sink -0.97 % (misses 0.1 %), source against sink -0.010 %, Ib sink against source 0.44 nA, pin 0.205 V, droop 9.9 nA (misses 5 nA), master 0.003 % at period 7 | 1.1 |
-| edges | gate lead 4.72 ns, break 4.89 ns, no glitch, no logic error | 5.8 |
-| sources | pin 0.204 V, start-up 10.05 uA and 0.204 V, Ib source recovery 197 ns | 0.5 |
-| loop_refsrc | 68.9 deg worst, master loop through its hold switch 81.7 deg | 0.8 |
-| loop_offsrc | 67.8 deg worst, Ib source into the refresh route 70.9 deg | 0.4 |
-| threshold | 0.26 uA worst | 0.9 |
+![copier_p](doc/img/copier_p.png)
 
-Each converter bench now converts a calibration word first, so adc10 runs eight words; at 23 minutes it is more than three times the 7 minutes of review finding R9.
+### Converter in mismatch
 
-Rows that are not met, and parts that are not built, are listed in signoff/pending.
+`make -j2 mismatch MISMATCH_JOBS=3` on the circuits of commit 35a75b5 (those of run E) ran adc10 at tt and ss_cold over five fixed mismatch seeds each, outside CI. The ideal codes are 24, 263, 519, 775, 999 and 999. Release 1, whose steered currents were mirrors, gave 19, 78 and 14 LSB over three seeds at tt.
+
+| Corner | Seed | Codes for 0.95, 10.30, 20.30, 30.30, 39.05 uA, then 39.05 uA after a 6-bit word | Worst error (LSB) |
+|---|---|---|---|
+| tt | nominal | 23, 262, 518, 774, 998, 998 | 1 |
+| tt | 1 | 23, 262, 518, 774, 998, 998 | 1 |
+| tt | 2 | 23, 262, 518, 774, 998, 998 | 1 |
+| tt | 3 | 23, 262, 518, 774, 998, 998 | 1 |
+| tt | 4 | 23, 262, 518, 774, 998, 998 | 1 |
+| tt | 5 | 23, 262, 517, 773, 997, 997 | 2 |
+| ss_cold | nominal | 20, 261, 517, 773, 996, 996 | 4 |
+| ss_cold | 1 | 20, 261, 518, 773, 997, 997 | 4 |
+| ss_cold | 2 | 18, 261, 518, 773, 997, 997 | 6 |
+| ss_cold | 3 | 20, 262, 517, 773, 996, 996 | 4 |
+| ss_cold | 4 | 23, 262, 518, 773, 997, 997 | 2 |
+
+### Crossings
+
+doc/crossings.rst holds every figure of each block's shortest bench at the crossings of the specification's ranges that the signed corners leave out (`make crossings`).
 
 ## Running it
 
-You need the tools of the chip machine: ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 and the project's sign-off command `signoff`, which judges every figure against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands on the pending list in signoff/pending.
+You need the tools of the chip machine: ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, Python 3 and the project's sign-off command `signoff`, which judges every figure against the specification's limits. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands on the pending list in signoff/pending.
 
 ```
+make layout     # draw both copier pairs with Magic, GDS under build/gds/
 make convert    # the five inputs at typical, 10-bit and 6-bit, with codes and errors
-make test       # unit tests, then signoff run on every configuration in signoff/
+make test       # unit tests, the drawn pairs, then signoff run on every configuration in signoff/
+make -j2 mismatch   # adc10 over five mismatch seeds at tt and ss_cold, outside CI
+make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+make images     # layout pictures for the documents
 ```
 
 `.ci/run` installs what it uses and runs `make test`. The phase sources of the benches in benches/phases/ are generated by scripts/phases.py (`make phases`); `make test` regenerates them and fails if they differ from the committed files.
 
 ## Bench CPU time
 
-Minutes of wall time of each run in run A, with all eight cores busy, so close to its CPU time on one core.
+`make test` in run E took 367 core-minutes (21893 s user and 119 s system time of `.ci/run` and its children, by /usr/bin/time) and 81 minutes of wall time on 8 cores, while `make mismatch` ran beside it. That misses the 200 core-minutes that a 2-core CI machine needs (design review finding V7), mostly through the converter transients, which the calibrated cells and the calibration word made about 2.5 times longer. The miss is listed in signoff/pending.
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| adc10 | 9.7 | 7.8 | 7.1 |
-| adc6 | 9.6 | 7.0 | 6.3 |
-| adc10_8mhz | 9.4 | 6.7 | 5.8 |
-| adc_power | 7.7 | | |
-| copier_n, copier_p (each mismatch sample about the same) | 1.4 to 1.5 | 1.3 to 1.5 | 1.3 to 1.5 |
-| loop_copier_n, loop_copier_p | 0.2 | 0.2 | 0.1 |
-| loop_refsrc | 1.4 | 1.5 | 1.2 |
-| loop_offsrc | 0.5 | 0.6 | 0.4 |
-| threshold | 1.5 | 1.5 | 1.4 |
+Minutes of wall time of each run of signoff/cuscycleadc.toml in run E, from the run folders. The machine ran about 14 simulations on its 8 cores, so each figure is about 1.7 times the run's CPU time on one free core. On a lightly loaded core, adc10 took 24.7 CPU minutes at tt and 23.6 at ss_cold, adc_power 16.1, adc_range 19.5 and 14.6, edges 4.6 to 5.0, threshold about 0.7, calsrc about 0.6 and the copier benches about 0.4 (signoff sim under /usr/bin/time, 2026-12-23). The configurations of the copier pairs took 1 to 2 minutes each.
 
-Design review finding R9 allows 7 minutes for each whole-converter transient on one core. The converter benches miss it by up to 2.7 minutes, because every bench that contains the phase drivers needs `trtol=1` (see doc/design_notes.rst). The whole of run A took 35 minutes on 8 cores.
+| Bench | tt | ss_cold | ff_hot | mismatch samples (ss_cold) | Sum |
+|---|---|---|---|---|---|
+| adc10 | 37.4 | 39.8 | 34.3 |  | 112 |
+| adc10_8mhz | 27.3 | 28.7 | 27.6 |  | 84 |
+| adc6 | 26.2 | 28.5 | 25.0 |  | 80 |
+| adc_power | 23.0 |  |  |  | 23 |
+| adc_range |  | 22.5 | 20.2 |  | 43 |
+| calsrc | 0.6 | 0.6 | 0.6 | 30 runs, 0.6 each | 21 |
+| copier_n | 1.2 | 0.9 | 1.1 | 60 runs, 1.0 each | 64 |
+| copier_p | 1.2 | 1.0 | 1.1 | 60 runs, 1.0 each | 64 |
+| edges | 7.5 | 7.8 | 7.3 |  | 23 |
+| loop_copier_n | 0.4 | 0.3 | 0.5 |  | 1 |
+| loop_copier_p | 0.4 | 0.5 | 0.4 |  | 1 |
+| loop_offsrc | 0.7 | 0.6 | 0.6 |  | 2 |
+| loop_refsrc | 1.8 | 1.5 | 1.5 |  | 5 |
+| sources | 0.9 | 1.0 | 1.0 |  | 3 |
+| threshold | 2.0 | 1.7 | 1.8 | 60 runs, 1.6 each | 104 |
+| all runs of signoff/cuscycleadc.toml | | | | | 628 |
 
 ## Documents
 
