@@ -180,4 +180,5 @@ Minutes of wall time of each run of signoff/cuscycleadc.toml in run E, from the 
 
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
+- doc/crossings.rst: each block's shortest bench at the crossings of the specification's ranges.
 - signoff/pending: every figure not yet met and every part not yet built, with its reason.
