@@ -99,7 +99,7 @@ Run E is `.ci/run` in a clean clone of commit 35a75b5 on 2026-12-23, with ../sha
 | held Iref source cell against the Iref sink cell in 30 mismatch samples (schematic) | at least -0.05, at most 0.05 | 0.7023 | % | ss_cold sample 26 | -0.0237 | 0.7023 | missed on the schematic |
 | held Ib sink cell against the Ib source in 30 mismatch samples (schematic) | at least -10, at most 10 | -3.21 | nA | ss_cold sample 29 | -3.21 | -0.09 | met on the schematic |
 
-The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses by far at 8 MHz (142 LSB at ss_cold). Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in doc/design_notes.rst.
+The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses by far at 8 MHz (142 LSB at ss_cold). Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
 
 ### Drawn copier pairs
 
@@ -131,10 +131,13 @@ The pictures are made by scripts/layout_png.py (`make images`). Copier 1 and cop
 | ss_cold | 2 | 18, 261, 518, 773, 997, 997 | 6 |
 | ss_cold | 3 | 20, 262, 517, 773, 996, 996 | 4 |
 | ss_cold | 4 | 23, 262, 518, 773, 997, 997 | 2 |
+| ss_cold | 5 | 23, 261, 517, 773, 996, 996 | 3 |
+
+Every seed is within the 6 LSB of codes10. The worst, seed 2 at ss_cold, is at the limit: 0.95 uA converts to 18 instead of 24.
 
 ### Crossings
 
-doc/crossings.rst holds every figure of each block's shortest bench at the crossings of the specification's ranges that the signed corners leave out (`make crossings`).
+The crossing runs document holds every figure of each block's shortest bench at the crossings of the specification's ranges that the signed corners leave out (`make crossings`).
 
 ## Running it
 
