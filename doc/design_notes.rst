@@ -2,11 +2,13 @@ Design failures and their fixes
 ===============================
 
 Each entry is a failure met while the blocks were designed, with its cause and
-the fix that was made. Every figure is from the schematic (no block is drawn yet).
-Each names the bench and corner that showed it; the runs were ``signoff sim`` of that
-bench, or an ngspice run of the copier core alone where the text says open-loop run,
-on the tree of the day (2026-12-22), and none of them is repeated in CI except the
-rows of the README.
+the fix that was made. Each names the bench and corner that showed it. The entries
+up to "Sources lose compliance at the corners" were met in release 1: their runs were
+``signoff sim`` of that bench, or an ngspice run of the copier core alone where the
+text says open-loop run, on the schematic and on the tree of 2026-12-22. The later
+entries were met in release 2 and run with ``signoff sim`` on the tree of 2026-12-23,
+on the schematic unless the entry says that the copier pairs were drawn (extracted).
+None of them is repeated in CI except the rows of the README.
 
 Regulating loop of the N copier oscillates
 ------------------------------------------
@@ -204,7 +206,7 @@ degrees of the specification.
 Copy error depended on the time step
 ------------------------------------
 
-With trapezoidal steps, ``copier_n`` at tt gave 0.104% of full scale at a 0.1 ns
+With trapezoidal steps, ``copier_n`` at tt (schematic) gave 0.104% of full scale at a 0.1 ns
 maximum step, 0.19% at 0.2 ns and 0.48% at 0.5 ns, and the run at 0.1 ns took 72 s.
 
 Cause: trapezoidal integration rings on the switch edges, and the ringing lands on
@@ -237,7 +239,7 @@ Threshold trip points depended on the time step
 -----------------------------------------------
 
 With trapezoidal steps of 2, 5 and 10 ns, the P trip of 35 uA came out at 35.4, 34.3
-and 35.5 uA in otherwise equal runs of ``threshold`` at tt.
+and 35.5 uA in otherwise equal runs of ``threshold`` at tt (copiers on the schematic).
 
 Cause: ringing of trapezoidal integration on the sense node at every strobe.
 
@@ -489,3 +491,35 @@ bench strobes both sides every period with a coarser ramp (about 40 s instead of
 they were not kept.
 
 Status: open and listed in signoff/pending.
+
+6-bit supply ratio over its limit with the cells
+------------------------------------------------
+
+With the calibrated cells in the top netlist, ``adc_power`` at tt gave a 6-bit supply
+current of 81.2 % of the 10-bit figure, against at most 80 % (power10 1.10 mW).
+
+Cause: the master's stand-in feed (25 uA of P units) ran into its dump in every
+period, the power-down of periods 12 to 19 included; refsrc drew 151 uA in power-down.
+
+Fix: a switch opened by pd cuts the dump, so the feed stops until the next word's
+refresh. refsrc draws 123 uA in power-down, and ``adc_power`` gives 79.2 % with power10
+unchanged (``sources`` keeps source_recovery at 210 ns at tt).
+
+Master hold closed before its break-before-make gap
+---------------------------------------------------
+
+Decoded from the delays of rf1, the master's hold switch closed about 3 ns early at
+the period 7 edge, and ``edges`` counted it against edge_break.
+
+Fix: the hold has a delay chain of its own on the complement of rf1.
+
+Undecodable word after a 0 uA input at ss_cold
+----------------------------------------------
+
+Before the calibrated cells, ``adc_range`` at ss_cold gave dp and dq both high in
+cycle 8 of the 0.95 uA word that follows the 0 uA word, so its code could not be read.
+The register edges fell where they should (checked in the decisions), so the two
+comparators disagreed about one residue.
+
+Cause: not found. With the calibrated cells the same run gives 0, 21, 1023 and 996
+(range rows met at ss_cold), and the case stays in CI as the range rows.
