@@ -149,8 +149,10 @@ dead master, mismatch seeds) and reported what the figures could not show.
      - serious
      - The row reads the input dump current, a mirror of the master, and a second
        row the pin voltage that the master regulates.
-     - ``sources`` rows master_startup (10.05 uA at tt, at least 9.5) and
-       master_startup_pin (0.200 V, at most 0.3).
+     - ``sources`` rows master_startup (10.01 uA worst, at least 9.5) and
+       master_startup_pin (0.213 V worst, at most 0.3), schematic, in the clean CI
+       run of commit 35a75b5; the planted fault_circuit (a dead master) is caught by
+       master_startup_pin in the same run.
    * - V4
      - copier_n's copy offset was 65 nA at ff_hot, and both slopes exceeded 20 nA.
      - moderate
@@ -172,13 +174,15 @@ dead master, mismatch seeds) and reported what the figures could not show.
      - moderate
      - The miss was a step-size error of the bench, which now runs gear steps of at
        most 0.5 ns; the register clock passes a kit clock buffer.
-     - ``edges`` edge_logic 0 at tt, ss_cold and ff_hot.
+     - ``edges`` edge_logic 0 at tt, ss_cold and ff_hot (schematic, clean CI run of
+       commit 35a75b5).
    * - V7
      - CI took 276 core-minutes.
      - moderate
      - Shorter copier and threshold benches; the CPU time of every bench is in the
        README.
-     - README, bench CPU time.
+     - README, bench CPU time: 367 core-minutes in the clean CI run of commit
+       35a75b5, still over the 200 and listed in signoff/pending.
    * - V8
      - The comparator trip points spread with a sigma of 1.0 to 1.6 uA in mismatch.
      - serious

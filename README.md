@@ -103,7 +103,7 @@ The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status
 
 ### Drawn copier pairs
 
-| Pair | Script | Picture | DRC (KLayout, Magic) | LVS | Copy error as drawn, worst |
+| Pair | Script | Picture | DRC (KLayout, Magic), run E | LVS, run E | Copy error as drawn (extracted), worst in run E |
 |---|---|---|---|---|---|
 | copier_n | layout/copier_n.tcl | doc/img/copier_n.png | 0, 0 | match | 0.268 %FS at ff_hot (limit 0.4) |
 | copier_p | layout/copier_p.tcl | doc/img/copier_p.png | 0, 0 | match | 0.081 %FS at ff_hot (limit 0.4) |
