@@ -122,15 +122,20 @@ class Waveforms(unittest.TestCase):
             _, worst = rebuild.rebuild(folder, os.path.join(folder, "phases.inc"), 10)
         self.assertGreater(worst, 100)
 
-    def test_calibration_word_is_skipped(self):
-        print("rebuild: a wrong calibration word is printed but not judged")
+    def wrong_first_word(self, calibration):
+        """Rebuild a wrong word at 30.30 uA then a right one at 0.95 uA, and run main on it."""
         wrong = [-value for value in reference_digits(30.30, 10)]
         words = [(10, 30.30, wrong), (10, 0.95, reference_digits(0.95, 10))]
         with tempfile.TemporaryDirectory() as folder:
-            write_case(folder, words, calibration=1)
+            write_case(folder, words, calibration=calibration)
             results, worst = rebuild.rebuild(folder, os.path.join(folder, "phases.inc"), 10)
             status, out, _ = run_main(["--bits", "10", "--folder", folder,
                                        "--schedule", os.path.join(folder, "phases.inc")])
+        return results, worst, status, out
+
+    def test_calibration_word_is_skipped(self):
+        print("rebuild: a wrong calibration word is printed but not judged")
+        results, worst, status, out = self.wrong_first_word(calibration=1)
         self.assertLessEqual(worst, 1)
         self.assertFalse(results[0][6])
         self.assertTrue(results[1][6])
@@ -141,11 +146,7 @@ class Waveforms(unittest.TestCase):
 
     def test_judged_wrong_word_is_caught(self):
         print("rebuild: the same wrong word without calibration counts")
-        wrong = [-value for value in reference_digits(30.30, 10)]
-        words = [(10, 30.30, wrong), (10, 0.95, reference_digits(0.95, 10))]
-        with tempfile.TemporaryDirectory() as folder:
-            write_case(folder, words, calibration=0)
-            _, worst = rebuild.rebuild(folder, os.path.join(folder, "phases.inc"), 10)
+        _, worst, _, _ = self.wrong_first_word(calibration=0)
         self.assertGreater(worst, 100)
 
     def test_wrong_period_is_caught(self):
