@@ -481,16 +481,62 @@ A clean CI run (`.ci/run`, commit 35a75b5, 2026-12-23) took 367 core-minutes of
 Cause: the whole-converter transients. With the calibrated cells and the calibration
 word, ``adc10`` takes about 24 CPU minutes on one core (it took 9 in release 1), and
 twelve converter runs make up more than half of the total. The 120 copier mismatch
-samples and the 60 threshold samples come next.
+samples and the 60 threshold samples come next. In a 9 us stretch of ``adc10`` at tt,
+77 % of the analysis time went into loading the devices (1598 transistors, half of them
+in the phase drivers) and 28 % of the time points were rejected.
 
-Attempts: the copier benches run gear steps of 0.5 ns (16 s a run on the schematic
-instead of 72 s at the trapezoidal 0.1 ns that their accuracy needed); the threshold
-bench strobes both sides every period with a coarser ramp (about 40 s instead of
-84 s); gear steps in the converter benches halved ``adc10`` at tt (493 s against
-903 s) but let a decision register change in the middle of a period at ff_hot, so
-they were not kept.
+Attempts, each on the decks of run E with only the step or evaluation options changed
+(``adc10``, whole run unless noted, CPU seconds on one core, 2026-12-23):
 
-Status: open and listed in signoff/pending.
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - CPU
+     - Result
+   * - trapezoidal, trtol=1 (run E)
+     - about 1440
+     - codes of run E (worst 1, 4 and 10 LSB at tt, ss_cold and ff_hot)
+   * - gear, trtol=1 (9 us stretch)
+     - 322 against 249
+     - slower than trapezoidal steps
+   * - gear, default trtol
+     - 493 at tt
+     - at ff_hot a register changed in the middle of a period (earlier run)
+   * - trapezoidal, trtol=7
+     - 413 to 447
+     - tt within 1 LSB, ss_cold unreadable (dp and dq both high)
+   * - trapezoidal, trtol=3
+     - 602 at ff_hot
+     - unreadable (dp and dq both high)
+   * - trtol=1 with device bypass (kept)
+     - 445 to 482
+     - words within 2 LSB, worst 2, 4 and 10 LSB
+   * - trtol=1 with bypass and reltol=2e-4
+     - 858 to 888
+     - words within 1 LSB of run E at tt and ss_cold
+
+With a trtol above 1 the decision registers change state at the falling edge of their
+clock. That edge comes from the falling edge of cmp, on which the comparators also
+strobe, so a long step lets the slave latch take the new decision. A register clock
+whose falling edge is clear of the strobe would let the step control go back to its
+default, and it is the next step for the CPU budget.
+
+Device bypass re-evaluates a transistor only when its terminal voltages have moved
+by more than reltol. Against full evaluation at reltol 1e-3 it moves single codes by
+up to 2 LSB, and the same bypass at a five times tighter reltol moves them by 1 LSB,
+so these differences are of the order of the simulator's own tolerance. The converter
+benches (``adc10``, ``adc6``, ``adc10_8mhz``, ``adc_power``, ``adc_range``) and
+``edges`` (whose edges moved by at most 4 ps at tt, 109 s instead of about 300 s) run
+with bypass. The threshold, copier and calsrc benches keep full evaluation, because
+bypass moved a threshold trip point by 0.16 uA and with the tighter reltol saved no
+time there.
+
+First figures with bypass (``signoff sim``, commit 538ed10): ``adc6`` at ss_cold 0 LSB in
+400 s, ``adc_range`` at ss_cold 0, 1023 and 3 LSB in 368 s, ``adc_power`` at tt 1.110 mW
+and 79.4 % in 348 s.
+
+Status: the whole-CI figure is in the README.
 
 6-bit supply ratio over its limit with the cells
 ------------------------------------------------
