@@ -1,4 +1,4 @@
-offsrc regulating loop gains
+* loop_offsrc regulating loop gains
 .include ../circuits/refsrc.sp
 .include ../circuits/offsrc.sp
 .include ../circuits/calsrc.sp
@@ -39,11 +39,6 @@ rdumpb dumpbc rdumpb 100
 xbias vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump th_n25 th_n35 th_p25 th_p35
 + vss vdd vss vdd refsrc
 xidump idump idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-vparkn park_n 0 0.7
-vparkp park_p 0 1.1
-
-* The cell itself, loops closed, beside its probed core and parked on its dumps
-xcell vdd vss vbn vbp pd pdb park_n park_p park_n vss vdd vss vdd vdd vss vss vdd offsrc
 
 * Bus loads, copier cores in their sampling state
 xloadn vdd vss bus_n lnx lnx lnc bus_n vbp pd refsrc_ncore
@@ -62,26 +57,30 @@ xroute ibr route vdd vss vdd vss calsrc_tg
 xselect route cell vdd vss vdd vss calsrc_tg
 xibsink vdd vss cell vbpa vdd vss calsrc_nsink
 
-* Device under test with a probe in every loop
-* offsrc_core is offsrc with each loop opened between a pair of ports, which offsrc ties together.
 xdut vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb rdump rdumpb
-+ iso_r iso_rb d_ndreg l_ndreg d_nddiode l_nddiode d_copy l_copy d_pdreg l_pdreg
-+ d_pddiode l_pddiode d_source l_source
-+ offsrc_core
++ iso_r iso_rb offsrc
 
-* Probes, a 0 V source and a 0 A source at each break
-vp_ndreg d_ndreg l_ndreg dc 0 ac 0
-ip_ndreg 0 l_ndreg dc 0 ac 0
-vp_nddiode d_nddiode l_nddiode dc 0 ac 0
-ip_nddiode 0 l_nddiode dc 0 ac 0
-vp_copy d_copy l_copy dc 0 ac 0
-ip_copy 0 l_copy dc 0 ac 0
-vp_pdreg d_pdreg l_pdreg dc 0 ac 0
-ip_pdreg 0 l_pdreg dc 0 ac 0
-vp_pddiode d_pddiode l_pddiode dc 0 ac 0
-ip_pddiode 0 l_pddiode dc 0 ac 0
-vp_source d_source l_source dc 0 ac 0
-ip_source 0 l_source dc 0 ac 0
+* Loop probes, each across the 1 Ohm probe resistor of its loop, from the gate side
+* (load) to the driving side. The probe branch is switched between 1 mOhm (in use)
+* and 1 TOhm (out), so that one loop is broken at a time and the others stay closed.
+vprobe_ndreg xdut.ndxa probe_ndreg dc 0 ac 0
+rprobe_ndreg probe_ndreg xdut.ndx 1t
+iprobe_ndreg 0 xdut.ndx dc 0 ac 0
+vprobe_nddiode xdut.ng probe_nddiode dc 0 ac 0
+rprobe_nddiode probe_nddiode xdut.ndo 1t
+iprobe_nddiode 0 xdut.ndo dc 0 ac 0
+vprobe_copy xdut.cpxa probe_copy dc 0 ac 0
+rprobe_copy probe_copy xdut.cpx 1t
+iprobe_copy 0 xdut.cpx dc 0 ac 0
+vprobe_pdreg xdut.pdxa probe_pdreg dc 0 ac 0
+rprobe_pdreg probe_pdreg xdut.pdx 1t
+iprobe_pdreg 0 xdut.pdx dc 0 ac 0
+vprobe_pddiode xdut.pg probe_pddiode dc 0 ac 0
+rprobe_pddiode probe_pddiode xdut.pdo 1t
+iprobe_pddiode 0 xdut.pdo dc 0 ac 0
+vprobe_source xdut.soxa probe_source dc 0 ac 0
+rprobe_source probe_source xdut.sox 1t
+iprobe_source 0 xdut.sox dc 0 ac 0
 
 .control
 set num_threads=1
@@ -89,7 +88,8 @@ op
 let vdc = v(vdd)
 set vhigh = $&vdc
 set worst = 1000
-set failed = 0
+set crossings = 0
+set open = 0
 
 * Measure every internal loop once, then the output loop with each bus and load and
 * into the refresh route
@@ -142,64 +142,72 @@ foreach lc 0 1 2 3 4 5
   alter ipbus dc=$&ipb
 
   foreach k $loops
-    * Inject a voltage, then a current, at the break
-    alter vp_$k acmag=1
+    * voltage injection, then current injection, at the same point
+    alter rprobe_$k 1m
+    alter vprobe_$k acmag=1
     ac dec 20 1 10g
-    let tv = -v(d_$k)/v(l_$k)
-    set vplot = $curplot
-    alter vp_$k acmag=0
-    alter ip_$k acmag=1
+    * the load side sits 1 V above the probe node, the driving side 1 mOhm below it
+    let tv = -(v(probe_$k) - 1m*i(vprobe_$k))/(v(probe_$k) + 1)
+    set voltage_plot = $curplot
+    alter vprobe_$k acmag=0
+    alter iprobe_$k acmag=1
     ac dec 20 1 10g
-    alter ip_$k acmag=0
-    let ti = -i(vp_$k)/(i(vp_$k) + 1)
-    let tvi = {$vplot}.tv
-    let gain = (tvi*ti - 1)/(tvi + ti + 2)
-    let gaindb = db(gain)
-    let phase = 180/pi*cph(gain)
+    alter iprobe_$k acmag=0
+    alter rprobe_$k 1t
+    let ti = -(1 + i(vprobe_$k))/i(vprobe_$k)
+    let gain = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+    let gain_db = db(gain)
+    let phase = 180*cph(gain)/pi
     let freq = real(frequency)
 
-    * Find the first 0 dB crossing
-    let ugf = -1
-    let pm = -1
-    let npts = length(gaindb)
+    * worst margin over every falling 0 dB crossing of this loop
+    let margin = 1000
+    let unity = -1
+    let points = length(gain_db)
     let n = 1
-    while n < npts
-      if ugf < 0
-        if gaindb[n-1] >= 0
-          if gaindb[n] < 0
-            let fa = log10(freq[n-1])
-            let fb = log10(freq[n])
-            let fr = gaindb[n-1]/(gaindb[n-1] - gaindb[n])
-            let ugf = 10^(fa + fr*(fb - fa))
-            let pm = 180 + phase[n-1] + fr*(phase[n] - phase[n-1])
-          end
+    while n < points
+      if (gain_db[n-1] >= 0) & (gain_db[n] < 0)
+        let fraction = gain_db[n-1]/(gain_db[n-1] - gain_db[n])
+        let here = 180 + phase[n-1] + fraction*(phase[n] - phase[n-1])
+        if here < margin
+          let margin = here
+          let unity = 10^(log10(freq[n-1]) + fraction*(log10(freq[n]) - log10(freq[n-1])))
         end
       end
       let n = n + 1
     end
 
-    * Report this loop
-    if ugf < 0
-      set failed = 1
-      echo "loop $k in case $label never crosses 0 dB"
+    * a loop with no crossing gives no margin
+    if $lc = 0
+      set name = $k
     else
-      let ugfmhz = ugf/1e6
-      if $lc = 0
-        echo "ugf_{$k}_mhz = $&ugfmhz"
-        echo "pm_{$k}_deg = $&pm"
-      else
-        echo "ugf_{$k}_{$label}_mhz = $&ugfmhz"
-        echo "pm_{$k}_{$label}_deg = $&pm"
+      set name = "{$k}_{$label}"
+    end
+    if unity > 0
+      let unity_mhz = unity/1e6
+      echo "ugf_{$name}_mhz = $&unity_mhz"
+      echo "pm_{$name}_deg = $&margin"
+      let count = $crossings + 1
+      set crossings = "$&count"
+      let previous = $worst
+      if margin < previous
+        set worst = "$&margin"
       end
-      if pm < $worst
-        set worst = $&pm
+    else
+      if vecmax(gain_db) < 0
+        echo "* loop $name stays below 0 dB, no margin"
+      else
+        echo "* loop $name does not fall through 0 dB by 10 GHz, no margin"
+        set open = 1
       end
     end
   end
 end
 
-if $failed = 0
+if ($crossings > 0) & ($open = 0)
   echo "phase_margin_deg = $worst"
+else
+  echo "loop_offsrc: a loop has no margin to judge, so no phase_margin_deg"
 end
 .endc
 .end

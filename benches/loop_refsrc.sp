@@ -1,21 +1,21 @@
-refsrc regulating loop gains
+* loop_refsrc regulating loop gains
 .include ../circuits/refsrc.sp
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Bench reference, 20 uA with its source impedance, into the pin
+* bench reference, 20 uA with its source impedance, into the pin
 iref 0 iref dc 20u
 riref iref 0 20meg
 ciref iref 0 0.5p
 
-* Power-down released
+* power-down released
 vpd pdc 0 0
 rpd pdc pd 100
 vpdb pdbc 0 {vdd}
 rpdb pdbc pdb 100
 
-* Master on its pin with its hold switch closed, so that the master loop runs through the switch
+* master on its pin with its hold switch closed
 vhold holdc 0 0
 rhold holdc hold 100
 vholdb holdbc 0 {vdd}
@@ -25,128 +25,141 @@ rrf1 rf1c rf1 100
 vrf1b rf1bc 0 {vdd}
 rrf1b rf1bc rf1b 100
 
-* Input dump diode of copier_n
+* input dump diode of copier_n; the comparator inputs on the thresholds are left open
 xidump idump idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Comparator inputs on the thresholds are left open
+xdut vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump th_n25 th_n35 th_p25 th_p35
++ hold holdb rf1 rf1b refsrc
 
-* The cell itself, loops closed, beside its probed core, on a reference of its own
-icell 0 cell_iref dc 20u
-ricell cell_iref 0 20meg
-cicell cell_iref 0 0.5p
-xcell vdd vss cell_iref pd pdb cell_vbn cell_vbp cell_vbpa cell_vbna cell_vpin cell_idump
-+ cell_th_n25 cell_th_n35 cell_th_p25 cell_th_p35 hold holdb rf1 rf1b refsrc
-xcelldump cell_idump cell_idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* Device under test with a probe in every loop
-* refsrc_core is refsrc with each loop opened between a pair of ports, which refsrc ties together.
-xdut vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump d_rn25d d_rn35d d_rp25d d_rp35d
-+ hold holdb rf1 rf1b d_master l_master d_transfer l_transfer d_pdreg l_pdreg d_pddiode l_pddiode
-+ d_ndfeed l_ndfeed d_ndreg l_ndreg d_nddiode l_nddiode
-+ d_feedn25 l_feedn25 d_feedn35 l_feedn35 d_feedp25 l_feedp25 d_feedp35 l_feedp35
-+ d_rn25r l_rn25r l_rn25d d_rn35r l_rn35r l_rn35d d_rp25r l_rp25r l_rp25d d_rp35r l_rp35r l_rp35d
-+ refsrc_core
-
-* Probes, a 0 V source and a 0 A source at each break
-vp_master d_master l_master dc 0 ac 0
-ip_master 0 l_master dc 0 ac 0
-vp_transfer d_transfer l_transfer dc 0 ac 0
-ip_transfer 0 l_transfer dc 0 ac 0
-vp_pdreg d_pdreg l_pdreg dc 0 ac 0
-ip_pdreg 0 l_pdreg dc 0 ac 0
-vp_pddiode d_pddiode l_pddiode dc 0 ac 0
-ip_pddiode 0 l_pddiode dc 0 ac 0
-vp_ndfeed d_ndfeed l_ndfeed dc 0 ac 0
-ip_ndfeed 0 l_ndfeed dc 0 ac 0
-vp_ndreg d_ndreg l_ndreg dc 0 ac 0
-ip_ndreg 0 l_ndreg dc 0 ac 0
-vp_nddiode d_nddiode l_nddiode dc 0 ac 0
-ip_nddiode 0 l_nddiode dc 0 ac 0
-vp_feedn25 d_feedn25 l_feedn25 dc 0 ac 0
-ip_feedn25 0 l_feedn25 dc 0 ac 0
-vp_feedn35 d_feedn35 l_feedn35 dc 0 ac 0
-ip_feedn35 0 l_feedn35 dc 0 ac 0
-vp_feedp25 d_feedp25 l_feedp25 dc 0 ac 0
-ip_feedp25 0 l_feedp25 dc 0 ac 0
-vp_feedp35 d_feedp35 l_feedp35 dc 0 ac 0
-ip_feedp35 0 l_feedp35 dc 0 ac 0
-vp_rn25r d_rn25r l_rn25r dc 0 ac 0
-ip_rn25r 0 l_rn25r dc 0 ac 0
-vp_rn25d d_rn25d l_rn25d dc 0 ac 0
-ip_rn25d 0 l_rn25d dc 0 ac 0
-vp_rn35r d_rn35r l_rn35r dc 0 ac 0
-ip_rn35r 0 l_rn35r dc 0 ac 0
-vp_rn35d d_rn35d l_rn35d dc 0 ac 0
-ip_rn35d 0 l_rn35d dc 0 ac 0
-vp_rp25r d_rp25r l_rp25r dc 0 ac 0
-ip_rp25r 0 l_rp25r dc 0 ac 0
-vp_rp25d d_rp25d l_rp25d dc 0 ac 0
-ip_rp25d 0 l_rp25d dc 0 ac 0
-vp_rp35r d_rp35r l_rp35r dc 0 ac 0
-ip_rp35r 0 l_rp35r dc 0 ac 0
-vp_rp35d d_rp35d l_rp35d dc 0 ac 0
-ip_rp35d 0 l_rp35d dc 0 ac 0
+* Loop probes, each across the 1 Ohm probe resistor of its loop, from the gate side
+* (load) to the driving side. The probe branch is switched between 1 mOhm (in use)
+* and 1 TOhm (out), so that one loop is broken at a time and the others stay closed.
+vprobe_master xdut.ia probe_master dc 0 ac 0
+rprobe_master probe_master xdut.md 1t
+iprobe_master 0 xdut.md dc 0 ac 0
+vprobe_transfer xdut.cg probe_transfer dc 0 ac 0
+rprobe_transfer probe_transfer xdut.co 1t
+iprobe_transfer 0 xdut.co dc 0 ac 0
+vprobe_pdreg xdut.pdxa probe_pdreg dc 0 ac 0
+rprobe_pdreg probe_pdreg xdut.pdx 1t
+iprobe_pdreg 0 xdut.pdx dc 0 ac 0
+vprobe_pddiode xdut.pg probe_pddiode dc 0 ac 0
+rprobe_pddiode probe_pddiode xdut.pdo 1t
+iprobe_pddiode 0 xdut.pdo dc 0 ac 0
+vprobe_ndfeed xdut.nfxa probe_ndfeed dc 0 ac 0
+rprobe_ndfeed probe_ndfeed xdut.nfx 1t
+iprobe_ndfeed 0 xdut.nfx dc 0 ac 0
+vprobe_ndreg xdut.ndxa probe_ndreg dc 0 ac 0
+rprobe_ndreg probe_ndreg xdut.ndx 1t
+iprobe_ndreg 0 xdut.ndx dc 0 ac 0
+vprobe_nddiode xdut.ng probe_nddiode dc 0 ac 0
+rprobe_nddiode probe_nddiode xdut.ndo 1t
+iprobe_nddiode 0 xdut.ndo dc 0 ac 0
+vprobe_feedn25 xdut.fn25xa probe_feedn25 dc 0 ac 0
+rprobe_feedn25 probe_feedn25 xdut.fn25x 1t
+iprobe_feedn25 0 xdut.fn25x dc 0 ac 0
+vprobe_feedn35 xdut.fn35xa probe_feedn35 dc 0 ac 0
+rprobe_feedn35 probe_feedn35 xdut.fn35x 1t
+iprobe_feedn35 0 xdut.fn35x dc 0 ac 0
+vprobe_feedp25 xdut.fp25xa probe_feedp25 dc 0 ac 0
+rprobe_feedp25 probe_feedp25 xdut.fp25x 1t
+iprobe_feedp25 0 xdut.fp25x dc 0 ac 0
+vprobe_feedp35 xdut.fp35xa probe_feedp35 dc 0 ac 0
+rprobe_feedp35 probe_feedp35 xdut.fp35x 1t
+iprobe_feedp35 0 xdut.fp35x dc 0 ac 0
+vprobe_rn25r xdut.rn25xa probe_rn25r dc 0 ac 0
+rprobe_rn25r probe_rn25r xdut.rn25x 1t
+iprobe_rn25r 0 xdut.rn25x dc 0 ac 0
+vprobe_rn25d xdut.rn25g probe_rn25d dc 0 ac 0
+rprobe_rn25d probe_rn25d th_n25 1t
+iprobe_rn25d 0 th_n25 dc 0 ac 0
+vprobe_rn35r xdut.rn35xa probe_rn35r dc 0 ac 0
+rprobe_rn35r probe_rn35r xdut.rn35x 1t
+iprobe_rn35r 0 xdut.rn35x dc 0 ac 0
+vprobe_rn35d xdut.rn35g probe_rn35d dc 0 ac 0
+rprobe_rn35d probe_rn35d th_n35 1t
+iprobe_rn35d 0 th_n35 dc 0 ac 0
+vprobe_rp25r xdut.rp25xa probe_rp25r dc 0 ac 0
+rprobe_rp25r probe_rp25r xdut.rp25x 1t
+iprobe_rp25r 0 xdut.rp25x dc 0 ac 0
+vprobe_rp25d xdut.rp25g probe_rp25d dc 0 ac 0
+rprobe_rp25d probe_rp25d th_p25 1t
+iprobe_rp25d 0 th_p25 dc 0 ac 0
+vprobe_rp35r xdut.rp35xa probe_rp35r dc 0 ac 0
+rprobe_rp35r probe_rp35r xdut.rp35x 1t
+iprobe_rp35r 0 xdut.rp35x dc 0 ac 0
+vprobe_rp35d xdut.rp35g probe_rp35d dc 0 ac 0
+rprobe_rp35d probe_rp35d th_p35 1t
+iprobe_rp35d 0 th_p35 dc 0 ac 0
 
 .control
 set num_threads=1
 op
 set worst = 1000
-set failed = 0
+set crossings = 0
+set open = 0
 
-* Measure every loop once
 foreach k master transfer pdreg pddiode ndfeed ndreg nddiode feedn25 feedn35 feedp25 feedp35 rn25r rn25d rn35r rn35d rp25r rp25d rp35r rp35d
-  * Inject a voltage, then a current, at the break
-  alter vp_$k acmag=1
+  * voltage injection, then current injection, at the same point
+  alter rprobe_$k 1m
+  alter vprobe_$k acmag=1
   ac dec 20 1 10g
-  let tv = -v(d_$k)/v(l_$k)
-  set vplot = $curplot
-  alter vp_$k acmag=0
-  alter ip_$k acmag=1
+  * the load side sits 1 V above the probe node, the driving side 1 mOhm below it
+  let tv = -(v(probe_$k) - 1m*i(vprobe_$k))/(v(probe_$k) + 1)
+  set voltage_plot = $curplot
+  alter vprobe_$k acmag=0
+  alter iprobe_$k acmag=1
   ac dec 20 1 10g
-  alter ip_$k acmag=0
-  let ti = -i(vp_$k)/(i(vp_$k) + 1)
-  let tvi = {$vplot}.tv
-  let gain = (tvi*ti - 1)/(tvi + ti + 2)
-  let gaindb = db(gain)
-  let phase = 180/pi*cph(gain)
+  alter iprobe_$k acmag=0
+  alter rprobe_$k 1t
+  let ti = -(1 + i(vprobe_$k))/i(vprobe_$k)
+  let gain = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let gain_db = db(gain)
+  let phase = 180*cph(gain)/pi
   let freq = real(frequency)
 
-  * Find the first 0 dB crossing
-  let ugf = -1
-  let pm = -1
-  let npts = length(gaindb)
+  * worst margin over every falling 0 dB crossing of this loop
+  let margin = 1000
+  let unity = -1
+  let points = length(gain_db)
   let n = 1
-  while n < npts
-    if ugf < 0
-      if gaindb[n-1] >= 0
-        if gaindb[n] < 0
-          let fa = log10(freq[n-1])
-          let fb = log10(freq[n])
-          let fr = gaindb[n-1]/(gaindb[n-1] - gaindb[n])
-          let ugf = 10^(fa + fr*(fb - fa))
-          let pm = 180 + phase[n-1] + fr*(phase[n] - phase[n-1])
-        end
+  while n < points
+    if (gain_db[n-1] >= 0) & (gain_db[n] < 0)
+      let fraction = gain_db[n-1]/(gain_db[n-1] - gain_db[n])
+      let here = 180 + phase[n-1] + fraction*(phase[n] - phase[n-1])
+      if here < margin
+        let margin = here
+        let unity = 10^(log10(freq[n-1]) + fraction*(log10(freq[n]) - log10(freq[n-1])))
       end
     end
     let n = n + 1
   end
 
-  * Report this loop
-  if ugf < 0
-    set failed = 1
-    echo "loop $k never crosses 0 dB"
+  * a loop with no crossing gives no margin
+  if unity > 0
+    let unity_mhz = unity/1e6
+    echo "ugf_{$k}_mhz = $&unity_mhz"
+    echo "pm_{$k}_deg = $&margin"
+    let count = $crossings + 1
+    set crossings = "$&count"
+    let previous = $worst
+    if margin < previous
+      set worst = "$&margin"
+    end
   else
-    let ugfmhz = ugf/1e6
-    echo "ugf_{$k}_mhz = $&ugfmhz"
-    echo "pm_{$k}_deg = $&pm"
-    if pm < $worst
-      set worst = $&pm
+    if vecmax(gain_db) < 0
+      echo "* loop $k stays below 0 dB, no margin"
+    else
+      echo "* loop $k does not fall through 0 dB by 10 GHz, no margin"
+      set open = 1
     end
   end
 end
 
-if $failed = 0
+if ($crossings > 0) & ($open = 0)
   echo "phase_margin_deg = $worst"
+else
+  echo "loop_refsrc: a loop has no margin to judge, so no phase_margin_deg"
 end
 .endc
 .end

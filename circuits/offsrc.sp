@@ -36,9 +36,8 @@ x1 d g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=
 x2 d g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends offsrc_punits
 
-* Core with every loop open between a pair of ports
-.subckt offsrc_core vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
-+ iso_r iso_rb ndx ndxa ndo ng cpx cpxa pdx pdxa pdo pg sox soxa
+.subckt offsrc vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
++ iso_r iso_rb
 
 * Feed, five vbp units
 xf1 ndo vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp device
@@ -77,11 +76,14 @@ xsop so bus_p iso_p iso_pb vdd vss offsrc_tg
 xsor so ibr iso_r iso_rb vdd vss offsrc_tg
 xsod so sod iso_d iso_db vdd vss offsrc_tg
 xsodd sod sod vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dump, N memory device
-.ends offsrc_core
 
-.subckt offsrc vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
-+ iso_r iso_rb
-xcore vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
-+ iso_r iso_rb ndx ndx ng ng cpx cpx pdx pdx pg pg sox sox
-+ offsrc_core
+* Loop probe points
+* Each loop runs through one of these resistors in a gate line, where loop_offsrc
+* breaks it. They carry no DC current, and 1 Ohm is a thousand times the probe's own.
+rp_ndreg ndx ndxa 1
+rp_nddiode ndo ng 1
+rp_copy cpx cpxa 1
+rp_pdreg pdx pdxa 1
+rp_pddiode pdo pg 1
+rp_source sox soxa 1
 .ends offsrc

@@ -64,11 +64,8 @@ xreg vdd vss out x xa cg vbn pdb refsrc_preg
 xcap g vdd sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF memory
 .ends refsrc_pcore
 
-* Core with every loop open between a pair of ports
-.subckt refsrc_core vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
-+ hold holdb rf1 rf1b md ia co cg pdx pdxa pdo pg nfx nfxa ndx ndxa ndo ng
-+ fn25x fn25xa fn35x fn35xa fp25x fp25xa fp35x fp35xa
-+ rn25x rn25xa rn25g rn35x rn35xa rn35g rp25x rp25xa rp25g rp35x rp35xa rp35g
+.subckt refsrc vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
++ hold holdb rf1 rf1b
 
 * Pin clamp
 * Holds iref near vdd + 0.6 V while the supply ramps, because the bench source would
@@ -242,13 +239,27 @@ xrn25 vdd vss vth_n25 rn25x rn25xa rn25c rn25g vbp pd refsrc_ncore
 xrn35 vdd vss vth_n35 rn35x rn35xa rn35c rn35g vbp pd refsrc_ncore
 xrp25 vdd vss vth_p25 rp25x rp25xa rp25c rp25g vbn pdb refsrc_pcore
 xrp35 vdd vss vth_p35 rp35x rp35xa rp35c rp35g vbn pdb refsrc_pcore
-.ends refsrc_core
 
-.subckt refsrc vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
-+ hold holdb rf1 rf1b
-xcore vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
-+ hold holdb rf1 rf1b md md cg cg pdx pdx pg pg nfx nfx ndx ndx ng ng
-+ fn25x fn25x fn35x fn35x fp25x fp25x fp35x fp35x
-+ rn25x rn25x vth_n25 rn35x rn35x vth_n35 rp25x rp25x vth_p25 rp35x rp35x vth_p35
-+ refsrc_core
+* Loop probe points
+* Each loop runs through one of these resistors in a gate line, where loop_refsrc
+* breaks it. They carry no DC current, and 1 Ohm is a thousand times the probe's own.
+rp_master md ia 1
+rp_transfer co cg 1
+rp_pdreg pdx pdxa 1
+rp_pddiode pdo pg 1
+rp_ndfeed nfx nfxa 1
+rp_ndreg ndx ndxa 1
+rp_nddiode ndo ng 1
+rp_feedn25 fn25x fn25xa 1
+rp_feedn35 fn35x fn35xa 1
+rp_feedp25 fp25x fp25xa 1
+rp_feedp35 fp35x fp35xa 1
+rp_rn25r rn25x rn25xa 1
+rp_rn25d vth_n25 rn25g 1
+rp_rn35r rn35x rn35xa 1
+rp_rn35d vth_n35 rn35g 1
+rp_rp25r rp25x rp25xa 1
+rp_rp25d vth_p25 rp25g 1
+rp_rp35r rp35x rp35xa 1
+rp_rp35d vth_p35 rp35g 1
 .ends refsrc
