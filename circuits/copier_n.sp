@@ -25,14 +25,14 @@ xcc1 cg1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcm1 mg1 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * copier 1 gate switch and dummy
-* transmission gate, keeps the sampling loop pole high at ss and cold
-xgsn1 gs1 g1 mg1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgsp1 gs1 g1b mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Transmission gate at 1 um, half the first size, to halve its charge. The sampling
+* loop keeps 60 degrees at ss and cold.
+xgsn1 gs1 g1 mg1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgsp1 gs1 g1b mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Dummies on the complement. The NMOS dummy is trimmed below half size because the
-* switch gives more than half its channel charge to the memory side, and 0.88 um holds
-* the drawn copy offset near zero at tt.
-xgdn1 mg1 g1b mg1 vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.35 ad=0.255 as=0.255 pd=2.34 ps=2.34
-xgdp1 mg1 g1 mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch gives more than half its channel charge to the memory side.
+xgdn1 mg1 g1b mg1 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.35 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
+xgdp1 mg1 g1 mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * drain-side series resistor, about 150 Ohm; the loop benches break the sampling loop here
 xrs1 sns gs1 sky130_fd_pr__res_generic_po w=0.33 l=1
 
@@ -42,7 +42,9 @@ xsp1 sns s1b bus_n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 p
 xon1 sns o1 bus_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xop1 sns o1b bus_p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdn1 sns d1 dmp1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdp1 sns d1b dmp1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Standard threshold on the PMOS dump half. An lvt one leaks 60 to 80 nA into sns at ff
+* and 85 C, and the leak differs between sampling and output, so the copy moved by 60 nA.
+xdp1 sns d1b dmp1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * dump diode, P memory size so the idle drain sits at the bus_p voltage
 xdd1 dmp1 dmp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
@@ -58,10 +60,10 @@ xcc2 cg2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcm2 mg2 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * copier 2 gate switch and dummy
-xgsn2 gs2 g2 mg2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgsp2 gs2 g2b mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdn2 mg2 g2b mg2 vss sky130_fd_pr__nfet_01v8_lvt w=0.88 l=0.35 ad=0.255 as=0.255 pd=2.34 ps=2.34
-xgdp2 mg2 g2 mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgsn2 gs2 g2 mg2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgsp2 gs2 g2b mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgdn2 mg2 g2b mg2 vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.35 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
+xgdp2 mg2 g2 mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrs2 out2 gs2 sky130_fd_pr__res_generic_po w=0.33 l=1
 
 * copier 2 sample, output and dump switches
@@ -70,7 +72,7 @@ xsp2 out2 s2b bus_n vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 
 xon2 out2 o2 bus_p vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xop2 out2 o2b bus_p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdn2 out2 d2 dmp2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdp2 out2 d2b dmp2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdp2 out2 d2b dmp2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdd2 dmp2 dmp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * input switch to bus_n and to its dump

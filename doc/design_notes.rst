@@ -342,11 +342,85 @@ the copier bench, 2026-12-23):
      - 12 / -35
      - 12 / -39
 
-The extracted rows above have both pairs drawn. Status: the rows copy_offset_n,
-copy_slope_n, copy_offset_p and copy_slope_p miss and are listed in signoff/pending.
-At ff_hot a wider PMOS dummy raises both offset and slope and a wider NMOS dummy lowers
-both, so dummy sizes alone cannot meet both budgets there. A smaller switch, which the
-sampling loop margin allows, is the next step.
+A second round on ``copier_n`` followed on 2026-12-23 (``signoff sim`` of the copier
+bench, working tree of branch switch). The sizes are gate switch halves N / P, then
+dummies N / P, in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_cold
+     - ff_hot
+   * - schematic, 2 / 2, 0.88 / 1 (the kept sizes above)
+     - -20 / -23
+     - -6 / -35
+     - 23 / -26
+   * - schematic, 1 / 1, 0.44 / 0.5
+     - -13 / -21
+     - -12 / -20
+     - 21 / -49
+   * - schematic, 1 / 2, 0.44 / 1
+     - -5 / -14
+     - -14 / -7
+     - 40 / -34
+   * - schematic, 2 / 2, 0.88 / 1, NMOS half and dummy at l = 0.15 um
+     - 3 / -19
+     - -18 / -35
+     - 62 / 22
+   * - schematic, gate switch replaced by a charge-free switch, no dummies
+     - 27 / -37
+     - 18 / -32
+     - 64 / -67
+   * - extracted, 1 / 1, 0.44 / 0.5
+     - 13 / -24
+     - -10 / -38
+     - 92 / -86
+   * - extracted, 2 / 2, 0.88 / 1, standard-threshold PMOS dump switch
+     - 5 / -31
+     - -24 / -53
+     - 31 / 31
+   * - extracted, 1 / 2, 0.44 / 1, standard-threshold PMOS dump switch
+     - 19 / -21
+     - -10 / -39
+     - 45 / -8
+   * - extracted, 1 / 1, 0.44 / 0.5, standard-threshold PMOS dump switch (kept)
+     - 13 / -24
+     - -10 / -38
+     - 32 / -33
+
+The charge-free switch shows that a large part of the error does not come from the gate switch.
+Two other causes were found in the device currents of these runs.
+
+* At ff_hot the lvt PMOS half of the dump switch, which is off while the copier
+  samples and while it drives, leaks 60 to 80 nA into the drain. The leak differs
+  between the two phases because the drain sits at 0.57 to 0.82 V while sampling and at
+  1.35 to 1.61 V while driving, so the held current moved by up to 60 nA. A
+  standard-threshold PMOS half removed this part (ff_hot offset 90 to 31 nA with the
+  old switch sizes). The dump switch still passes the dump current through its lvt
+  NMOS half.
+* In the bench the input current steps to the next trial's level on the same edge
+  on which the gate switch opens. Copier 1 is followed by the same level and copier 2
+  by the next higher one, so only copier 2 samples part of the step. On the schematic
+  with the charge-free switch at tt, copier 1 errs by 5, 0.5 and 0.5 nA at 10, 30 and
+  50 uA and copier 2 by 38, 53 and 0.5 nA, and the slope figure takes copier 2's -37
+  nA. The same split is seen on the drawn pair (tt, first switch sizes with the
+  standard-threshold dump switch, copier 1 slope -5 nA, copier 2 -31 nA).
+
+Halving the gate switch cut the error that the switch charge adds, but at ff_hot part
+of that charge had been cancelling the leak above, so the smaller switch only pays
+once the dump switch leaks less. The 1 um switch lowers the sampling loop margin at
+ss_cold from 75 to 60 degrees (``loop_copier_n``, schematic and extracted). The PMOS
+pair's bench, whose load is the NMOS pair, gave slopes of -29, -26 and -35 nA with the
+kept ``copier_n``.
+
+Status: copy_offset_n meets at tt and ss_cold and misses at ff_hot (32 nA).
+copy_slope_n (-24, -38 and -33 nA) and copy_slope_p still miss, and the three rows stay
+in signoff/pending. The bench's input step on the sampling edge accounts for about -30
+nA of the NMOS slope at tt, so it should be moved off the gate edge, after which the
+dummies can be trimmed again. A wider PMOS dummy raises both offset and slope and a
+wider NMOS dummy lowers both, so dummy sizes alone cannot meet both budgets at ff_hot.
 
 Comparator trip points spread in mismatch
 -----------------------------------------

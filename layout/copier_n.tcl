@@ -218,15 +218,15 @@ proc copier {k out} {
     mos xsn$k $nfet 3 0.35 2 15.58 0 down in
     mos xon$k $nfet 3 0.35 2 18.0 0 down
     mos xdn$k $nfet 3 0.35 1 20.1 0 down
-    mos xdp$k $pfet 3 0.35 2 23.4 0 down in
+    mos xdp$k sky130::sky130_fd_pr__pfet_01v8 3 0.35 2 23.4 0 down in
     mos xop$k $pfet 3 0.35 4 26.46 0 down
     mos xsp$k $pfet 3 0.35 4 30.16 0 down
     # Give the gate switch stripes one metal contact each. The memory gate stripe
     # faces the switch side stripe, and full metal couples the output swing onto it.
-    mos xgsp$k $pfet 2 0.35 1 32.9 0 down "" in 1
-    mos xgdp$k $pfet 1 0.35 1 34.68 0 down "" in 1
-    mos xgdn$k $nfet 0.88 0.35 1 37.66 0 down "" out 1
-    mos xgsn$k $nfet 2 0.35 1 39.44 0 down out "" 1
+    mos xgsp$k $pfet 1 0.35 1 32.9 0 down "" in 1
+    mos xgdp$k $pfet 0.5 0.35 1 34.68 0 down "" in 1
+    mos xgdn$k $nfet 0.44 0.35 1 37.66 0 down "" out 1
+    mos xgsn$k $nfet 1 0.35 1 39.44 0 down out "" 1
 
     # place the core row
     mos xdd$k $pfet 4 1 8 6.53 $CORE down in
