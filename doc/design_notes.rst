@@ -422,6 +422,33 @@ nA of the NMOS slope at tt, so it should be moved off the gate edge, after which
 dummies can be trimmed again. A wider PMOS dummy raises both offset and slope and a
 wider NMOS dummy lowers both, so dummy sizes alone cannot meet both budgets at ff_hot.
 
+Input step of the copier benches moved off the gate edge (``scripts/phases.py``): the
+input now steps halfway into a drive period, while it runs into the dump, as the bus
+current of the converter stays constant until the sampling switch opens. With the kept
+sizes the drawn pairs then gave (``signoff sim``, working tree after commit 7641ddc,
+2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair, offset / slope in nA
+     - tt
+     - ss_cold
+     - ff_hot
+   * - copier_n
+     - -14 / -5
+     - -29 / -35
+     - 68 / -46
+   * - copier_p
+     - -3 / -34
+     - 6 / -35
+     - 5 / -32
+
+The NMOS slope at tt is gone, so the step had been the cause there, but at ff_hot the
+step had partly cancelled the offset. The dummies were trimmed against the old bench
+and have not been trimmed again, so the rows copy_offset_n, copy_slope_n and
+copy_slope_p stay in signoff/pending with these figures.
+
 Comparator trip points spread in mismatch
 -----------------------------------------
 

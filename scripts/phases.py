@@ -220,9 +220,11 @@ def copier_sources(side, period_ns, start_ns):
     for name in N_FINE + P_FINE + bench_switches:
         levels = [state[name] for state in periods]
         lines += fine_pair(name, levels, period_ns, start_ns, initial=levels[0])
+    # Step the input halfway into a drive period, while it runs into its dump. On the
+    # period edge it would move the sense node while the gate switch opens.
     points = []
     for index, level in enumerate(currents):
-        edge = start_ns + index * period_ns
+        edge = start_ns + index * period_ns + period_ns / 2
         if index == 0:
             points.append((0.0, level))
         elif level != currents[index - 1]:
