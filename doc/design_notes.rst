@@ -425,7 +425,7 @@ wider NMOS dummy lowers both, so dummy sizes alone cannot meet both budgets at f
 Input step of the copier benches moved off the gate edge (``scripts/phases.py``): the
 input now steps halfway into a drive period, while it runs into the dump, as the bus
 current of the converter stays constant until the sampling switch opens. With the kept
-sizes the drawn pairs then gave (``signoff sim``, working tree after commit 7641ddc,
+sizes the drawn pairs then gave (``signoff sim``, layout and circuits of commit 2e2e8df,
 2026-12-23):
 
 .. list-table::
@@ -436,17 +436,16 @@ sizes the drawn pairs then gave (``signoff sim``, working tree after commit 7641
      - ss_cold
      - ff_hot
    * - copier_n
-     - -14 / -5
-     - -29 / -35
-     - 68 / -46
+     - 7 / -14
+     - -13 / -26
+     - 23 / -35
    * - copier_p
-     - -3 / -34
-     - 6 / -35
-     - 5 / -32
+     - -5 / -29
+     - 6 / -23
+     - 5 / -27
 
-The NMOS slope at tt is gone, so the step had been the cause there, but at ff_hot the
-step had partly cancelled the offset. The dummies were trimmed against the old bench
-and have not been trimmed again, so the rows copy_offset_n, copy_slope_n and
+Every offset and slope fell, and both rows of the NMOS pair now meet at tt. The
+dummies were trimmed against the old bench and have not been trimmed again, so the rows copy_offset_n, copy_slope_n and
 copy_slope_p stay in signoff/pending with these figures.
 
 Comparator trip points spread in mismatch
