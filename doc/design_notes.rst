@@ -444,7 +444,7 @@ sizes the drawn pairs then gave (``signoff sim``, layout and circuits of commit 
      - 6 / -23
      - 5 / -27
 
-Every offset and slope fell, and both rows of the NMOS pair now meet at tt. The
+No offset or slope grew, and both rows of the NMOS pair now meet at tt. The
 dummies were trimmed against the old bench and have not been trimmed again, so the rows copy_offset_n, copy_slope_n and
 copy_slope_p stay in signoff/pending with these figures.
 
