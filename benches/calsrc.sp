@@ -20,10 +20,24 @@ riref irefs 0 20meg
 ciref irefs 0 0.5p
 vpin irefs iref 0
 
+* Copier cores sampling 10 uA, whose sense nodes give the bus voltages of a 10 uA sample
+xcoren vdd 0 coren corenx corenx corenc coren vbp 0 refsrc_ncore
+icoren 0 coren dc 10u
+rcoren coren 0 20meg
+ccoren coren 0 1p
+xcorep vdd 0 corep corepx corepx corepc corep vbn vdd refsrc_pcore
+icorep corep 0 dc 10u
+rcorep corep 0 20meg
+ccorep corep 0 1p
+
 * Bus voltages, the calibrated cells and offsrc each on buses of their own
-vcbn cbns 0 {vdd/2}
+* While sample is high, cbus_n and cbus_p sit at the sense nodes of the cores instead of vdd/2.
+vsample sample 0 dc 0 pwl(0n 0 2257n 0 2258n 1 2500n 1 2501n 0 2757n 0 2758n 1 3000n 1 3001n 0)
+bcbn cbnb 0 v={vdd/2} + v(sample)*(v(coren) - {vdd/2})
+vcbn cbns cbnb 0
 rcbn cbns cbus_n 10
-vcbp cbps 0 {vdd/2}
+bcbp cbpb 0 v={vdd/2} + v(sample)*(v(corep) - {vdd/2})
+vcbp cbps cbpb 0
 rcbp cbps cbus_p 10
 vobn obns 0 {vdd/2}
 robn obns obus_n 10
@@ -47,6 +61,7 @@ xcal vdd 0 vbpa vbna vrefpin iref ibr cbus_n cbus_p word wordb rf1 rf1b rf2 rf2b
 * Refresh in the bench periods 1 to 6 with cells b idle, word toggle 10 ns after them,
 * then cells b on the buses: Iref sink and source for two periods, Ib sink for two, the
 * Iref pair again for droop. The Ib source is on obus_p but in bench periods 5 and 6.
+* The first period of the Ib sink and of the second Iref pair runs at the 10 uA sample.
 vhold hold_src 0 dc 0 pwl(0n 0 250n 0 251n {vdd} 757n {vdd} 758n 0)
 vrf1 rf1_src 0 dc 0 pwl(0n 0 253n 0 254n {vdd} 753n {vdd} 754n 0)
 vsink_gb sink_gb_src 0 dc 0 pwl(0n 0 257n 0 258n {vdd} 750n {vdd} 751n 0)
@@ -109,7 +124,7 @@ tran 1n 3250n 0 1n
 
 * Read each figure once; a failed measure leaves its sentinel
 let ok = 1
-foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3
+foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3 ibsinkc sinkc sourcec
   let $name = -1
 end
 meas tran ib4 find i(vobp) at=248n
@@ -122,7 +137,10 @@ meas tran ibsink find i(vcbn) at=2748n
 meas tran ibsource find i(vobp) at=2748n
 meas tran sink3 find i(vcbn) at=3248n
 meas tran source3 find i(vcbp) at=3248n
-foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3
+meas tran ibsinkc find i(vcbn) at=2498n
+meas tran sinkc find i(vcbn) at=2998n
+meas tran sourcec find i(vcbp) at=2998n
+foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3 ibsinkc sinkc sourcec
   if $name = -1
     echo "measure $name failed"
     let ok = 0
@@ -147,6 +165,10 @@ if ok = 1
   if droop_source > droop
     let droop = droop_source
   end
+  * Compare each cell at the 10 uA sample with the same hold at vdd/2
+  let sink_compliance = 100*(sink3 - sinkc)/20u
+  let source_compliance = 100*(sourcec - source3)/20u
+  let ib_compliance = (ibsink - ibsinkc)*1e9
   echo "iref_sink_error_pct = $&sink_error"
   echo "iref_source_error_pct = $&source_error"
   echo "ib_sink_error_na = $&ib_error"
@@ -156,6 +178,9 @@ if ok = 1
   echo "master_p7_pct = $&master7"
   echo "master_p9_pct = $&master9"
   echo "droop_na = $&droop"
+  echo "iref_sink_compliance_pct = $&sink_compliance"
+  echo "iref_source_compliance_pct = $&source_compliance"
+  echo "ib_sink_compliance_na = $&ib_compliance"
 end
 .endc
 .end
