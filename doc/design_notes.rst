@@ -523,3 +523,59 @@ comparators disagreed about one residue.
 
 Cause: not found. With the calibrated cells the same run gives 0, 21, 1023 and 996
 (range rows met at ss_cold), and the case stays in CI as the range rows.
+
+Calibrated cells at the bus voltage of a 10 uA sample
+-----------------------------------------------------
+
+``calsrc`` now delivers each held cell into a bus at the sense node of a copier core
+that samples 10 uA (the N and P cores of refsrc, fed by 10 uA bench sources), in the
+first period of the Ib sink and of the second Iref pair, and compares it with the same
+hold at vdd/2. The buses sit at 0.613 and 1.268 V at tt, 0.653 and 0.922 V at ss_cold,
+0.570 and 1.623 V at ff_hot. Figures from ``signoff sim`` on 2026-12-23, commit
+15e757a of branch calr5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - calsrc_sink_compliance
+     - -0.004 %
+     - -0.002 %
+     - -0.009 %
+     - 0.1 %
+   * - calsrc_source_compliance
+     - -0.018 %
+     - -0.015 %
+     - -0.155 %
+     - 0.05 %
+   * - calsrc_offset_compliance
+     - -0.37 nA
+     - -0.41 nA
+     - -0.95 nA
+     - 10 nA
+
+Cause of the miss: at ff_hot the P regulating amplifier holds the memory drain only
+0.2 V below vdd, so the memory of the Iref source cell is close to its linear region.
+Its drain moves by 1 mV when the bus moves from 0.99 to 1.62 V, and that is worth
+31 nA. A wider or lower-current amplifier raises the drain and makes it worse.
+
+Attempts, none kept (DC sweeps of the cell predicted the compliance figures within
+0.01 %):
+
+- Cascode w=96 l=1 and amplifier halves w=64 l=2: compliance -0.007, -0.024 and
+  -0.039 %, but the source cell then held +0.273 % at ss_cold (calsrc_source), and
+  -0.045 % at ff_hot. The cascode gate ended at 0.21 V at ss_cold, where the
+  amplifier load leaves saturation, and the memory gate was still moving 0.15 mV in
+  the last 12 ns of the refresh.
+- Cascode w=192 l=0.75 with the same amplifier, which keeps that gate at 0.27 V:
+  compliance -0.012 % (ss_cold) and -0.045 % (ff_hot), but the source cell held
+  +0.285 % at ss_cold. The larger loads on the memory drain and the cascode gate slow
+  the regulating loop inside the sampling loop, so the refresh no longer settles.
+
+Status: calsrc_source_compliance misses at ff_hot and is listed in signoff/pending. A
+third attempt should keep the amplifier of the P copier and lower the memory drain
+another way, or lengthen the refresh of the source cell.

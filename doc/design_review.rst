@@ -57,9 +57,9 @@ below names the test or run that covers it and whether that test exists yet.
      - serious
      - Sources use the copier's own regulated-cascode topology, so they share its
        headroom.
-     - ``sources`` bench prints each source's error at the bus voltage of a
-       10 uA sample. Exists; the errors meet their targets at tt but not at
-       ss_cold and ff_hot, which is listed in signoff/pending.
+     - ``sources`` prints the Ib source's error and ``calsrc`` each calibrated
+       cell's change at the bus voltage of a 10 uA sample. Exist; the Iref
+       source cell misses at ff_hot, which is listed in signoff/pending.
    * - R6
      - An input at 0 or 40 uA drives the residue out of range and cuts off a
        copier, which then starts the next word from far away.
