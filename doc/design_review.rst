@@ -156,12 +156,16 @@ dead master, mismatch seeds) and reported what the figures could not show.
    * - V4
      - copier_n's copy offset was 65 nA at ff_hot, and both slopes exceeded 20 nA.
      - moderate
-     - Cause found in the net charge of the gate switch and, once drawn, in the
-       coupling of the memory gate to the switch's sense-side stripe. Layout and
-       dummy trims bring copier_p's offset inside 20 nA at every corner.
-     - Rows copy_offset_n, copy_slope_n, copy_offset_p and copy_slope_p. Only
-       copy_offset_p is met; the others are listed in signoff/pending with their
-       attempts in the design notes.
+     - Causes found in the net charge of the gate switch, the coupling of the
+       memory gate to the switch's sense-side stripe, the leak of the low-threshold
+       PMOS half of copier_n's dump switch at ff_hot, and the copier benches' input
+       step on the gate switch edge. copier_n has a 1 um gate switch and a
+       standard-threshold dump PMOS, and the benches step their input halfway into
+       a drive period.
+     - Rows copy_offset_n (7, -13 and 23 nA at tt, ss_cold and ff_hot), copy_slope_n
+       (-14, -26, -35 nA), copy_offset_p (met, 6 nA worst) and copy_slope_p (-29,
+       -23, -27 nA), ``signoff sim`` on the drawn pairs of commit 2e2e8df. The misses
+       are listed in signoff/pending with their attempts in the design notes.
    * - V5
      - The loop benches kept the previous loop's margin for a loop without a 0 dB
        crossing.
