@@ -471,7 +471,10 @@ place, ten seeds at ss_cold and -20 C. The sigmas were 1.38 uA (N, 35 uA), 0.76 
 their currents, still spreads most. The change was not kept, because the larger gates
 also load the mirror inputs that must recover after every power-down.
 
-Status: the four threshold_mismatch rows miss and are listed in signoff/pending.
+Status: the four threshold_mismatch rows miss and are listed in signoff/pending after
+two attempts. The feeds of the replicas pass through three mirror stages of 5 uA units
+(master, transfer mirror, P mirror input), whose errors are shared by both trips of a
+side, so units of lower gm/I on the P mirror input and the feeds are the next attempt.
 
 Drawn memory devices no longer matched their replicas
 -----------------------------------------------------
@@ -725,3 +728,20 @@ Attempts, none kept (DC sweeps of the cell predicted the compliance figures with
 Status: calsrc_source_compliance misses at ff_hot and is listed in signoff/pending. A
 third attempt should keep the amplifier of the P copier and lower the memory drain
 another way, or lengthen the refresh of the source cell.
+
+P side trip points early at ff_hot with the drawn pairs
+-------------------------------------------------------
+
+``threshold`` at ff_hot gives P trips of 33.66 and 24.06 uA (1.34 uA against the 1 uA
+of threshold_systematic) with both copier pairs extracted, while the schematic pairs
+give 0.26 uA there and the drawn pairs meet the row at tt (0.56 uA) and ss_cold. The
+smaller gate switch and the standard-threshold dump PMOS of copier_n left the figure
+unchanged (1.3446 uA, ``signoff sim`` on the working tree of that change, 2026-12-23).
+
+Cause: not found. Both trips move by about 1 uA, which points at the P sense node or
+the P replicas rather than at one feed. The extracted pair adds only capacitance, so
+the next check is the settling of the P sense node after the comparator's input
+switches connect at the start of track.
+
+Status: no repair has been tried, and the row stays in signoff/pending.
+
