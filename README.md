@@ -156,6 +156,8 @@ make images     # layout pictures for the documents
 
 ## Bench CPU time
 
+Run F is `.ci/run` in a clean clone of commit 9613bc5 on 2026-12-23 with ../shared beside it: exit 0, copier_n and copier_p SIGNOFF PASS, cuscycleadc SIGNOFF OPEN (33 of 56 spec items passed, every failure on the pending list, faults passed). `make test` took 251 core-minutes (14947 s user and 99 s system time, by /usr/bin/time) and 33 minutes of wall time on 8 cores, after the converter and edges benches moved to device bypass (design notes, make test over its CPU budget). That is still over the 200 core-minutes of design review finding V7 and is listed in signoff/pending. The results table above and the per-bench figures below are those of run E; run F's table is in build/signoff/cuscycleadc/spec/table.md of a new run.
+
 `make test` in run E took 367 core-minutes (21893 s user and 119 s system time of `.ci/run` and its children, by /usr/bin/time) and 81 minutes of wall time on 8 cores, while `make mismatch` ran beside it. That misses the 200 core-minutes that a 2-core CI machine needs (design review finding V7), mostly through the converter transients, which the calibrated cells and the calibration word made about 2.5 times longer. The miss is listed in signoff/pending.
 
 Minutes of wall time of each run of signoff/cuscycleadc.toml in run E, from the run folders. The machine ran about 14 simulations on its 8 cores, so each figure is about 1.7 times the run's CPU time on one free core. On a lightly loaded core, adc10 took 24.7 CPU minutes at tt and 23.6 at ss_cold, adc_power 16.1, adc_range 19.5 and 14.6, edges 4.6 to 5.0, threshold about 0.7, calsrc about 0.6 and the copier benches about 0.4 (signoff sim under /usr/bin/time, 2026-12-23). The configurations of the copier pairs took 1 to 2 minutes each.
