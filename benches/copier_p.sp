@@ -50,12 +50,13 @@ xload vdd vss iin bus_n bus_p sns_n vbp idump
 .control
 set num_threads=1
 
-* Gear integration with steps of at most 0.5 ns. The trapezoidal default moves the copy
-* error by 0.4 %FS between 0.1 and 0.5 ns steps; gear moves it by 0.02 %FS between
-* 0.25 and 0.5 ns, at a sixth of the CPU time of trapezoidal steps of 0.1 ns.
-option method=gear
+* Gear integration with trtol=1 and steps of at most 1 ns. With the default trtol the
+* slope of the N pair at ff_hot moved by 15 nA between 0.5 and 0.05 ns steps; with
+* trtol=1, steps of 1 ns and 0.1 ns agree within 1 nA on the N pair and 7 nA on the P
+* pair, in two thirds of the CPU time of the earlier 0.5 ns steps.
+option method=gear trtol=1
 save i(vmi) i(vmo) v(sns_p) v(bus_n) v(bus_p) v(vdd) v(xdut.mg1) v(xdut.x1) v(xdut.cg1)
-tran 0.1n 4.8u 0 0.5n
+tran 0.1n 4.8u 0 1n
 
 * measure each trial: sample ends at the clock edge, output read 60 ns after the gate opens
 let period = 250n

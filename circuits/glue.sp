@@ -72,9 +72,15 @@ xrf3_ll rf3_l rf3_ll vdd vss glue_delay size=18
 xword_l word_e word_l vdd vss glue_delay size=20
 
 * decision registers, clocked late on the cycle edge
-* The squared ramp still falls over 5 ns at ss_cold, and a register whose clock falls that
-* slowly passes a new input straight through, so the clock is buffered to a sharp edge.
-xclk_reg_buf cmp_l vss vss vdd vdd clk_reg sky130_fd_sc_hd__clkbuf_2
+* The clock is a short pulse on the rising edge of cmp_l, so it falls with the decision
+* still held and a few ns before the comparators reset at the start of track (cmp_ll).
+* Clocked by cmp_l alone, the clock fell a few ns after the strobe, while the new decision
+* reached the registers. The pulse is buffered to a sharp edge, because a register whose
+* clock falls over 5 ns (the squared ramp at ss_cold) passes its input.
+xclk_reg_delay cmp_l cmp_lp vdd vss glue_delay size=10
+xclk_reg_inv cmp_lp vss vss vdd vdd cmp_lpb sky130_fd_sc_hd__inv_1
+xclk_reg_and cmp_l cmp_lpb vss vss vdd vdd clk_pulse sky130_fd_sc_hd__and2_1
+xclk_reg_buf clk_pulse vss vss vdd vdd clk_reg sky130_fd_sc_hd__clkbuf_2
 xreg_dp clk_reg q_hi_e vss vss vdd vdd dp sky130_fd_sc_hd__dfxtp_1
 xreg_dq clk_reg q_lo_eb vss vss vdd vdd dq sky130_fd_sc_hd__dfxtp_1
 xdp_ll dp dp_ll vdd vss glue_delay size=18

@@ -448,6 +448,64 @@ No offset or slope grew, and both rows of the NMOS pair now meet at tt. The
 dummies were trimmed against the old bench and have not been trimmed again, so the rows copy_offset_n, copy_slope_n and
 copy_slope_p stay in signoff/pending with these figures.
 
+Copy offset and slope depended on the time step
+-----------------------------------------------
+
+The copier benches ran gear steps of at most 0.5 ns with the default trtol. At ff_hot
+the drawn NMOS pair gave offset / slope of 22.9 / -35.0 nA with those steps, 22.1 / -38.6
+nA with 0.25 ns, 20.5 / -20.6 nA with 0.1 ns and 18.8 / -19.6 nA with 0.05 ns, so the
+slope was some 15 nA from its converged value, on a row whose limit is 20 nA.
+
+Cause: with the default trtol the step control lets a step run across the gate switch
+edge, where the charge that the memory gate keeps is decided, so the error in that
+charge follows the step size.
+
+Fix: the copier benches run gear steps with trtol=1 and steps of at most 1 ns. Figures
+of the drawn pairs (``signoff sim``, working tree of main on 2026-12-23, circuits of
+commit 1b5b4ca), offset / slope in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair and steps
+     - tt
+     - ss_cold
+     - ff_hot
+   * - copier_n, trtol=1, 0.1 ns
+     - 4.0 / -14.6
+     - -11.5 / -24.7
+     - 19.0 / -19.6 (0.5 ns)
+   * - copier_n, trtol=1, 1 ns (kept)
+     - 4.4 / -14.0
+     - -11.2 / -24.4
+     - 18.1 / -19.4
+   * - copier_n, trtol=1, 2 ns
+     - 4.5 / -14.2
+     - -10.9 / -24.1
+     - 18.0 / -17.2
+   * - copier_p, trtol=1, 0.1 ns
+     - -9.0 / -41.0
+     - -7.4 / -31.1 (-3.9 / -32.5 with 0.05 ns)
+     - -1.9 / -29.9
+   * - copier_p, trtol=1, 1 ns (kept)
+     - -9.4 / -38.7
+     - -2.1 / -37.6
+     - -2.3 / -29.3
+   * - copier_p, trtol=1, 2 ns
+     - -9.0 / -38.5
+     - -7.6 / -34.1
+     - -0.9 / -30.4
+
+With 1 ns steps a run takes about 19 s instead of 29 s. The NMOS pair agrees with the
+finest steps within 1 nA, the PMOS pair within about 6 nA, which is the scatter that the
+PMOS figures show between any two fine step sizes. The copy error in percent of full
+scale moves by less than 0.01 %FS.
+
+Note that the earlier figures of the copy rows in this document were taken with the
+0.5 ns steps. With converged steps, the NMOS pair meets offset and slope at tt and
+ff_hot and misses the slope at ss_cold (-24 nA), and the PMOS pair misses the slope at
+every corner (-29 to -39 nA).
+
 Comparator trip points spread in mismatch
 -----------------------------------------
 
@@ -639,6 +697,19 @@ First figures with bypass (``signoff sim``, commit 538ed10): ``adc6`` at ss_cold
 400 s, ``adc_range`` at ss_cold 0, 1023 and 3 LSB in 368 s, ``adc_power`` at tt 1.110 mW
 and 79.4 % in 348 s.
 
+With the register clock made a short pulse (entry "Undecodable over-range word at
+ss_cold in CI"), the default trtol was tried once more on ``adc_range`` at ss_cold,
+with trapezoidal and with gear steps (``signoff sim``, working tree of main,
+2026-12-23). Both runs took about a third of the CPU time, and both gave unreadable
+words (dp and dq both high, and 45 uA converted to 890 with gear). In a saved copy of
+the trapezoidal run a single step of 3.8 ns spanned the register clock edge and a
+register output changed 7.7 ns after that edge, with its input steady. The converter
+benches therefore keep trtol=1.
+
+The copier benches now run gear steps with trtol=1 and steps of at most 1 ns instead
+of 0.5 ns (entry "Copy offset and slope depended on the time step"), about 19 s a run
+instead of 29 s, which saves about a third of the 120 mismatch runs.
+
 Status: the whole-CI figure is in the README.
 
 6-bit supply ratio over its limit with the cells
@@ -672,6 +743,32 @@ comparators disagreed about one residue.
 
 Cause: not found. With the calibrated cells the same run gives 0, 21, 1023 and 996
 (range rows met at ss_cold), and the case stays in CI as the range rows.
+
+Undecodable over-range word at ss_cold in CI
+--------------------------------------------
+
+In the clean CI run of commit 9613bc5 (run F), ``adc_range`` at ss_cold gave dp and dq
+both high in cycle 6 of the 45 uA word, so the three range rows had no value at that
+corner. A copy of the same netlist that stopped at 20.4 us with more signals saved gave
+a clean word there, so the failure depends on the sequence of time steps and is not a
+fixed property of the circuit.
+
+The register clock was cmp_l itself. Its rising edge takes the decision, and its falling
+edge came about 7.5 ns after the comparators had resolved the next decision (ss_cold),
+so a new register input and a falling clock edge were close together once a cycle. The
+kit flip-flop is correct there, but with the step control the glue needs, a register
+that sees its input and clock move within one step is the case that went wrong before
+(see the entries on registers above).
+
+Change, kept: the registers are clocked by a short pulse on the rising edge of cmp_l,
+made by a small delay stage, so the clock falls while the old decision is still held
+and before the comparators reset at the start of track. From ``edges`` (``signoff sim``,
+working tree of main, 2026-12-23) the pulse is 2.0, 3.5 and 1.4 ns wide at tt, ss_cold
+and ff_hot and falls 3.9, 6.6 and 2.7 ns before trk rises, the comparator output does
+not move within 110 ns of a falling clock edge, and the four edge rows hold at every
+corner (gate lead 4.72, 10.74 and 2.74 ns, break 4.90, 8.49 and 3.43 ns). With it
+``adc_range`` at ss_cold gives 0, 21, 1023 and 998 (range rows met) and at ff_hot 1,
+27, 1023 and 1008 (as before the change, range_low and range_recovery miss there).
 
 Calibrated cells at the bus voltage of a 10 uA sample
 -----------------------------------------------------
