@@ -117,8 +117,8 @@ cout out vss 15f
 
 * P cell sampled at its drain, as copier_p
 .subckt calsrc_psource vdd vss out vbna g gb
-xmem x mg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ MP1 of the P copier
-xcas out cg x vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ MP2 of the P copier
+xmem x mg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ twice MP1, stays saturated with 0.2 V across it at ff_hot
+xcas out cg x vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ long for gain at 0.15 V, wide for the bus at ss_cold
 xampa cg xg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ amplifier of the P copier
 xampb cg xg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrg x xg sky130_fd_pr__res_generic_po w=0.33 l=2

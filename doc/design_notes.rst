@@ -572,6 +572,13 @@ Attempts, none kept:
   gave 1.97 uA at three sigma, but the long units left saturation at ff_hot (Ib
   8.95 uA low).
 
+The wider memory and longer cascode of the source cell (see "Calibrated cells at the bus
+voltage of a 10 uA sample") raise its memory gate at ss_cold from 0.86 to 0.91 V. Over
+the same 30 seeds the source against the sink then spreads from -0.022 to 0.052 % with
+a mean of 0.008 % and a sigma of 0.018 %, in one group, and only seed 1 is above
+0.05 % (``signoff sim`` with 30 samples at ss_cold, working tree of branch cal,
+2026-12-23).
+
 Status: the rows calsrc_gain_mismatch, calsrc_source_mismatch and calsrc_ib_abs miss
 and are listed in signoff/pending.
 
@@ -725,9 +732,57 @@ Attempts, none kept (DC sweeps of the cell predicted the compliance figures with
   +0.285 % at ss_cold. The larger loads on the memory drain and the cascode gate slow
   the regulating loop inside the sampling loop, so the refresh no longer settles.
 
-Status: calsrc_source_compliance misses at ff_hot and is listed in signoff/pending. A
-third attempt should keep the amplifier of the P copier and lower the memory drain
-another way, or lengthen the refresh of the source cell.
+The bus figures include two transmission gates, which drop about 80 mV at ss_cold, so
+there the cell's output sits near 1.0 V and its cascode has less than 0.1 V across it.
+Lowering the memory drain therefore trades the ff_hot figure against the ss_cold one.
+Two load units on the amplifier (memory drain 43 mV lower at ff_hot) gave -0.113 % at
+ff_hot and -0.054 % at ss_cold in the DC sweep, so the drain was left where the
+amplifier of the P copier puts it.
+
+Fix (kept): the memory is twice as wide (w=64 l=1), so that it is further from its
+linear region with the same 0.2 V, and the cascode is w=192 l=1, whose longer channel
+raises the loop gain at 0.15 V and whose width keeps the cascode gate at 0.28 V at
+ss_cold. The amplifier and its load are those of the P copier. Figures from
+``signoff sim`` on the working tree of branch cal, 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - calsrc_source_compliance
+     - -0.009 %
+     - -0.011 %
+     - -0.046 %
+     - 0.05 %
+   * - calsrc_source
+     - -0.002 %
+     - 0.013 %
+     - -0.036 %
+     - 0.05 %
+   * - calsrc_droop
+     - 2.1 nA
+     - 2.1 nA
+     - 3.8 nA
+     - 5 nA
+   * - loop_pm_calsrc
+     - 62.4 deg
+     - 63.3 deg
+     - 58.2 deg
+     - 55 deg
+
+The memory gate of the source cell now settles at ss_cold by 1200 ns, 50 ns before its
+switch opens, and sits at 0.91 V instead of 0.86 V, which gives the PMOS gate switch
+more drive (see "Calibrated cells in mismatch"). The source error moved towards
+negative values at ff_hot because the wider memory holds its gate higher there, where
+the switch carries more channel charge. Every other row of ``calsrc`` is unchanged.
+
+Variants that were not kept: a cascode of w=288 l=1.5 (-0.034 % at ff_hot) left the
+refresh unsettled at ss_cold (calsrc_source -0.172 %), and a memory of w=96 drooped by
+6.8 nA at ff_hot.
 
 P side trip points early at ff_hot with the drawn pairs
 -------------------------------------------------------
