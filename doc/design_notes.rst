@@ -576,11 +576,70 @@ The wider memory and longer cascode of the source cell (see "Calibrated cells at
 voltage of a 10 uA sample") raise its memory gate at ss_cold from 0.86 to 0.91 V. Over
 the same 30 seeds the source against the sink then spreads from -0.022 to 0.052 % with
 a mean of 0.008 % and a sigma of 0.018 %, in one group, and only seed 1 is above
-0.05 % (``signoff sim`` with 30 samples at ss_cold, working tree of branch cal,
+0.05 % (``signoff sim`` with 30 samples at ss_cold, commit 740e35d of branch cal,
 2026-12-23).
 
-Status: the rows calsrc_gain_mismatch, calsrc_source_mismatch and calsrc_ib_abs miss
-and are listed in signoff/pending.
+Iref sink cell at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause of the offset: the bench refreshes cell b from empty. While its memory charges,
+the reference current has nowhere to go and lifts the pin to 2.5 V, and at ss_cold
+the memory then overshoots to 86 uA to pull it back. The sampling loop settles with a
+time constant of about 30 ns from about 600 ns, so when the gate switch opens at
+750 ns the memory still carries 17 nA (0.085 %) more than the pin delivers, the
+current that discharges the 3.5 pF on the pin, the cell drain and the Miller
+capacitor. At tt the loop has settled by 700 ns. The residue depends on each seed's
+path through the overshoot, which is also most of the sigma.
+
+Attempts (``signoff sim`` at the corners named, working tree of branch cal on
+740e35d, 2026-12-23):
+
+- Two stacked diode-connected NMOS on the reference pin clamped it at 2.24 instead of
+  2.54 V and left the ss_cold figure at 0.085 %. Not kept.
+- Four units instead of two in the tail of the holding amplifier, to slew the cascode
+  gate up from 0 V faster, gave 0.089 % at ss_cold and -0.045 % at tt. Not kept.
+- A sampling amplifier tail of 24 uA overshot the other way and gave -0.080 % at
+  ss_cold and -0.028 % at tt. Not kept.
+- The cells' pin reference replaced by an ideal source (a bench probe, not a design
+  change) gave 0.194 % at ss_cold, so the disturbance of the shared pin reference is
+  not the cause.
+
+Fix (kept, commit 64fdfb1): a sampling amplifier tail of 20 uA (ten units). The held
+sink cell is -0.036, -0.050 and -0.057 % at tt, ss_cold and ff_hot, the source cell
+-0.002, 0.013 and -0.036 %, and the sampling loop keeps 66.0, 68.2 and 64.6 degrees
+(loop_calsrc, whose worst loop is still 58.2 degrees at ff_hot). Over the 30 seeds at
+ss_cold the sink cell spreads from -0.073 to -0.033 % with a sigma of 0.010 %, so
+calsrc_gain_mismatch is met. The source against the sink spreads from -0.031 to
+0.058 % (sigma 0.016 %), with seed 11 alone above 0.05 %; in that seed the source
+memory is still rising by 0.05 nA/ns when its switch opens.
+
+Ib source
+~~~~~~~~~
+
+Over 12 seeds at ss_cold (commit 740e35d) the device currents split the spread of the Ib source as
+follows: the 20 uA that refsrc copies from the master into vbpa varies by 2.2 %, the
+feed of offsrc against it by 0.7 % and the Ib source against the feed by 2.0 %. The
+limit of 2 uA at three sigma is a sigma of 2.2 %, so the copy in refsrc alone uses all
+of it. A DC run of offsrc alone with ideal bias split its own 1.9 % into 1.0 % in the
+feed, 1.2 % in the N copy and 1.7 % in the P stage.
+
+Attempts (30 samples at ss_cold, working tree of branch cal on 64fdfb1, 2026-12-23),
+none kept:
+
+- N and P units of four times the area at the same W/L (N w=12 l=8, P w=32 l=4):
+  2.15 uA at three sigma (sigma 0.70 uA). The nominal Ib at ss_cold moved by 6 nA,
+  but the larger gates slow the mirror loops, and the Ib source is 0.433 % off at the
+  end of period 7 at ss_cold (calsrc_master_p7, 0.4 %).
+- N units of four times the area alone: 2.58 uA (sigma 0.85 uA), and
+  calsrc_master_p7 reaches -0.405 % at ff_hot.
+
+A larger area in offsrc trades its recovery after the master's hold against a figure
+that the copy in refsrc bounds, so the next step is in refsrc: the four units that copy
+the master into vbpa need about four times their area before offsrc's own stages can
+be enlarged.
+
+Status: calsrc_source_mismatch and calsrc_ib_abs miss and are listed in
+signoff/pending.
 
 make test over its CPU budget
 -----------------------------
