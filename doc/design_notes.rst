@@ -604,14 +604,21 @@ Attempts (``signoff sim`` at the corners named, working tree of branch cal on
   change) gave 0.194 % at ss_cold, so the disturbance of the shared pin reference is
   not the cause.
 
-Fix (kept, commit 64fdfb1): a sampling amplifier tail of 20 uA (ten units). The held
-sink cell is -0.036, -0.050 and -0.057 % at tt, ss_cold and ff_hot, the source cell
--0.002, 0.013 and -0.036 %, and the sampling loop keeps 66.0, 68.2 and 64.6 degrees
-(loop_calsrc, whose worst loop is still 58.2 degrees at ff_hot). Over the 30 seeds at
-ss_cold the sink cell spreads from -0.073 to -0.033 % with a sigma of 0.010 %, so
-calsrc_gain_mismatch is met. The source against the sink spreads from -0.031 to
-0.058 % (sigma 0.016 %), with seed 11 alone above 0.05 %; in that seed the source
-memory is still rising by 0.05 nA/ns when its switch opens.
+Fix (kept): a sampling amplifier tail of 20 uA (ten units) with a low-threshold NMOS
+mirror (see "Sampling amplifier of the Iref sink cell out of headroom at 1.62 V"). The
+held sink cell is -0.039, -0.053 and -0.065 % at tt, ss_cold and ff_hot, the source
+cell -0.002, 0.013 and -0.036 %, and the sampling loop keeps 65.3, 68.0 and 62.1
+degrees (loop_calsrc, whose worst loop is still 58.2 degrees at ff_hot). Over the 30
+seeds at ss_cold the sink cell spreads from -0.075 to -0.032 % with a sigma of 0.010 %
+and the source against the sink from -0.024 to 0.047 % with a sigma of 0.017 %, so
+calsrc_gain_mismatch and calsrc_source_mismatch are both met, the second with 0.003 %
+to spare. The Ib source at the end of period 7 is 0.118, 0.172 and 0.230 % low at tt,
+ss_cold and ff_hot, against 0.104, 0.156 and 0.209 % before. Runs: ``signoff sim`` on
+the working tree of branch cal, 2026-12-23, the mismatch run with 30 samples at
+ss_cold.
+
+The tail alone (commit 64fdfb1, the same figures within 0.005 % at the signed corners)
+was not kept, for the reason in that entry.
 
 Ib source
 ~~~~~~~~~
@@ -858,4 +865,63 @@ the next check is the settling of the P sense node after the comparator's input
 switches connect at the start of track.
 
 Status: no repair has been tried, and the row stays in signoff/pending.
+
+Sampling amplifier of the Iref sink cell out of headroom at 1.62 V
+-------------------------------------------------------------------
+
+With the sampling amplifier tail raised to 20 uA, ``calsrc`` at ff, 85 C and 1.62 V
+(``--corner ff_hot --at vdd=1.62``) held the sink cell 3.38 % low, where the 16 uA
+tail had given 0.22 %. The cell's drain sat 40 mV below the pin reference, so its
+cascode had 20 mV across it.
+
+Cause: the plus device of the input pair was in its linear region. Its source (the
+tail node) sat at 0.95 V and its drain at the diode of the regular-threshold NMOS
+mirror, 0.72 V, while it needs about 0.3 V. The headroom is the input voltage plus
+the PMOS threshold less the NMOS gate voltage, so a wider pair does not help.
+
+Fix: the mirror is of low threshold (w=8 l=4). The same crossing then gives 0.078 %.
+Figures of ``calsrc`` at the crossings, on the working tree of branch cal, 2026-12-23,
+against those of the 16 uA tail in the crossings table (commit c78e298):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Sink cell
+     - Before
+     - Ib at period 7
+     - Before
+   * - ss 85 C 1.62 V
+     - -0.062 %
+     - 0.196 %
+     - -0.418 %
+     - -0.384 %
+   * - ff -20 C 1.98 V
+     - -0.093 %
+     - -0.090 %
+     - -0.026 %
+     - -0.021 %
+   * - ff 85 C 1.62 V
+     - 0.078 %
+     - 0.224 %
+     - -0.200 %
+     - -0.178 %
+   * - ss -20 C 1.62 V RC low
+     - 0.016 %
+     - 0.017 %
+     - -0.022 %
+     - -0.027 %
+   * - ff 85 C 1.98 V RC high
+     - -0.106 %
+     - 0.008 %
+     - -0.503 %
+     - -0.467 %
+
+The two sink misses of the crossings become one smaller miss, and the Ib source at
+period 7 now misses at ss 85 C as well as at ff with high RC. The Ib disturbance
+grows with the sampling tail. It is not the charge of the tail gates, because
+units of a quarter of the area gave -0.426 % at ss 85 C. A likely path is the end of
+the refresh: the amplifier pulls its tail node to vss as it turns off, which moves the
+shared pin reference by about 16 mV just before the master samples again. No change
+for it has been tried.
 
