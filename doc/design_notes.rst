@@ -645,8 +645,8 @@ that the copy in refsrc bounds, so the next step is in refsrc: the four units th
 the master into vbpa need about four times their area before offsrc's own stages can
 be enlarged.
 
-Status: calsrc_source_mismatch and calsrc_ib_abs miss and are listed in
-signoff/pending.
+Status: calsrc_gain_mismatch and calsrc_source_mismatch are met. calsrc_ib_abs misses
+and is listed in signoff/pending.
 
 make test over its CPU budget
 -----------------------------
