@@ -617,8 +617,8 @@ ss_cold and ff_hot, against 0.104, 0.156 and 0.209 % before. Runs: ``signoff sim
 the working tree of branch cal, 2026-12-23, the mismatch run with 30 samples at
 ss_cold.
 
-The tail alone (commit 64fdfb1, the same figures within 0.005 % at the signed corners)
-was not kept, for the reason in that entry.
+Commit 64fdfb1 has the tail alone. Its figures at the signed corners are within
+0.01 % of these, but it fails at 1.62 V, as that entry describes.
 
 Ib source
 ~~~~~~~~~
