@@ -847,8 +847,9 @@ negative values at ff_hot because the wider memory holds its gate higher there, 
 the switch carries more channel charge. Every other row of ``calsrc`` is unchanged.
 
 Variants that were not kept: a cascode of w=288 l=1.5 (-0.034 % at ff_hot) left the
-refresh unsettled at ss_cold (calsrc_source -0.172 %), and a memory of w=96 drooped by
-6.8 nA at ff_hot.
+refresh unsettled at ss_cold (calsrc_source -0.172 %), a memory of w=96 drooped by
+6.8 nA at ff_hot, and the kept sizes with two load units on the amplifier gave
+-0.040 % at ff_hot but -0.041 % at ss_cold, with the source cell at -0.045 % at ff_hot.
 
 P side trip points early at ff_hot with the drawn pairs
 -------------------------------------------------------
@@ -920,8 +921,9 @@ against those of the 16 uA tail in the crossings table (commit c78e298):
 The two sink misses of the crossings become one smaller miss, and the Ib source at
 period 7 now misses at ss 85 C as well as at ff with high RC. The Ib disturbance
 grows with the sampling tail. It is not the charge of the tail gates, because
-units of a quarter of the area gave -0.426 % at ss 85 C. A likely path is the end of
-the refresh: the amplifier pulls its tail node to vss as it turns off, which moves the
-shared pin reference by about 16 mV just before the master samples again. No change
-for it has been tried.
+units of a quarter of the area gave -0.426 % at ss 85 C, nor the pull-down of the
+tail node when the amplifier turns off, because a floating tail node gave -0.430 %.
+At ss 85 C the master's memory gate is still 67 uV short of its period 4 value at
+the end of period 7 with either tail, so the row measures the master's own settling
+after its hold, which the larger tail slows by about 9 nA of Ib.
 
