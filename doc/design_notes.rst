@@ -923,7 +923,7 @@ period 7 now misses at ss 85 C as well as at ff with high RC. The Ib disturbance
 grows with the sampling tail. It is not the charge of the tail gates, because
 units of a quarter of the area gave -0.426 % at ss 85 C, nor the pull-down of the
 tail node when the amplifier turns off, because a floating tail node gave -0.430 %.
-At ss 85 C the master's memory gate is still 67 uV short of its period 4 value at
-the end of period 7 with either tail, so the row measures the master's own settling
+At ss 85 C the master's memory gate is 67 uV (16 uA tail) and 75 uV (20 uA) short of
+its period 4 value at the end of period 7, so the row measures the master's own settling
 after its hold, which the larger tail slows by about 9 nA of Ib.
 
