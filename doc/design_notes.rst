@@ -630,8 +630,81 @@ Attempts, none kept:
   gave 1.97 uA at three sigma, but the long units left saturation at ff_hot (Ib
   8.95 uA low).
 
-Status: the rows calsrc_gain_mismatch, calsrc_source_mismatch and calsrc_ib_abs miss
-and are listed in signoff/pending.
+The wider memory and longer cascode of the source cell (see "Calibrated cells at the bus
+voltage of a 10 uA sample") raise its memory gate at ss_cold from 0.86 to 0.91 V. Over
+the same 30 seeds the source against the sink then spreads from -0.022 to 0.052 % with
+a mean of 0.008 % and a sigma of 0.018 %, in one group, and only seed 1 is above
+0.05 % (``signoff sim`` with 30 samples at ss_cold, commit 740e35d of branch cal,
+2026-12-23).
+
+Iref sink cell at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause of the offset: the bench refreshes cell b from empty. While its memory charges,
+the reference current has nowhere to go and lifts the pin to 2.5 V, and at ss_cold
+the memory then overshoots to 86 uA to pull it back. The sampling loop settles with a
+time constant of about 30 ns from about 600 ns, so when the gate switch opens at
+750 ns the memory still carries 17 nA (0.085 %) more than the pin delivers, the
+current that discharges the 3.5 pF on the pin, the cell drain and the Miller
+capacitor. At tt the loop has settled by 700 ns. The residue depends on each seed's
+path through the overshoot, which is also most of the sigma.
+
+Attempts (``signoff sim`` at the corners named, working tree of branch cal on
+740e35d, 2026-12-23):
+
+- Two stacked diode-connected NMOS on the reference pin clamped it at 2.24 instead of
+  2.54 V and left the ss_cold figure at 0.085 %. Not kept.
+- Four units instead of two in the tail of the holding amplifier, to slew the cascode
+  gate up from 0 V faster, gave 0.089 % at ss_cold and -0.045 % at tt. Not kept.
+- A sampling amplifier tail of 24 uA overshot the other way and gave -0.080 % at
+  ss_cold and -0.028 % at tt. Not kept.
+- The cells' pin reference replaced by an ideal source (a bench probe, not a design
+  change) gave 0.194 % at ss_cold, so the disturbance of the shared pin reference is
+  not the cause.
+
+Fix (kept): a sampling amplifier tail of 20 uA (ten units) with a low-threshold NMOS
+mirror (see "Sampling amplifier of the Iref sink cell out of headroom at 1.62 V"). The
+held sink cell is -0.039, -0.053 and -0.065 % at tt, ss_cold and ff_hot, the source
+cell -0.002, 0.013 and -0.036 %, and the sampling loop keeps 65.3, 68.0 and 62.1
+degrees (loop_calsrc, whose worst loop is still 58.2 degrees at ff_hot). Over the 30
+seeds at ss_cold the sink cell spreads from -0.075 to -0.032 % with a sigma of 0.010 %
+and the source against the sink from -0.024 to 0.047 % with a sigma of 0.017 %, so
+calsrc_gain_mismatch and calsrc_source_mismatch are both met, the second with 0.003 %
+to spare. The Ib source at the end of period 7 is 0.118, 0.172 and 0.230 % low at tt,
+ss_cold and ff_hot, against 0.104, 0.156 and 0.209 % before. Runs: ``signoff sim`` on
+the working tree of branch cal, 2026-12-23, the mismatch run with 30 samples at
+ss_cold.
+
+Commit 64fdfb1 has the tail alone. Its figures at the signed corners are within
+0.01 % of these, but it fails at 1.62 V, as that entry describes.
+
+Ib source
+~~~~~~~~~
+
+Over 12 seeds at ss_cold (commit 740e35d) the device currents split the spread of the Ib source as
+follows: the 20 uA that refsrc copies from the master into vbpa varies by 2.2 %, the
+feed of offsrc against it by 0.7 % and the Ib source against the feed by 2.0 %. The
+limit of 2 uA at three sigma is a sigma of 2.2 %, so the copy in refsrc alone uses all
+of it. A DC run of offsrc alone with ideal bias split its own 1.9 % into 1.0 % in the
+feed, 1.2 % in the N copy and 1.7 % in the P stage.
+
+Attempts (30 samples at ss_cold, working tree of branch cal on 64fdfb1, 2026-12-23),
+none kept:
+
+- N and P units of four times the area at the same W/L (N w=12 l=8, P w=32 l=4):
+  2.15 uA at three sigma (sigma 0.70 uA). The nominal Ib at ss_cold moved by 6 nA,
+  but the larger gates slow the mirror loops, and the Ib source is 0.433 % off at the
+  end of period 7 at ss_cold (calsrc_master_p7, 0.4 %).
+- N units of four times the area alone: 2.58 uA (sigma 0.85 uA), and
+  calsrc_master_p7 reaches -0.405 % at ff_hot.
+
+A larger area in offsrc trades its recovery after the master's hold against a figure
+that the copy in refsrc bounds, so the next step is in refsrc: the four units that copy
+the master into vbpa need about four times their area before offsrc's own stages can
+be enlarged.
+
+Status: calsrc_gain_mismatch and calsrc_source_mismatch are met. calsrc_ib_abs misses
+and is listed in signoff/pending.
 
 make test over its CPU budget
 -----------------------------
@@ -822,9 +895,58 @@ Attempts, none kept (DC sweeps of the cell predicted the compliance figures with
   +0.285 % at ss_cold. The larger loads on the memory drain and the cascode gate slow
   the regulating loop inside the sampling loop, so the refresh no longer settles.
 
-Status: calsrc_source_compliance misses at ff_hot and is listed in signoff/pending. A
-third attempt should keep the amplifier of the P copier and lower the memory drain
-another way, or lengthen the refresh of the source cell.
+The bus figures include two transmission gates, which drop about 80 mV at ss_cold, so
+there the cell's output sits near 1.0 V and its cascode has less than 0.1 V across it.
+Lowering the memory drain therefore trades the ff_hot figure against the ss_cold one.
+Two load units on the amplifier (memory drain 43 mV lower at ff_hot) gave -0.113 % at
+ff_hot and -0.054 % at ss_cold in the DC sweep, so the drain was left where the
+amplifier of the P copier puts it.
+
+Fix (kept): the memory is twice as wide (w=64 l=1), so that it is further from its
+linear region with the same 0.2 V, and the cascode is w=192 l=1, whose longer channel
+raises the loop gain at 0.15 V and whose width keeps the cascode gate at 0.28 V at
+ss_cold. The amplifier and its load are those of the P copier. Figures from
+``signoff sim`` on the working tree of branch cal, 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - calsrc_source_compliance
+     - -0.009 %
+     - -0.011 %
+     - -0.046 %
+     - 0.05 %
+   * - calsrc_source
+     - -0.002 %
+     - 0.013 %
+     - -0.036 %
+     - 0.05 %
+   * - calsrc_droop
+     - 2.1 nA
+     - 2.1 nA
+     - 3.8 nA
+     - 5 nA
+   * - loop_pm_calsrc
+     - 62.4 deg
+     - 63.3 deg
+     - 58.2 deg
+     - 55 deg
+
+The memory gate of the source cell now settles at ss_cold by 1200 ns, 50 ns before its
+switch opens, and sits at 0.91 V instead of 0.86 V, which gives the PMOS gate switch
+more drive (see "Calibrated cells in mismatch"). The source error moved towards
+negative values at ff_hot because the wider memory holds its gate higher there, where
+the switch carries more channel charge. Every other row of ``calsrc`` is unchanged.
+
+Variants that were not kept: a cascode of w=288 l=1.5 (-0.034 % at ff_hot) left the
+refresh unsettled at ss_cold (calsrc_source -0.172 %), a memory of w=96 drooped by
+6.8 nA at ff_hot, and the kept sizes with two load units on the amplifier gave
+-0.040 % at ff_hot but -0.041 % at ss_cold, with the source cell at -0.045 % at ff_hot.
 
 P side trip points early at ff_hot with the drawn pairs
 -------------------------------------------------------
@@ -841,4 +963,64 @@ the next check is the settling of the P sense node after the comparator's input
 switches connect at the start of track.
 
 Status: no repair has been tried, and the row stays in signoff/pending.
+
+Sampling amplifier of the Iref sink cell out of headroom at 1.62 V
+-------------------------------------------------------------------
+
+With the sampling amplifier tail raised to 20 uA, ``calsrc`` at ff, 85 C and 1.62 V
+(``--corner ff_hot --at vdd=1.62``) held the sink cell 3.38 % low, where the 16 uA
+tail had given 0.22 %. The cell's drain sat 40 mV below the pin reference, so its
+cascode had 20 mV across it.
+
+Cause: the plus device of the input pair was in its linear region. Its source (the
+tail node) sat at 0.95 V and its drain at the diode of the regular-threshold NMOS
+mirror, 0.72 V, while it needs about 0.3 V. The headroom is the input voltage plus
+the PMOS threshold less the NMOS gate voltage, so a wider pair does not help.
+
+Fix: the mirror is of low threshold (w=8 l=4). The same crossing then gives 0.078 %.
+Figures of ``calsrc`` at the crossings, on the working tree of branch cal, 2026-12-23,
+against those of the 16 uA tail in the crossings table (commit c78e298):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Sink cell
+     - Before
+     - Ib at period 7
+     - Before
+   * - ss 85 C 1.62 V
+     - -0.062 %
+     - 0.196 %
+     - -0.418 %
+     - -0.384 %
+   * - ff -20 C 1.98 V
+     - -0.093 %
+     - -0.090 %
+     - -0.026 %
+     - -0.021 %
+   * - ff 85 C 1.62 V
+     - 0.078 %
+     - 0.224 %
+     - -0.200 %
+     - -0.178 %
+   * - ss -20 C 1.62 V RC low
+     - 0.016 %
+     - 0.017 %
+     - -0.022 %
+     - -0.027 %
+   * - ff 85 C 1.98 V RC high
+     - -0.106 %
+     - 0.008 %
+     - -0.503 %
+     - -0.467 %
+
+The two sink misses of the crossings become one smaller miss, and the Ib source at
+period 7 now misses at ss 85 C as well as at ff with high RC. The Ib disturbance
+grows with the sampling tail. It is not the charge of the tail gates, because
+units of a quarter of the area gave -0.426 % at ss 85 C, nor the pull-down of the
+tail node when the amplifier turns off, because a floating tail node gave -0.430 %.
+At ss 85 C the master's memory gate is 67 uV (16 uA tail) and 75 uV (20 uA) short of
+its period 4 value at the end of period 7, so the row measures the master's own settling
+after its hold, which the larger tail slows by about 9 nA of Ib.
 
