@@ -43,32 +43,32 @@ xq_lo_inv q_lo vss vss vdd vdd q_lo_eb sky130_fd_sc_hd__inv_1
 * registers clock, at least 2 ns after the gate switches; the second (later) sets when
 * switches close, at least 3 ns after the first.
 xsmp_n1_l smp_n1_e smp_n1_l vdd vss glue_delay size=20
-xsmp_n1_ll smp_n1_l smp_n1_ll vdd vss glue_delay size=18
+xsmp_n1_ll smp_n1_l smp_n1_ll vdd vss glue_delay size=20
 xsmp_n2_l smp_n2_e smp_n2_l vdd vss glue_delay size=20
-xsmp_n2_ll smp_n2_l smp_n2_ll vdd vss glue_delay size=18
+xsmp_n2_ll smp_n2_l smp_n2_ll vdd vss glue_delay size=20
 xsmp_p1_l smp_p1_e smp_p1_l vdd vss glue_delay size=20
-xsmp_p1_ll smp_p1_l smp_p1_ll vdd vss glue_delay size=18
+xsmp_p1_ll smp_p1_l smp_p1_ll vdd vss glue_delay size=20
 xsmp_p2_l smp_p2_e smp_p2_l vdd vss glue_delay size=20
-xsmp_p2_ll smp_p2_l smp_p2_ll vdd vss glue_delay size=18
+xsmp_p2_ll smp_p2_l smp_p2_ll vdd vss glue_delay size=20
 xout_n_l out_n_e out_n_l vdd vss glue_delay size=20
-xout_n_ll out_n_l out_n_ll vdd vss glue_delay size=18
+xout_n_ll out_n_l out_n_ll vdd vss glue_delay size=20
 xout_p_l out_p_e out_p_l vdd vss glue_delay size=20
-xout_p_ll out_p_l out_p_ll vdd vss glue_delay size=18
+xout_p_ll out_p_l out_p_ll vdd vss glue_delay size=20
 xfirst_l first_e first_l vdd vss glue_delay size=20
-xfirst_ll first_l first_ll vdd vss glue_delay size=18
+xfirst_ll first_l first_ll vdd vss glue_delay size=20
 xodd_l odd_e odd_l vdd vss glue_delay size=20
-xodd_ll odd_l odd_ll vdd vss glue_delay size=18
+xodd_ll odd_l odd_ll vdd vss glue_delay size=20
 xcmp_l cmp_e cmp_l vdd vss glue_delay size=20
-xcmp_ll cmp_l cmp_ll vdd vss glue_delay size=18
+xcmp_ll cmp_l cmp_ll vdd vss glue_delay size=20
 xpd_l pd_e pd_l vdd vss glue_delay size=20
 xrf1_l rf1_e rf1_l vdd vss glue_delay size=20
-xrf1_ll rf1_l rf1_ll vdd vss glue_delay size=18
+xrf1_ll rf1_l rf1_ll vdd vss glue_delay size=20
 xrf1b_l rf1b_e rf1b_l vdd vss glue_delay size=20
-xrf1b_ll rf1b_l rf1b_ll vdd vss glue_delay size=18
+xrf1b_ll rf1b_l rf1b_ll vdd vss glue_delay size=20
 xrf2_l rf2_e rf2_l vdd vss glue_delay size=20
-xrf2_ll rf2_l rf2_ll vdd vss glue_delay size=18
+xrf2_ll rf2_l rf2_ll vdd vss glue_delay size=20
 xrf3_l rf3_e rf3_l vdd vss glue_delay size=20
-xrf3_ll rf3_l rf3_ll vdd vss glue_delay size=18
+xrf3_ll rf3_l rf3_ll vdd vss glue_delay size=20
 xword_l word_e word_l vdd vss glue_delay size=20
 
 * decision registers, clocked late on the cycle edge
@@ -83,8 +83,8 @@ xclk_reg_and cmp_l cmp_lpb vss vss vdd vdd clk_pulse sky130_fd_sc_hd__and2_1
 xclk_reg_buf clk_pulse vss vss vdd vdd clk_reg sky130_fd_sc_hd__clkbuf_2
 xreg_dp clk_reg q_hi_e vss vss vdd vdd dp sky130_fd_sc_hd__dfxtp_1
 xreg_dq clk_reg q_lo_eb vss vss vdd vdd dq sky130_fd_sc_hd__dfxtp_1
-xdp_ll dp dp_ll vdd vss glue_delay size=18
-xdq_ll dq dq_ll vdd vss glue_delay size=18
+xdp_ll dp dp_ll vdd vss glue_delay size=20
+xdq_ll dq dq_ll vdd vss glue_delay size=20
 
 * memory gate switches: open on the edge, close late
 xn_g1_n smp_n1_e smp_n1_ll vss vss vdd vdd n_g1b sky130_fd_sc_hd__nand2_1
@@ -147,12 +147,12 @@ xeven_e odd_e first_e vss vss vdd vdd even_e sky130_fd_sc_hd__nor2_1
 xpre_nb_e pre_n_e vss vss vdd vdd pre_nb_e sky130_fd_sc_hd__inv_1
 xoddp_e odd_e pre_nb_e vss vss vdd vdd oddp_e sky130_fd_sc_hd__and2_1
 xiso_n_l iso_n_e iso_n_l vdd vss glue_delay size=20
-xiso_n_ll iso_n_l iso_n_ll vdd vss glue_delay size=18
+xiso_n_ll iso_n_l iso_n_ll vdd vss glue_delay size=20
 
 xeven_l even_e even_l vdd vss glue_delay size=20
-xeven_ll even_l even_ll vdd vss glue_delay size=18
+xeven_ll even_l even_ll vdd vss glue_delay size=20
 xoddp_l oddp_e oddp_l vdd vss glue_delay size=20
-xoddp_ll oddp_l oddp_ll vdd vss glue_delay size=18
+xoddp_ll oddp_l oddp_ll vdd vss glue_delay size=20
 
 * steering switches, break before make
 xiso_n_n iso_n_l iso_n_ll vss vss vdd vdd iso_nb sky130_fd_sc_hd__nand2_1

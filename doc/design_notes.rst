@@ -843,6 +843,42 @@ corner (gate lead 4.72, 10.74 and 2.74 ns, break 4.90, 8.49 and 3.43 ns). With i
 ``adc_range`` at ss_cold gives 0, 21, 1023 and 998 (range rows met) and at ff_hot 1,
 27, 1023 and 1008 (as before the change, range_low and range_recovery miss there).
 
+Break before make at ff, -20 C and 1.98 V
+-----------------------------------------
+
+In the crossing runs (commit c78e298) ``edges`` gave a break before make of 2.79 ns at
+ff, -20 C and 1.98 V against 3 ns, where the glue delays run fastest.
+
+Fix: the second delay stage of every phase, which sets when switches close, has a
+20 um MIM capacitor instead of 18 um. ``edges`` then gives a break of 3.49 ns at that
+crossing and 6.08, 10.51 and 4.27 ns at tt, ss_cold and ff_hot, with the gate lead
+unchanged (4.72, 10.74 and 2.74 ns) and no glitch or logic error (``signoff sim``,
+working tree of main, 2026-12-23). Switches close about 1 ns (tt) to 2 ns (ss_cold)
+later than before.
+
+Code errors at ff_hot with the drawn pairs
+------------------------------------------
+
+``adc_range`` at ff_hot converts 0, 0.95, 45 and 39.05 uA to 1, 27, 1023 and 1008 with
+the drawn copier pairs (9 LSB), and ``adc10`` misses codes10 there by the same 39.05 uA
+word. With the copier pairs on their schematics and everything else equal, the same run
+gives 0, 24, 1023 and 1004 (5 LSB, every range row met) (``signoff sim --schematic``,
+working tree of main, 2026-12-23). So the drawn pairs add about 4 LSB at the top of the
+range at ff_hot.
+
+The digits of the 39.05 uA word show where. The ideal residue of cycle 5 is 34.8 uA,
+just below the 35 uA trip. The converter decided +1 there and then 0, 0 and 0, which
+puts that residue between 38.75 and 41.25 uA, some 4 to 6 uA high. A constant error
+doubles each cycle, so this is about 0.3 uA added in each of the first cycles, where
+the copies carry 42 to 49 uA. The copier benches, whose single copier drives one P
+copier, show only tens of nA at 50 uA, so the difference lies in what the converter
+adds: two copies summed into one P sample, the Ib and Iref currents on the same bus,
+and the shorter settling before each sample.
+
+Status: codes10 and the range rows at ff_hot stay in signoff/pending. No repair has
+been tried. The next step is a copier bench that sums both N copies into the P sample
+at 48 uA, as in the first cycles of a full-scale word.
+
 Calibrated cells at the bus voltage of a 10 uA sample
 -----------------------------------------------------
 
