@@ -732,16 +732,57 @@ another way, or lengthen the refresh of the source cell.
 P side trip points early at ff_hot with the drawn pairs
 -------------------------------------------------------
 
-``threshold`` at ff_hot gives P trips of 33.66 and 24.06 uA (1.34 uA against the 1 uA
+``threshold`` at ff_hot gave P trips of 33.66 and 24.06 uA (1.34 uA against the 1 uA
 of threshold_systematic) with both copier pairs extracted, while the schematic pairs
-give 0.26 uA there and the drawn pairs meet the row at tt (0.56 uA) and ss_cold. The
+gave 0.26 uA there and the drawn pairs met the row at tt (0.56 uA) and ss_cold. The
 smaller gate switch and the standard-threshold dump PMOS of copier_n left the figure
 unchanged (1.3446 uA, ``signoff sim`` on the working tree of that change, 2026-12-23).
 
-Cause: not found. Both trips move by about 1 uA, which points at the P sense node or
-the P replicas rather than at one feed. The extracted pair adds only capacitance, so
-the next check is the settling of the P sense node after the comparator's input
-switches connect at the start of track.
+Cause: the memory drain of the drawn P copier sat 20 mV closer to vdd than that of the P
+replicas. With the threshold bench's deck run by hand at ff_hot (commit 1b5b4ca), the
+extracted copier held x1 at 1.796 V while both P replicas held 1.776 V. The layout draws
+the regulating amplifier as sixteen 4 um fingers and the cascode as twelve, but the
+replicas used the single wide devices of the schematic, and the narrow fingers have
+another threshold voltage. At ff_hot the memory is close to its linear region (about
+0.18 V across it), so the lower drain voltage took about 1.3 uA from the copier at a
+given gate voltage and the sense node crossed each threshold early. The settling of the
+sense node after the input switches connect was not the cause: the latch node followed
+sns_p within 0.1 mV before every strobe.
 
-Status: no repair has been tried, and the row stays in signoff/pending.
+Fix: the P replicas of refsrc write the regulating amplifier and cascode finger by
+finger, as drawn, in a subcircuit of their own (the feeds and mirror inputs keep
+theirs). ``signoff sim`` of ``threshold`` on commit 4d9be2a of branch thresh,
+2026-12-23, copiers extracted:
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N 35 uA
+     - N 25 uA
+     - P 35 uA
+     - P 25 uA
+     - threshold_error_ua
+   * - tt
+     - 35.138
+     - 24.740
+     - 35.243
+     - 24.843
+     - 0.260
+   * - ss_cold
+     - 35.123
+     - 24.724
+     - 35.228
+     - 24.826
+     - 0.276
+   * - ff_hot
+     - 35.140
+     - 24.741
+     - 35.255
+     - 24.856
+     - 0.259
+
+Trips are in uA. ``sources`` on the same commit kept every row (source_recovery 210,
+197 and 233 ns at tt, ss_cold and ff_hot), and ``loop_refsrc`` gave 66.7, 72.1 and
+65.5 degrees, the worst now the 25 uA P replica's regulating loop. The replica core
+also stands in for the P copier core in ``sources``, ``calsrc`` and ``loop_offsrc``.
