@@ -451,12 +451,12 @@ copy_slope_p stay in signoff/pending with these figures.
 Comparator trip points spread in mismatch
 -----------------------------------------
 
-Ten mismatch seeds of ``threshold`` at ss_cold and -20 C (copiers on the schematic) gave trip
-sigmas of 1.62 uA (N side, 35 uA), 0.65 uA (N, 25 uA), 1.65 uA (P, 35 uA) and 1.48 uA
-(P, 25 uA), so three sigma is near 5 uA against the plan's 2.5 uA. The 25 and 35 uA
-trips of one side move together from seed to seed, which points at what they share:
-the sense node's own memory device and the mirror chain from the master that feeds
-every replica.
+Ten mismatch seeds of ``threshold`` at ss_cold and -20 C (copiers on the schematic) gave
+trip sigmas of 1.62 uA (N side, 35 uA), 0.65 uA (N, 25 uA), 1.65 uA (P, 35 uA) and 1.48
+uA (P, 25 uA), so three sigma is near 5 uA against the plan's 2.5 uA. The 25 and 35 uA
+trips of one side move together from seed to seed, which points at what they share: the
+sense node's own memory device and the mirror chain from the master that feeds every
+replica.
 
 Attempt: every mirror unit of refsrc doubled in width and length (4 times the area,
 the same W/L). Over ten seeds the 35 uA trips spread less (sigma 0.80 uA on the N side
@@ -471,10 +471,135 @@ place, ten seeds at ss_cold and -20 C. The sigmas were 1.38 uA (N, 35 uA), 0.76 
 their currents, still spreads most. The change was not kept, because the larger gates
 also load the mirror inputs that must recover after every power-down.
 
+The threshold bench's deck was then run by hand as DC sweeps at ss_cold and -20 C over
+30 fixed seeds, without the comparators and with ammeters in the four replica feeds, in
+the transfer mirror and in the feed of the N mirror input. Each static trip is the input
+current at which the sense node crosses its threshold voltage. Note that a seed draws
+another sample in these decks than in the bench, so only the spreads can be compared. On
+the circuits of commit 4d9be2a every mirror ratio of 5 uA units spread by 1.9 to 3.3 %,
+and the feeds explained most of each trip's spread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sigma over 30 seeds (DC, ss_cold, -20 C)
+     - 4d9be2a
+     - Third attempt
+     - Fourth attempt
+   * - transfer mirror against master (4 N units against 4)
+     - 1.91 %
+     - 1.91 %
+     - 0.94 %
+   * - 35 uA N feed against transfer mirror (7 P units against 4)
+     - 2.99 %
+     - 1.57 %
+     - 1.57 %
+   * - N mirror input against transfer mirror (4 P units against 4)
+     - 3.25 %
+     - 1.71 %
+     - 1.72 %
+   * - 35 uA P sink against N mirror input (7 N units against 4)
+     - 2.04 %
+     - 1.07 %
+     - 1.07 %
+   * - static trip, N 35 / N 25 uA
+     - 1.13 / 1.02 uA
+     - 0.82 / 0.79 uA
+     - 0.65 / 0.66 uA
+   * - static trip, P 35 / P 25 uA
+     - 1.22 / 1.11 uA
+     - 0.99 / 0.93 uA
+     - 0.89 / 0.85 uA
+   * - static trip less feed current, N 35 / P 35 uA
+     - 0.55 / 0.76 uA
+     - 0.55 / 0.76 uA
+     - 0.55 / 0.76 uA
+
+The part of each trip that its feed does not explain comes from the copier's memory and
+regulating amplifier against those of the replica. It is 0.48 to 0.55 uA on the N side
+and 0.76 uA on the P side, and no change in the feeds reaches it.
+
+Third attempt (kept): every 5 uA unit on pg and ng (the P and N mirror inputs, the feed
+of the N mirror input, the four replica feeds, the input dump and the master's stand-in
+feed) is twice as long at the same width, which halves its W/L and doubles its area. At
+ff_hot the P units still have 0.2 V across them, with a source-gate voltage of 0.55 V
+(0.45 V before), and every feed was within 0.05 uA of its value. ``signoff sim`` on
+commit 7b9c4c4 of branch thresh and on 58c1aa1, which differs only in comments
+(2026-12-23): ``threshold`` gave the same trips as the first fix at all three corners
+(0.260, 0.276 and 0.259 uA), ``sources`` kept every row (source_recovery 209, 197 and
+231 ns at tt, ss_cold and ff_hot), ``loop_refsrc`` gave 66.7, 72.5 and 65.5 degrees, and
+``calsrc`` kept every row that it met. Its calsrc_gain at ss_cold, the nearest to its
+limit, moved from 0.088 % (commit 1b5b4ca) to 0.093 %, and calsrc_source_compliance at
+ff_hot from -0.155 % to -0.152 %. The bench over 30 samples at ss_cold gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - -20 C, sigma
+     - -20 C, three sigma about the mean
+     - 85 C, sigma
+     - 85 C, three sigma about the mean
+   * - threshold_mismatch_n35
+     - 1.02
+     - 31.87 to 38.00
+     - 0.78
+     - 32.61 to 37.27
+   * - threshold_mismatch_n25
+     - 0.84
+     - 22.42 to 27.45
+     - 0.68
+     - 22.97 to 27.02
+   * - threshold_mismatch_p35
+     - 1.06
+     - 32.22 to 38.61
+     - 0.89
+     - 32.62 to 37.95
+   * - threshold_mismatch_p25
+     - 0.86
+     - 22.58 to 27.71
+     - 0.80
+     - 22.73 to 27.52
+
+Figures are in uA, from ``signoff sim signoff/cuscycleadc.toml threshold --corner
+ss_cold --samples 30 -j 2`` on commit 58c1aa1 of branch thresh (2026-12-23). Both N
+rows are now met at 85 C, and every row still misses at -20 C. Against the ranges of
+run E (31.25 to 39.21 uA for the 35 uA N trip, 30.49 to 39.43 uA for the 35 uA P trip)
+the spread fell by about a quarter.
+
+The bench's sigmas at -20 C exceed the static ones by at most 0.2 uA, and 30 samples
+resolve a sigma only to about 13 %, so the comparators and the 0.8 uA step of the
+bench add little to the spread.
+
+With the longer units also in the master's stand-in feed, ``loop_calsrc`` has less
+margin in the master's hold loop: 57.7, 62.7 and 70.8 degrees at tt, ss_cold and ff_hot
+against 69.6 degrees at tt and 75.2 at ff_hot on commit 1b5b4ca (at least 55). At tt
+every other loop of that bench kept its figure within 0.1 degree, and ``loop_offsrc``
+gave 65.9, 71.4 and 63.7 degrees.
+
+Fourth attempt (not kept): the master and the transfer mirror in units of w=12 l=4,
+four times the area at the same W/L, because the master drain sits at vdd/9 and leaves
+no room for a longer device alone. The transfer error halved (table above), but
+``calsrc`` (commit 49754d9) gave calsrc_gain 1.79 % at ss_cold, calsrc_master_p7
+-0.45 % and calsrc_source 0.054 % at ff_hot, and ``sources`` gave a source_recovery of
+243, 232 and 266 ns. The larger gate on mg slows the master's refresh, so the change
+was reverted.
+
+Fifth change (not kept): the stand-in feed and the input dump in units of w=4 l=1, the
+W/L of the new units at their old length (``signoff sim`` on the working tree of branch
+thresh, 2026-12-23). The hold loop then had 76.6 to 78.7 degrees, but the short units
+carry about 24 % more at the same gate voltage, so the input dump gave 12.4, 12.6 and
+11.8 uA instead of 10 uA (master_startup), and calsrc_master_p7 moved from -0.15 to
+-0.25 % at ss_cold and from -0.21 to -0.29 % at ff_hot. The cause of the lost margin was
+not examined further.
+
 Status: the four threshold_mismatch rows miss and are listed in signoff/pending after
-two attempts. The feeds of the replicas pass through three mirror stages of 5 uA units
-(master, transfer mirror, P mirror input), whose errors are shared by both trips of a
-side, so units of lower gm/I on the P mirror input and the feeds are the next attempt.
+four attempts on the spread. With the feeds of the third attempt the largest shared term
+is the transfer mirror (1.9 %, 0.67 uA at 35 uA), which cannot grow without slowing the
+master, and the copier against its replica leaves 0.55 and 0.76 uA. The next step is in
+the copiers and the plan rather than in the sizes of refsrc: a larger memory in both
+copiers and replicas, or thresholds taken from the reference through fewer mirror
+stages.
 
 Drawn memory devices no longer matched their replicas
 -----------------------------------------------------
