@@ -10,7 +10,7 @@ set pfet sky130::sky130_fd_pr__pfet_01v8_lvt
 # Levels of the channel between the switch row and the core row
 # The memory gate bar runs just over the gate switch diffusion, below the top of
 # its rings, so that its taps stay short beside the switch side taps.
-set MG 3.0
+set MG 2.45
 set S 5.5
 set GS 6.1
 set DMP 6.7
@@ -224,8 +224,8 @@ proc copier {k out} {
     # Give the gate switch stripes one metal contact each. The memory gate stripe
     # faces the switch side stripe, and full metal couples the output swing onto it.
     mos xgsp$k $pfet 1 0.35 1 32.9 0 down "" in 1
-    mos xgdp$k $pfet 0.5 0.35 1 34.68 0 down "" in 1
-    mos xgdn$k $nfet 0.44 0.35 1 37.66 0 down "" out 1
+    mos xgdp$k $pfet 0.52 0.35 1 34.68 0 down "" in 1
+    mos xgdn$k $nfet 0.47 0.35 1 37.66 0 down "" out 1
     mos xgsn$k $nfet 1 0.35 1 39.44 0 down out "" 1
 
     # place the core row
@@ -264,7 +264,9 @@ proc copier {k out} {
     label_at gs$k metal2 30.0 $GS
 
     # join the far switch side on the bus_p track, clear of the memory gate bar
-    tap xgsn$k 1 $BUSP
+    set low [expr {[get xgsn$k sy1] + 0.05}]
+    tap xgsn$k 1 $low
+    vwire metal2 39.76 $low $BUSP 0.32
     hwire metal2 32.58 39.76 $BUSP
 
     # lift the memory gate to the memory transistor and the capacitor top plate
