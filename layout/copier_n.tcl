@@ -8,8 +8,8 @@ set nfet sky130::sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130::sky130_fd_pr__pfet_01v8_lvt
 
 # Levels of the channel between the switch row and the core row
-# The memory gate bar runs just over the gate switch diffusion, below the top of
-# its rings, so that its taps stay short beside the switch side taps.
+# The memory gate bar runs just clear of the gate switch rings. Its taps run beside
+# the switch side taps, and at 3.0 um they coupled 0.4 fF of the output swing into mg.
 set MG 2.45
 set S 5.5
 set GS 6.1
@@ -263,7 +263,8 @@ proc copier {k out} {
     hwire metal2 19.42 32.58 $GS
     label_at gs$k metal2 30.0 $GS
 
-    # join the far switch side on the bus_p track, clear of the memory gate bar
+    # Leave the far switch side on metal2 at once, away from the memory gate taps, and
+    # join it on the bus_p track.
     set low [expr {[get xgsn$k sy1] + 0.05}]
     tap xgsn$k 1 $low
     vwire metal2 39.76 $low $BUSP 0.32
