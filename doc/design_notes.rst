@@ -448,6 +448,124 @@ No offset or slope grew, and both rows of the NMOS pair now meet at tt. The
 dummies were trimmed against the old bench and have not been trimmed again, so the rows copy_offset_n, copy_slope_n and
 copy_slope_p stay in signoff/pending with these figures.
 
+A third round retrimmed the dummies against the corrected bench (2026-12-23, working
+tree of branch trim). The kept rows come from ``signoff sim`` of the copier benches on
+the tree of commit 5e5ccd9. The other rows are ngspice runs of the decks that
+``signoff sim`` wrote, with the dummy widths or the gs to mg capacitance edited in the
+extracted netlist, and with the bench's 0.5 ns step unless the row says 0.1 ns. The copy errors were printed
+for each trial as well as the two figures.
+
+The trials show three effects that dummy sizes cannot cancel.
+
+* The extracted copier_n held 0.40 fF between mg and gs. About half of it lay in the
+  memory gate taps and the bus_p join beside the switch side taps, the rest inside
+  the switch devices. The sense node swings
+  from its sampling voltage to the bus voltage when the output switch closes, and that
+  swing falls as the current rises (at ss_cold +0.24 V at 10 uA, -0.16 V at 50 uA),
+  so the coupling acts as a slope. With that capacitance removed from the netlist the
+  NMOS pair gave -19 / -10, -12 / -6 and -24 / -22 nA (0.1 ns step), against 4 / -17,
+  -13 / -27 and 21 / -21 nA with it. The ss_cold slope of both pairs comes mostly from
+  this coupling, and a dummy barely moves it at ss_cold (0.1 um on the NMOS dummy
+  moves the ss_cold slope by 10 nA, the ff_hot offset by 44 nA).
+* The bench's 0.5 ns step limits the figures at ff_hot. With the kept sizes of the
+  second round, copier 1 at 50 uA erred by 4.4, 1.6 and 17.9 nA with steps of 0.5,
+  0.25 and 0.1 ns, while copier 2 gave 21.0, 1.6 and 17.8 nA, so a slope at ff_hot
+  is known to about 15 nA.
+* In the copier_p bench the first 50 uA trial follows a 30 uA one, and the sampling N
+  load still rings 61 ns after the output switch closes at ss_cold (+19, -32 and -26 nA
+  at 61, 81 and 121 ns, 0.1 ns step). This raises copier 1's slope there by about 40 nA
+  over copier 2's, whatever the P dummies are.
+
+Note also that the copier benches open the sample switch 4 ns before the output switch
+closes with the dump switch open, so the output node falls as low as 10 mV in the gap
+(ff_hot, 50 uA), while the converter's phase logic closes the dump switch whenever both
+are open. With the dump
+switch closed in that gap (kept sizes of the second round) copier_n gave 4 / -13, -16
+/ -27 and 21 / -21 nA instead of 7 / -14, -13 / -26 and 23 / -35 nA.
+
+copier_n attempts, offset / slope in nA, dummies N / P in um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.46 / 0.54, first layout, 0.1 ns step
+     - 10 / -16
+     - -9 / -25
+     - 26 / -22
+   * - 0.47 / 0.56, first layout, 0.1 ns step
+     - 12 / -17
+     - -6 / -23
+     - 27 / -25
+   * - 0.44 / 0.5, memory gate bar lowered from 3.0 to 2.45 um and the far switch side
+       taken up on metal2 (gs to mg 0.32 fF), ``signoff sim``
+     - 2 / -12
+     - -13 / -22
+     - 15 / -35
+   * - 0.47 / 0.52, that layout, ``signoff sim`` (kept)
+     - 11 / -9
+     - -6 / -19
+     - 22 / -28
+   * - 0.47 / 0.52, that layout, 0.1 ns step
+     - 9 / -12
+     - -6 / -19
+     - 23 / -18
+   * - 0.47 / 0.5, that layout
+     - 12 / -7
+     - -6 / -19
+     - 29 / -26
+   * - 0.48 / 0.52, that layout
+     - 15 / -7
+     - -4 / -18
+     - 23 / -22
+   * - 0.465 / 0.53, that layout
+     - 9 / -10
+     - -8 / -20
+     - 24 / -31
+
+A join of the two switch sides on metal3 under the switch row, in place of the bus_p
+track, left 0.31 fF and failed DRC, so it was not kept. With the kept sizes the
+sampling loop keeps 73.8, 60.0 and 72.3 degrees (``loop_copier_n``) and
+``loop_copier_p`` gives 57.6, 61.9 and 59.3 degrees at tt, ss_cold and ff_hot.
+
+copier_p attempts with the kept copier_n as its load, dummies N / P in um (the kept
+0.95 / 0.9 give -5 / -29, 6 / -23 and 5 / -27 nA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.9 / 0.9
+     - 7 / -17
+     - 19 / 31
+     - 14 / -18
+   * - 0.92 / 0.9
+     - 3 / -22
+     - 14 / 25
+     - 10 / -22
+   * - 0.9 / 0.88
+     - 1 / -21
+     - 17 / 31
+     - 4 / -24
+
+None was kept. At 0.9 / 0.9 copier 2's slopes are within 20 nA at every corner, but
+copier 1's ss_cold slope takes the load's ringing and the ss_cold offset comes within
+1.3 nA of its limit.
+
+Status: the kept copier_n meets copy_offset_n at tt and ss_cold and copy_slope_n at tt
+and ss_cold. Both miss at ff_hot (22 and -28 nA), where a linear fit of the dummy
+trials leaves about 20 nA at best even with the lower coupling, so the ff_hot offset
+and slope cannot both come inside the budget by dummy sizes. copy_slope_p is
+unchanged. The next steps are a layout with less gs to mg coupling on both pairs, a
+bench step or charge tolerance fine enough for 20 nA at ff_hot, and the dump switch
+closed in the bench's sample-to-drive gap as the converter does it.
+
 Comparator trip points spread in mismatch
 -----------------------------------------
 

@@ -158,13 +158,15 @@ dead master, mismatch seeds) and reported what the figures could not show.
      - moderate
      - Causes found in the net charge of the gate switch, the coupling of the
        memory gate to the switch's sense-side stripe, the leak of the low-threshold
-       PMOS half of copier_n's dump switch at ff_hot, and the copier benches' input
-       step on the gate switch edge. copier_n has a 1 um gate switch and a
-       standard-threshold dump PMOS, and the benches step their input halfway into
-       a drive period.
-     - Rows copy_offset_n (7, -13 and 23 nA at tt, ss_cold and ff_hot), copy_slope_n
-       (-14, -26, -35 nA), copy_offset_p (met, 6 nA worst) and copy_slope_p (-29,
-       -23, -27 nA), ``signoff sim`` on the drawn pairs of commit 2e2e8df. The misses
+       PMOS half of copier_n's dump switch at ff_hot, the copier benches' input
+       step on the gate switch edge, and the gs to mg coupling, which turns the
+       level-dependent output swing into a slope. copier_n has a 1 um gate switch, a
+       standard-threshold dump PMOS, a lower memory gate bar (gs to mg 0.32 fF from
+       0.40 fF) and dummies of 0.47 and 0.52 um, and the benches step their input
+       halfway into a drive period.
+     - Rows copy_offset_n (11, -6 and 22 nA at tt, ss_cold and ff_hot), copy_slope_n
+       (-9, -19, -28 nA), copy_offset_p (met, 6 nA worst) and copy_slope_p (-29,
+       -23, -27 nA), ``signoff sim`` on the drawn pairs of commit 5e5ccd9. The misses
        are listed in signoff/pending with their attempts in the design notes.
    * - V5
      - The loop benches kept the previous loop's margin for a loop without a 0 dB
