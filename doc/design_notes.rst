@@ -530,6 +530,11 @@ A join of the two switch sides on metal3 under the switch row, in place of the b
 track, left 0.31 fF and failed DRC, so it was not kept. With the kept sizes the
 sampling loop keeps 73.8, 60.0 and 72.3 degrees (``loop_copier_n``) and
 ``loop_copier_p`` gives 57.6, 61.9 and 59.3 degrees at tt, ss_cold and ff_hot.
+Over 30 mismatch samples at ss_cold (``signoff sim`` with ``--samples 30``) the kept
+copier_n gives a copy error of 0.087 %FS at worst (-20 C and 85 C, copy_mismatch_n, at
+most 0.6), offsets from -11.8 to 10.4 nA and slopes from -35.0 to -10.6 nA.
+``signoff run`` of signoff/copier_n.toml and signoff/copier_p.toml passed on commit
+b744415.
 
 copier_p attempts with the kept copier_n as its load, dummies N / P in um (the kept
 0.95 / 0.9 give -5 / -29, 6 / -23 and 5 / -27 nA):
