@@ -31,7 +31,7 @@ xgsn1 gs1 g1 mg1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 xgsp1 gs1 g1b mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Dummies on the complement. The NMOS dummy is trimmed below half size because the
 * switch gives more than half its channel charge to the memory side.
-xgdn1 mg1 g1b mg1 vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xgdn1 mg1 g1b mg1 vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 xgdp1 mg1 g1 mg1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.52 l=0.35 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * drain-side series resistor, about 150 Ohm; the loop benches break the sampling loop here
 xrs1 sns gs1 sky130_fd_pr__res_generic_po w=0.33 l=1
@@ -62,7 +62,7 @@ xcm2 mg2 vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * copier 2 gate switch and dummy
 xgsn2 gs2 g2 mg2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgsp2 gs2 g2b mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgdn2 mg2 g2b mg2 vss sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.35 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
+xgdn2 mg2 g2b mg2 vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.35 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 xgdp2 mg2 g2 mg2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.52 l=0.35 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 xrs2 out2 gs2 sky130_fd_pr__res_generic_po w=0.33 l=1
 

@@ -629,6 +629,70 @@ Note that the earlier figures of the copy rows in this document were taken with 
 ff_hot and misses the slope at ss_cold (-24 nA), and the PMOS pair misses the slope at
 every corner (-29 to -39 nA).
 
+
+Fourth round, on the converged bench (gear, trtol=1, 1 ns steps) with the lowered
+memory gate bar of the third round, ``signoff sim`` of the copier benches on the
+working tree of main after the merge of branch trim, 2026-12-23. Dummies N / P in um,
+offset / slope in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tt
+     - ss_cold
+     - ff_hot
+   * - copier_n 0.47 / 0.52 (third round)
+     - 8.9 / -9.3
+     - -4.5 / -17.5
+     - 20.8 / -15.4
+   * - copier_n 0.47 / 0.54
+     - 7.9 / -10.7
+     - -4.8 / -17.0
+     - 18.7 / -18.0
+   * - copier_n 0.46 / 0.53
+     - 5.1 / -11.3
+     - -7.0 / -17.9
+     - 14.6 / -18.8
+   * - copier_n 0.47 / 0.55
+     - 7.6 / -11.6
+     - -3.9 / -15.1
+     - 16.2 / -21.1
+   * - copier_n 0.46 / 0.52 (kept)
+     - 5.6 / -10.9
+     - -6.6 / -17.6
+     - 15.9 / -17.2
+   * - copier_n 0.45 / 0.52
+     - 2.6 / -12.4
+     - -8.8 / -18.3
+     - 11.2 / -19.3
+   * - copier_p 0.95 / 0.9 (kept), with the kept copier_n as load
+     - -9.4 / -38.4
+     - -2.2 / -37.6
+     - -2.1 / -29.0
+   * - copier_p 0.9 / 0.9
+     - 2.7 / -26.1
+     - 10.8 / -25.9
+     - 7.7 / -21.2
+   * - copier_p 0.92 / 0.9
+     - -2.2 / -31.6
+     - 5.5 / -30.8
+     - 3.9 / -24.3
+   * - copier_p 0.86 / 0.88
+     - 5.3 / -21.3
+     - 19.5 / 29.4
+     - 5.6 / -20.5
+   * - copier_p 0.87 / 0.85
+     - -7.1 / -31.1
+     - 14.6 / 26.0
+     - -11.1 / -29.0
+
+With 0.46 / 0.52 the NMOS pair meets copy_offset_n and copy_slope_n at every corner,
+with at least 2.4 nA to spare. The PMOS pair's slope follows its NMOS dummy, but
+below 0.9 um copier 1's slope at ss_cold turns positive (the load ringing of the third
+round) while the offset there nears 20 nA, so no dummy pair brings copy_slope_p inside
+at every corner, and the PMOS dummies stay at 0.95 / 0.9.
+
 Comparator trip points spread in mismatch
 -----------------------------------------
 

@@ -162,12 +162,15 @@ dead master, mismatch seeds) and reported what the figures could not show.
        step on the gate switch edge, and the gs to mg coupling, which turns the
        level-dependent output swing into a slope. copier_n has a 1 um gate switch, a
        standard-threshold dump PMOS, a lower memory gate bar (gs to mg 0.32 fF from
-       0.40 fF) and dummies of 0.47 and 0.52 um, and the benches step their input
-       halfway into a drive period.
-     - Rows copy_offset_n (11, -6 and 22 nA at tt, ss_cold and ff_hot), copy_slope_n
-       (-9, -19, -28 nA), copy_offset_p (met, 6 nA worst) and copy_slope_p (-29,
-       -23, -27 nA), ``signoff sim`` on the drawn pairs of commit 5e5ccd9. The misses
-       are listed in signoff/pending with their attempts in the design notes.
+       0.40 fF) and dummies of 0.46 and 0.52 um, and the benches step their input
+       halfway into a drive period. The copier benches run gear steps with trtol=1,
+       because with the default step control the ff_hot slope was 15 nA from its
+       converged value.
+     - Rows copy_offset_n (5.6, -6.6 and 15.9 nA at tt, ss_cold and ff_hot) and
+       copy_slope_n (-10.9, -17.6 and -17.2 nA) are met, copy_offset_p too (9.4 nA
+       worst), and copy_slope_p misses (-38.4, -37.6 and -29.0 nA), ``signoff sim``
+       of the working tree of main after the merge of branch trim, 2026-12-23. The
+       miss is listed in signoff/pending with its attempts in the design notes.
    * - V5
      - The loop benches kept the previous loop's margin for a loop without a 0 dB
        crossing.

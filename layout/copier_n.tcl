@@ -225,7 +225,7 @@ proc copier {k out} {
     # faces the switch side stripe, and full metal couples the output swing onto it.
     mos xgsp$k $pfet 1 0.35 1 32.9 0 down "" in 1
     mos xgdp$k $pfet 0.52 0.35 1 34.68 0 down "" in 1
-    mos xgdn$k $nfet 0.47 0.35 1 37.66 0 down "" out 1
+    mos xgdn$k $nfet 0.46 0.35 1 37.66 0 down "" out 1
     mos xgsn$k $nfet 1 0.35 1 39.44 0 down out "" 1
 
     # place the core row
