@@ -1015,6 +1015,11 @@ that the copy in refsrc bounds, so the next step is in refsrc: the four units th
 the master into vbpa need about four times their area before offsrc's own stages can
 be enlarged.
 
+After the merge of branches cal, thresh and trim (refsrc with the longer mirror units
+of the threshold_mismatch attempt), 30 seeds of ``calsrc`` at ss_cold gave a gain error
+from -0.065 to -0.018 %, the source against the sink from -0.011 to 0.047 %, and an Ib
+source of -2.99 uA at three sigma (``signoff sim``, working tree of main, 2026-12-23).
+
 Status: calsrc_gain_mismatch and calsrc_source_mismatch are met. calsrc_ib_abs misses
 and is listed in signoff/pending.
 
