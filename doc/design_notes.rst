@@ -1192,7 +1192,12 @@ copier, show only tens of nA at 50 uA, so the difference lies in what the conver
 adds: two copies summed into one P sample, the Ib and Iref currents on the same bus,
 and the shorter settling before each sample.
 
-Status: codes10 and the range rows at ff_hot stay in signoff/pending. No repair has
+After the copier_n dummies were retrimmed on the converged copier bench (0.46 and
+0.52 um), ``adc_range`` at ff_hot gives 0, 26, 1023 and 1006 (7 LSB, range_low now
+met) and ``adc10`` misses codes10 there by 7 LSB (``signoff sim``, working tree of
+main, 2026-12-23).
+
+Status: codes10 and range_recovery at ff_hot stay in signoff/pending. No repair has
 been tried. The next step is a copier bench that sums both N copies into the P sample
 at 48 uA, as in the first cycles of a full-scale word.
 
