@@ -85,6 +85,10 @@ name = "loop_offsrc"
 deck = "benches/loop_offsrc.sp"
 
 [[bench]]
+name = "loop_calsrc"
+deck = "benches/loop_calsrc.sp"
+
+[[bench]]
 name = "sources"
 deck = "benches/sources.sp"
 
