@@ -40,24 +40,24 @@ The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. O
 
 ## Results
 
-Run E is `.ci/run` in a clean clone of commit 35a75b5 on 2026-12-23, with ../shared beside it: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+Run G is `.ci/run` in a clean clone of commit 1cdba32 on 2026-12-23, with ../shared beside it: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (41 of 56 spec items passed, every failure on the pending list, the planted faults caught). Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| NMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.28352 | %FS | ff_hot | 0.0627 | 0.28352 | met on the schematic |
-| PMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.078575 | %FS | ff_hot | 0.04665 | 0.078575 | met on the schematic |
-| NMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.1691 | %FS | ss_cold temp=-20 sample 6 | 0.031775 | 0.1691 | met on the schematic |
-| PMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.1794 | %FS | ss_cold temp=85 sample 12 | 0.049125 | 0.1794 | met on the schematic |
-| NMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 72.533 | deg | ff_hot | 72.533 | 74.836 | met on the schematic |
+| NMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.081225 | %FS | ff_hot | 0.032997 | 0.081225 | met on the schematic |
+| PMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.074575 | %FS | ss_cold | 0.041225 | 0.074575 | met on the schematic |
+| NMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.08625 | %FS | ss_cold temp=-20 sample 14 | 0.025175 | 0.08625 | met on the schematic |
+| PMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.182 | %FS | ss_cold temp=85 sample 12 | 0.047475 | 0.182 | met on the schematic |
+| NMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 59.959 | deg | ss_cold | 59.959 | 73.807 | met on the schematic |
 | PMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 57.636 | deg | tt | 57.636 | 61.908 | met on the schematic |
-| reference source regulating loops, worst phase margin | at least 55 | 67.841 | deg | ff_hot | 67.841 | 72.082 | met on the schematic |
-| offset source regulating loops, worst phase margin | at least 55 | 63.719 | deg | ff_hot | 63.719 | 71.385 | met on the schematic |
+| reference source regulating loops, worst phase margin | at least 55 | 65.538 | deg | ff_hot | 65.538 | 72.532 | met on the schematic |
+| offset source regulating loops, worst phase margin | at least 55 | 63.729 | deg | ff_hot | 63.729 | 71.394 | met on the schematic |
 | five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 10 | LSB | ff_hot | 1 | 10 | missed on the schematic |
+| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 7 | LSB | ff_hot | 1 | 7 | missed on the schematic |
 | five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
-| average supply power in 10-bit mode (schematic) | at most 1.8 | 1.1043 | mW | tt | 1.1043 | 1.1043 | met on the schematic |
-| 6-bit average supply current over the 10-bit figure, same word rate (schematic) | at most 80 | 79.234 | % | tt | 79.234 | 79.234 | met on the schematic |
+| average supply power in 10-bit mode (schematic) | at most 1.8 | 1.1084 | mW | tt | 1.1084 | 1.1084 | met on the schematic |
+| 6-bit average supply current over the 10-bit figure, same word rate (schematic) | at most 80 | 79.512 | % | tt | 79.512 | 79.512 | met on the schematic |
 | model codes against transistor codes on the five DC inputs | at most 2 |  | LSB |  |  |  | not measured |
 | 10-bit SNDR, coherent sine near 10 kHz, corner parameters and estimated noise (model) | at least 46 |  | dB |  |  |  | not measured |
 | self-checking controller bench, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -66,47 +66,51 @@ Run E is `.ci/run` in a clean clone of commit 35a75b5 on 2026-12-23, with ../sha
 | controller worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | controller worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | 10-bit SNDR at the typical corner (model) | at least 52 |  | dB |  |  |  | not measured (stretch) |
-| five DC inputs, 10-bit mode at 400 kS/s with an 8 MHz clock (transistors) | at most 6 | 142 | LSB | ss_cold | 31 | 142 | missed on the schematic (stretch) |
-| comparator trip points against 25 and 35 uA on both sides, half the RSD margin kept for mismatch (schematic) | at most 1 | 1.3446 | uA | ff_hot | 0.2759 | 1.3446 | missed on the schematic |
+| five DC inputs, 10-bit mode at 400 kS/s with an 8 MHz clock (transistors) | at most 6 | 60 | LSB | ss_cold | 37 | 60 | missed on the schematic (stretch) |
+| comparator trip points against 25 and 35 uA on both sides, half the RSD margin kept for mismatch (schematic) | at most 1 | 0.2761 | uA | ss_cold | 0.2591 | 0.2761 | met on the schematic |
 | memory gate switches open ahead of every other event on the same edge (phase drivers, schematic) | at least 2 | 2.742 | ns | ff_hot | 2.742 | 10.737 | met on the schematic |
-| break before make between the switches of one edge (phase drivers, schematic) | at least 3 | 3.432 | ns | ff_hot | 3.432 | 8.487 | met on the schematic |
+| break before make between the switches of one edge (phase drivers, schematic) | at least 3 | 4.265 | ns | ff_hot | 4.265 | 10.507 | met on the schematic |
 | pulses shorter than 2 ns on any switch control but the parking switches (phase drivers, schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | switch controls and registers against their equations in the middle of every period (phase drivers, schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | reference input pin voltage, which sets the loss into the bench source's 20 MOhm (schematic) | at most 0.3 | 0.21302 | V | ff_hot | 0.18436 | 0.21302 | met on the schematic |
-| input dump current, a mirror of the reference master, after a 100 us supply ramp from zero (schematic) | at least 9.5 | 10.014 | uA | ss_cold | 10.014 | 10.398 | met on the schematic |
+| input dump current, a mirror of the reference master, after a 100 us supply ramp from zero (schematic) | at least 9.5 | 9.998 | uA | ss_cold | 9.998 | 10.515 | met on the schematic |
 | reference pin voltage, which the master regulates, after a 100 us supply ramp from zero (schematic) | at most 0.3 | 0.21302 | V | ff_hot | 0.18436 | 0.21302 | met on the schematic |
-| Ib source back within 0.05% after power-down ends, before the next input sample (schematic) | at most 400 | 232.48 | ns | ff_hot | 197.71 | 232.48 | met on the schematic |
-| 10-bit code of a 0 uA input, which drives the residue below range (schematic) | at most 0 | 3 |  | ff_hot | 0 | 3 | missed on the schematic |
+| Ib source back within 0.05% after power-down ends, before the next input sample (schematic) | at most 400 | 231.02 | ns | ff_hot | 197.32 | 231.02 | met on the schematic |
+| 10-bit code of a 0 uA input, which drives the residue below range (schematic) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | 10-bit code of a 45 uA input, above full scale (schematic) | at least 1023 | 1023 |  | ss_cold | 1023 | 1023 | met on the schematic |
-| worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 10 | LSB | ff_hot | 3 | 10 | missed on the schematic |
-| NMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 90.285 | nA | ff_hot | -24.225 | 90.285 | missed on the schematic |
-| NMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -53.16 | nA | ss_cold | -53.16 | -31.18 | missed on the schematic |
-| PMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 12.15 | nA | ss_cold | 1.74 | 12.15 | met on the schematic |
-| PMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -38.76 | nA | ff_hot | -38.76 | -34.11 | missed on the schematic |
-| N side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 39.205 | uA | ss_cold temp=-20, 3sigma of 30 samples | 31.254 | 39.205 | missed on the schematic |
-| N side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 28.549 | uA | ss_cold temp=-20, 3sigma of 30 samples | 21.965 | 28.549 | missed on the schematic |
-| P side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 30.489 | uA | ss_cold temp=-20, 3sigma of 30 samples | 30.489 | 39.433 | missed on the schematic |
-| P side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 28.607 | uA | ss_cold temp=-20, 3sigma of 30 samples | 21.846 | 28.607 | missed on the schematic |
-| held Iref sink cell against the bench reference, pin loss included (schematic) | at least -0.1, at most 0.1 | 0.08765 | % | ss_cold | -0.06705 | 0.08765 | met on the schematic |
-| held Iref source cell against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | 0.0249 | % | ff_hot | 0.0007 | 0.0249 | met on the schematic |
-| held Ib sink cell against the Ib source (schematic) | at least -10, at most 10 | 3.24 | nA | ff_hot | -3.2 | 3.24 | met on the schematic |
-| reference pin voltage while it refreshes an Iref sink cell (schematic) | at most 0.3 | 0.22227 | V | ff_hot | 0.18893 | 0.22227 | met on the schematic |
-| held Iref cells' change over four periods, scaled to the longest hold of 37 periods (schematic) | at most 5 | 3.4225 | nA | ff_hot | 2.405 | 3.4225 | met on the schematic |
-| Ib source at the end of period 7 against period 4, after the master's hold (schematic) | at least -0.4, at most 0.4 | -0.20549 | % | ff_hot | -0.20549 | -0.10124 | met on the schematic |
-| Ib source at the start of period 9 against period 4, after the master's hold (schematic) | at least -0.05, at most 0.05 | -0.0010684 | % | ss_cold | -0.0010684 | -0.00029853 | met on the schematic |
-| Ib source against 30 uA, three sigma about the mean over 30 mismatch samples (schematic) | at least -2, at most 2 | -2.6744 | uA | ss_cold, 3sigma of 30 samples | -2.6744 | 2.5981 | missed on the schematic |
-| held Iref sink cell against the bench reference in 30 mismatch samples (schematic) | at least -0.1, at most 0.1 | 0.1704 | % | ss_cold sample 6 | 0.03575 | 0.1704 | missed on the schematic |
-| held Iref source cell against the Iref sink cell in 30 mismatch samples (schematic) | at least -0.05, at most 0.05 | 0.7023 | % | ss_cold sample 26 | -0.0237 | 0.7023 | missed on the schematic |
-| held Ib sink cell against the Ib source in 30 mismatch samples (schematic) | at least -10, at most 10 | -3.21 | nA | ss_cold sample 29 | -3.21 | -0.09 | met on the schematic |
+| worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 24 | LSB | ss_cold | 7 | 24 | missed on the schematic |
+| NMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 15.93 | nA | ff_hot | -6.625 | 15.93 | met on the schematic |
+| NMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -17.627 | nA | ss_cold | -17.627 | -10.909 | met on the schematic |
+| PMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | -9.405 | nA | tt | -9.405 | -2.055 | met on the schematic |
+| PMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -38.41 | nA | tt | -38.41 | -29.01 | missed on the schematic |
+| N side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 31.867 | uA | ss_cold temp=-20, 3sigma of 30 samples | 31.867 | 38.005 | missed on the schematic |
+| N side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 22.423 | uA | ss_cold temp=-20, 3sigma of 30 samples | 22.423 | 27.452 | missed on the schematic |
+| P side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 38.609 | uA | ss_cold temp=-20, 3sigma of 30 samples | 32.22 | 38.609 | missed on the schematic |
+| P side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 27.715 | uA | ss_cold temp=-20, 3sigma of 30 samples | 22.578 | 27.715 | missed on the schematic |
+| held Iref sink cell against the bench reference, pin loss included (schematic) | at least -0.1, at most 0.1 | -0.06405 | % | ff_hot | -0.06405 | -0.03935 | met on the schematic |
+| held Iref source cell against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | -0.03615 | % | ff_hot | -0.03615 | 0.013 | met on the schematic |
+| held Ib sink cell against the Ib source (schematic) | at least -10, at most 10 | 3.25 | nA | ff_hot | -3.2 | 3.25 | met on the schematic |
+| held Iref sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -0.1, at most 0.1 | -0.00875 | % | ff_hot | -0.00875 | -0.00205 | met on the schematic |
+| held Iref source cell on a bus at the sense node of a 10 uA P copier sample, against the same hold at vdd/2 (schematic) | at least -0.05, at most 0.05 | -0.04465 | % | ff_hot | -0.04465 | -0.0089 | met on the schematic |
+| held Ib sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -10, at most 10 | -0.95 | nA | ff_hot | -0.95 | -0.37 | met on the schematic |
+| reference pin voltage while it refreshes an Iref sink cell (schematic) | at most 0.3 | 0.22809 | V | ff_hot | 0.18934 | 0.22809 | met on the schematic |
+| held Iref cells' change over four periods, scaled to the longest hold of 37 periods (schematic) | at most 5 | 3.885 | nA | ff_hot | 2.1275 | 3.885 | met on the schematic |
+| Ib source at the end of period 7 against period 4, after the master's hold (schematic) | at least -0.4, at most 0.4 | -0.20802 | % | ff_hot | -0.20802 | -0.093778 | met on the schematic |
+| Ib source at the start of period 9 against period 4, after the master's hold (schematic) | at least -0.05, at most 0.05 | -0.0013684 | % | ss_cold | -0.0013684 | -0.00039793 | met on the schematic |
+| calibrated cells' sampling loops while they refresh, their regulating loops while they hold, and the reference master's loop through its stand-in while it holds, worst phase margin (schematic) | at least 55 | 57.696 | deg | tt | 57.696 | 62.717 | met on the schematic |
+| Ib source against 30 uA, three sigma about the mean over 30 mismatch samples (schematic) | at least -2, at most 2 | -2.987 | uA | ss_cold, 3sigma of 30 samples | -2.987 | 2.8305 | missed on the schematic |
+| held Iref sink cell against the bench reference in 30 mismatch samples (schematic) | at least -0.1, at most 0.1 | -0.0653 | % | ss_cold sample 13 | -0.0653 | -0.01805 | met on the schematic |
+| held Iref source cell against the Iref sink cell in 30 mismatch samples (schematic) | at least -0.05, at most 0.05 | 0.04715 | % | ss_cold sample 21 | -0.011 | 0.04715 | met on the schematic |
+| held Ib sink cell against the Ib source in 30 mismatch samples (schematic) | at least -10, at most 10 | -2.95 | nA | ss_cold sample 12 | -2.95 | 0.14 | met on the schematic |
 
-The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses by far at 8 MHz (142 LSB at ss_cold). Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
+The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses by far at 8 MHz (60 LSB at ss_cold). Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
 
 ### Drawn copier pairs
 
-| Pair | Script | Picture | DRC (KLayout, Magic), run E | LVS, run E | Copy error as drawn (extracted), worst in run E |
+| Pair | Script | Picture | DRC (KLayout, Magic), run G | LVS, run G | Copy error as drawn (extracted), worst in run G |
 |---|---|---|---|---|---|
-| copier_n | layout/copier_n.tcl | doc/img/copier_n.png | 0, 0 | match | 0.268 %FS at ff_hot (limit 0.4) |
-| copier_p | layout/copier_p.tcl | doc/img/copier_p.png | 0, 0 | match | 0.081 %FS at ff_hot (limit 0.4) |
+| copier_n | layout/copier_n.tcl | doc/img/copier_n.png | 0, 0 | match | 0.069 %FS at ff_hot (limit 0.4) |
+| copier_p | layout/copier_p.tcl | doc/img/copier_p.png | 0, 0 | match | 0.119 %FS at ss_cold (limit 0.4) |
 
 The pictures are made by scripts/layout_png.py (`make images`). Copier 1 and copier 2 of each pair come from one procedure and are mirrored, each gate switch sits beside its dummy, and the memory gates and sense nodes run clear of every switch phase line.
 
@@ -133,7 +137,7 @@ The pictures are made by scripts/layout_png.py (`make images`). Copier 1 and cop
 | ss_cold | 4 | 23, 262, 518, 773, 997, 997 | 2 |
 | ss_cold | 5 | 23, 261, 517, 773, 996, 996 | 3 |
 
-Every seed is within the 6 LSB of codes10. The worst, seed 2 at ss_cold, is at the limit: 0.95 uA converts to 18 instead of 24.
+Every seed is within the 6 LSB of codes10. The worst, seed 2 at ss_cold, is at the limit: 0.95 uA converts to 18 instead of 24. `make mismatch` has not been run again on the circuits of run G, in which the calibrated cells, refsrc's mirror units and the copier_n dummies have changed.
 
 ### Crossings
 
@@ -156,30 +160,29 @@ make images     # layout pictures for the documents
 
 ## Bench CPU time
 
-Run F is `.ci/run` in a clean clone of commit 9613bc5 on 2026-12-23 with ../shared beside it: exit 0, copier_n and copier_p SIGNOFF PASS, cuscycleadc SIGNOFF OPEN (33 of 56 spec items passed, every failure on the pending list, faults passed). `make test` took 251 core-minutes (14947 s user and 99 s system time, by /usr/bin/time) and 33 minutes of wall time on 8 cores, after the converter and edges benches moved to device bypass (design notes, make test over its CPU budget). That is still over the 200 core-minutes of design review finding V7 and is listed in signoff/pending. The results table above and the per-bench figures below are those of run E; run F's table is in build/signoff/cuscycleadc/spec/table.md of a new run.
+`make test` in run G took 283 core-minutes (16861 s user and 111 s system time of `.ci/run` and its children, by /usr/bin/time) and 37 minutes of wall time on 8 cores. That is over the 200 core-minutes that a 2-core CI machine needs (design review finding V7) and is listed in signoff/pending as ci_cpu. Run F (commit 9613bc5, the same day) took 251 core-minutes. Between the two runs the copier benches moved to 1 ns steps with trtol=1, about a third less CPU a run, and the glue gained one delay stage for the register clock; the benches whose circuits barely changed (loop_copier_p, for example, 14 and 12 s in run F against 17 and 16 s in run G) also ran 20 to 30 % longer in run G, so part of the rise comes from the machine. The attempts on the budget are in the design notes (make test over its CPU budget).
 
-`make test` in run E took 367 core-minutes (21893 s user and 119 s system time of `.ci/run` and its children, by /usr/bin/time) and 81 minutes of wall time on 8 cores, while `make mismatch` ran beside it. That misses the 200 core-minutes that a 2-core CI machine needs (design review finding V7), mostly through the converter transients, which the calibrated cells and the calibration word made about 2.5 times longer. The miss is listed in signoff/pending.
-
-Minutes of wall time of each run of signoff/cuscycleadc.toml in run E, from the run folders. The machine ran about 14 simulations on its 8 cores, so each figure is about 1.7 times the run's CPU time on one free core. On a lightly loaded core, adc10 took 24.7 CPU minutes at tt and 23.6 at ss_cold, adc_power 16.1, adc_range 19.5 and 14.6, edges 4.6 to 5.0, threshold about 0.7, calsrc about 0.6 and the copier benches about 0.4 (signoff sim under /usr/bin/time, 2026-12-23). The configurations of the copier pairs took 1 to 2 minutes each.
+Minutes of wall time of each run of signoff/cuscycleadc.toml in run G, from the run folders (run.log.cmd to run.log). The machine ran 8 simulations on its 8 cores, so each figure is above the run's CPU time on one free core. On a free core, adc10 takes about 8 CPU minutes, adc6 about 6.6, adc_range about 6.1, adc_power about 5.8, edges about 1.8, threshold about 0.65, calsrc about 0.45 and a copier bench about 0.3 (signoff sim, 2026-12-23). The configurations of the copier pairs took 1 to 2 minutes each.
 
 | Bench | tt | ss_cold | ff_hot | mismatch samples (ss_cold) | Sum |
 |---|---|---|---|---|---|
-| adc10 | 37.4 | 39.8 | 34.3 |  | 112 |
-| adc10_8mhz | 27.3 | 28.7 | 27.6 |  | 84 |
-| adc6 | 26.2 | 28.5 | 25.0 |  | 80 |
-| adc_power | 23.0 |  |  |  | 23 |
-| adc_range |  | 22.5 | 20.2 |  | 43 |
-| calsrc | 0.6 | 0.6 | 0.6 | 30 runs, 0.6 each | 21 |
-| copier_n | 1.2 | 0.9 | 1.1 | 60 runs, 1.0 each | 64 |
-| copier_p | 1.2 | 1.0 | 1.1 | 60 runs, 1.0 each | 64 |
-| edges | 7.5 | 7.8 | 7.3 |  | 23 |
-| loop_copier_n | 0.4 | 0.3 | 0.5 |  | 1 |
-| loop_copier_p | 0.4 | 0.5 | 0.4 |  | 1 |
-| loop_offsrc | 0.7 | 0.6 | 0.6 |  | 2 |
-| loop_refsrc | 1.8 | 1.5 | 1.5 |  | 5 |
-| sources | 0.9 | 1.0 | 1.0 |  | 3 |
-| threshold | 2.0 | 1.7 | 1.8 | 60 runs, 1.6 each | 104 |
-| all runs of signoff/cuscycleadc.toml | | | | | 628 |
+| adc10 | 15.3 | 16.0 | 15.3 |  | 47 |
+| adc10_8mhz | 12.1 | 10.6 | 9.9 |  | 33 |
+| adc6 | 11.0 | 11.8 | 11.2 |  | 34 |
+| adc_power | 10.8 |  |  |  | 11 |
+| adc_range |  | 8.6 | 7.8 |  | 16 |
+| calsrc | 0.6 | 0.5 | 0.5 | 30 runs, 0.50 each | 16 |
+| copier_n | 0.4 | 0.5 | 0.4 | 60 runs, 0.37 each | 24 |
+| copier_p | 0.4 | 0.4 | 0.5 | 60 runs, 0.36 each | 23 |
+| edges | 2.6 | 2.6 | 2.8 |  | 8 |
+| loop_calsrc | 1.0 | 0.8 | 0.8 |  | 3 |
+| loop_copier_n | 0.3 | 0.3 | 0.3 |  | 1 |
+| loop_copier_p | 0.3 | 0.3 | 0.3 |  | 1 |
+| loop_offsrc | 0.4 | 0.5 | 0.3 |  | 1 |
+| loop_refsrc | 0.5 | 0.6 | 0.4 |  | 2 |
+| sources | 0.7 | 0.8 | 0.5 |  | 2 |
+| threshold | 0.9 | 1.0 | 0.9 | 60 runs, 0.90 each | 57 |
+| all runs of signoff/cuscycleadc.toml | | | | | 277 |
 
 ## Documents
 
