@@ -1201,6 +1201,56 @@ Status: codes10 and range_recovery at ff_hot stay in signoff/pending. No repair 
 been tried. The next step is a copier bench that sums both N copies into the P sample
 at 48 uA, as in the first cycles of a full-scale word.
 
+Lost word after a 0 uA input at ss_cold with the wider source cell
+------------------------------------------------------------------
+
+In run G (clean CI of commit 1cdba32) ``adc_range`` at ss_cold converted 0, 0.95, 45
+and 39.05 uA to 0, 0, 1023 and 997: the 0.95 uA word that follows the 0 uA word gave
+-1 in every cycle, 24 LSB low, where the same bench had given 21 (3 LSB) before the
+merges of this release's last changes. ``adc10``, whose 0.95 uA word follows a 6-bit
+word, gave 2 LSB at ss_cold in the same run.
+
+Each change of the merges was undone alone in a copy of that commit and the bench run
+again at ss_cold (``signoff sim``, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Undone
+     - Codes
+     - Worst (LSB)
+   * - glue closing delays (back to 18 um)
+     - 0, 0, 1023, 997
+     - 24
+   * - refsrc mirror units (threshold_mismatch attempt)
+     - 0, 0, 1023, 997
+     - 24
+   * - copier_n dummies and layout
+     - 0, 0, 1023, 996
+     - 24
+   * - every calsrc and offsrc change of branch cal
+     - 0, 21, 1023, 998
+     - 3
+   * - only the wider Iref source cell (memory w=64, cascode w=192 l=1)
+     - 0, 21, 1023, 996
+     - 3
+   * - every calsrc change but the wider source cell
+     - 0, 0, 1023, 997
+     - 24
+
+So the wider Iref source cell alone loses the word. The cell copied in the 0 uA word
+serves the next word, and the larger memory and cascode slow its refresh loop. The
+likely mechanism is that the cell does not settle within its two periods when the sink
+cell it copies was refreshed while the residue was below range, but the run was not
+repeated with the cell's currents saved, so that is not yet shown.
+
+Status: the circuits of run G keep the wider cell, which meets
+calsrc_source_compliance, calsrc_source and calsrc_source_mismatch. range_recovery
+at ss_cold is listed in signoff/pending. Undoing the cell brings the word back but
+makes calsrc_source_compliance miss again at ff_hot (-0.155 %), so the repair must
+keep the compliance and settle the refresh, for example with the cell's sampling loop
+made faster for the larger memory.
+
 Calibrated cells at the bus voltage of a 10 uA sample
 -----------------------------------------------------
 
