@@ -1018,7 +1018,8 @@ be enlarged.
 After the merge of branches cal, thresh and trim (refsrc with the longer mirror units
 of the threshold_mismatch attempt), 30 seeds of ``calsrc`` at ss_cold gave a gain error
 from -0.065 to -0.018 %, the source against the sink from -0.011 to 0.047 %, and an Ib
-source of -2.99 uA at three sigma (``signoff sim``, working tree of main, 2026-12-23).
+source of -2.99 uA at three sigma (``signoff sim``, working tree of main, 2026-12-23,
+cells on their schematics).
 
 Status: calsrc_gain_mismatch and calsrc_source_mismatch are met. calsrc_ib_abs misses
 and is listed in signoff/pending.
@@ -1153,11 +1154,11 @@ that sees its input and clock move within one step is the case that went wrong b
 Change, kept: the registers are clocked by a short pulse on the rising edge of cmp_l,
 made by a small delay stage, so the clock falls while the old decision is still held
 and before the comparators reset at the start of track. From ``edges`` (``signoff sim``,
-working tree of main, 2026-12-23) the pulse is 2.0, 3.5 and 1.4 ns wide at tt, ss_cold
+working tree of main, 2026-12-23, glue on its schematic) the pulse is 2.0, 3.5 and 1.4 ns wide at tt, ss_cold
 and ff_hot and falls 3.9, 6.6 and 2.7 ns before trk rises, the comparator output does
 not move within 110 ns of a falling clock edge, and the four edge rows hold at every
 corner (gate lead 4.72, 10.74 and 2.74 ns, break 4.90, 8.49 and 3.43 ns). With it
-``adc_range`` at ss_cold gives 0, 21, 1023 and 998 (range rows met) and at ff_hot 1,
+``adc_range`` (copier pairs extracted, the other blocks on their schematics) at ss_cold gives 0, 21, 1023 and 998 (range rows met) and at ff_hot 1,
 27, 1023 and 1008 (as before the change, range_low and range_recovery miss there).
 
 Break before make at ff, -20 C and 1.98 V
@@ -1170,7 +1171,7 @@ Fix: the second delay stage of every phase, which sets when switches close, has 
 20 um MIM capacitor instead of 18 um. ``edges`` then gives a break of 3.49 ns at that
 crossing and 6.08, 10.51 and 4.27 ns at tt, ss_cold and ff_hot, with the gate lead
 unchanged (4.72, 10.74 and 2.74 ns) and no glitch or logic error (``signoff sim``,
-working tree of main, 2026-12-23). Switches close about 1 ns (tt) to 2 ns (ss_cold)
+working tree of main, 2026-12-23, glue on its schematic). Switches close about 1 ns (tt) to 2 ns (ss_cold)
 later than before.
 
 Code errors at ff_hot with the drawn pairs
@@ -1204,7 +1205,8 @@ at 48 uA, as in the first cycles of a full-scale word.
 Lost word after a 0 uA input at ss_cold with the wider source cell
 ------------------------------------------------------------------
 
-In run G (clean CI of commit 1cdba32) ``adc_range`` at ss_cold converted 0, 0.95, 45
+In run G (clean CI of commit 1cdba32, copier pairs extracted, the other blocks on their
+schematics) ``adc_range`` at ss_cold converted 0, 0.95, 45
 and 39.05 uA to 0, 0, 1023 and 997: the 0.95 uA word that follows the 0 uA word gave
 -1 in every cycle, 24 LSB low, where the same bench had given 21 (3 LSB) before the
 merges of this release's last changes. ``adc10``, whose 0.95 uA word follows a 6-bit
