@@ -33,11 +33,11 @@ images: layout
 phases:
 	$(PYTHON) scripts/phases.py copier_n --start-ns 250 --output benches/phases/copier_n.inc
 	$(PYTHON) scripts/phases.py copier_p --start-ns 250 --output benches/phases/copier_p.inc
-	$(PYTHON) scripts/phases.py words --modes 6,10,10,10,10,10,6,10 --inputs 20.30,0.95,10.30,20.30,30.30,39.05,20.30,39.05 --output benches/phases/adc10.inc
-	$(PYTHON) scripts/phases.py words --modes 6,6,6,6,6,6 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --output benches/phases/adc6.inc
+	$(PYTHON) scripts/phases.py words --modes 10,6,10,10,10,10,6,10 --inputs 20.30,20.30,0.95,10.30,20.30,30.30,20.30,39.05 --output benches/phases/adc10.inc
+	$(PYTHON) scripts/phases.py words --modes 10,6,6,6,6,6 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --output benches/phases/adc6.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10,10 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --period-ns 125 --start-ns 2000 --output benches/phases/adc10_8mhz.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,6,6 --inputs 20.30,0.95,39.05,0.95,39.05 --output benches/phases/adc_power.inc
-	$(PYTHON) scripts/phases.py words --modes 6,10,10,10,10 --inputs 20.30,0,0.95,45,39.05 --output benches/phases/adc_range.inc
+	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10 --inputs 20.30,0,0.95,45,39.05 --output benches/phases/adc_range.inc
 
 # regenerate and compare with the committed files
 check-phases: phases
@@ -46,10 +46,18 @@ check-phases: phases
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# the five inputs at typical, both modes
-convert: layout
-	$(SIGNOFF) sim signoff/cuscycleadc.toml adc10 --corner tt --samples 0
-	$(SIGNOFF) sim signoff/cuscycleadc.toml adc6 --corner tt --samples 0
+# the five inputs at typical, both modes; each tool's log under build/convert
+convert:
+	@mkdir -p build/convert
+	@echo "convert: drawing the copier pairs (build/convert/layout.log)"
+	@$(MAKE) --no-print-directory layout > build/convert/layout.log 2>&1 || \
+		{ echo "convert: layout failed, see build/convert/layout.log" >&2; exit 1; }
+	@for bench in adc10 adc6; do \
+		echo "convert: $$bench at tt (build/convert/$$bench.log)"; \
+		$(SIGNOFF) sim signoff/cuscycleadc.toml $$bench --corner tt --samples 0 \
+			--out build/convert/$$bench > build/convert/$$bench.log 2>&1 || true; \
+	done
+	@$(PYTHON) scripts/convert_table.py build/convert
 
 # adc10 in mismatch, five fixed seeds at each of two corners, outside CI; make -j2 runs
 # the corners side by side
@@ -63,11 +71,16 @@ mismatch-%: layout
 crossings: layout
 	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF) --output doc/crossings.rst
 
+# Simulations at once. With eight on this machine's eight cores each run takes about 40 %
+# more CPU time than with four (threshold bench at tt: 52, 54 and 74 s at one, four and
+# eight at once), so make test runs at most four.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then n=4; fi; echo $$n)
+
 test: check-phases unit layout
 	@mkdir -p build
 	@set -e; for config in $(CONFIGS); do \
-		echo "test: signoff run $$config"; \
-		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		echo "test: signoff run $$config -j $(SIGNOFF_JOBS)"; \
+		$(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
 

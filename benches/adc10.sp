@@ -17,7 +17,7 @@ cin iin_node 0 1p
 vmi iin_node iin 0
 
 xadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
-+ rf1 rf2 rf3 word dp dq cuscycleadc
++ rf1 rf2 rf3 word cal dp dq cuscycleadc
 
 * controller input load estimate
 cdp dp vss 5f

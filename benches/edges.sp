@@ -111,6 +111,11 @@ vword word_src 0 pwl(
 + 0n {vdd} 4800n {vdd} 4801n 0 9800n 0 9801n {vdd}
 + )
 rword word_src word 100
+* The run starts at the end of a calibration word, so cal falls with first rising.
+vcal cal_src 0 pwl(
++ 0n {vdd} 50n {vdd} 51n 0
++ )
+rcal cal_src cal 100
 vcmp cmp_src 0 pwl(
 + 0n 0 50n 0 51n {vdd} 175n {vdd} 176n 0 550n 0
 + 551n {vdd} 675n {vdd} 676n 0 1050n 0 1051n {vdd} 1175n {vdd}
@@ -150,7 +155,7 @@ vq_lo q_lo_src 0 pwl(
 rq_lo q_lo_src q_lo 100
 
 xglue vdd 0 smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
-+ rf1 rf2 rf3 word q_hi q_lo
++ rf1 rf2 rf3 word cal q_hi q_lo
 + dp dq n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b
 + n_o2 n_o2b n_d2 n_d2b n_in n_inb n_id n_idb p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b
 + p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2 p_o2b p_d2 p_d2b iso_n iso_nb iso_p iso_pb
@@ -272,7 +277,7 @@ cpdqb pdqb 0 30f
 + v(pdqb) v(xglue.clk_reg) v(rf1) v(rf2) v(rf3) v(word) v(iso_r) v(iso_rb) v(c_rf1) v(c_rf1b)
 + v(c_rf2) v(c_rf2b) v(c_rf3) v(c_rf3b) v(c_word) v(c_wordb) v(sink_ga) v(sink_gab) v(sink_gb)
 + v(sink_gbb) v(src_ga) v(src_gab) v(src_gb) v(src_gbb) v(ib_ga) v(ib_gab) v(ib_gb) v(ib_gbb)
-+ v(hold) v(holdb)
++ v(hold) v(holdb) v(cal)
 
 .control
 set num_threads=1
@@ -282,6 +287,6 @@ tran 0.1n 10.15u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata edges.dat v(vdd) v(smp_n1) v(smp_n2) v(smp_p1) v(smp_p2) v(out_n) v(out_p) v(pre_n) v(pre_p) v(first) v(odd) v(cmp) v(pd) v(q_hi) v(q_lo) v(dp) v(dq) v(n_g1) v(n_g1b) v(n_s1) v(n_s1b) v(n_o1) v(n_o1b) v(n_d1) v(n_d1b) v(n_g2) v(n_g2b) v(n_s2) v(n_s2b) v(n_o2) v(n_o2b) v(n_d2) v(n_d2b) v(n_in) v(n_inb) v(n_id) v(n_idb) v(p_g1) v(p_g1b) v(p_s1) v(p_s1b) v(p_o1) v(p_o1b) v(p_d1) v(p_d1b) v(p_g2) v(p_g2b) v(p_s2) v(p_s2b) v(p_o2) v(p_o2b) v(p_d2) v(p_d2b) v(iso_n) v(iso_nb) v(iso_p) v(iso_pb) v(iso_d) v(iso_db) v(isi_n) v(isi_nb) v(isi_p) v(isi_pb) v(isi_d) v(isi_db) v(rso_n) v(rso_nb) v(rso_p) v(rso_pb) v(rso_d) v(rso_db) v(rsi_n) v(rsi_nb) v(rsi_p) v(rsi_pb) v(rsi_d) v(rsi_db) v(side) v(sideb) v(trk) v(trkb) v(pdq) v(pdqb) v(xglue.clk_reg) v(rf1) v(rf2) v(rf3) v(word) v(iso_r) v(iso_rb) v(c_rf1) v(c_rf1b) v(c_rf2) v(c_rf2b) v(c_rf3) v(c_rf3b) v(c_word) v(c_wordb) v(sink_ga) v(sink_gab) v(sink_gb) v(sink_gbb) v(src_ga) v(src_gab) v(src_gb) v(src_gbb) v(ib_ga) v(ib_gab) v(ib_gb) v(ib_gbb) v(hold) v(holdb)
+wrdata edges.dat v(vdd) v(smp_n1) v(smp_n2) v(smp_p1) v(smp_p2) v(out_n) v(out_p) v(pre_n) v(pre_p) v(first) v(odd) v(cmp) v(pd) v(q_hi) v(q_lo) v(dp) v(dq) v(n_g1) v(n_g1b) v(n_s1) v(n_s1b) v(n_o1) v(n_o1b) v(n_d1) v(n_d1b) v(n_g2) v(n_g2b) v(n_s2) v(n_s2b) v(n_o2) v(n_o2b) v(n_d2) v(n_d2b) v(n_in) v(n_inb) v(n_id) v(n_idb) v(p_g1) v(p_g1b) v(p_s1) v(p_s1b) v(p_o1) v(p_o1b) v(p_d1) v(p_d1b) v(p_g2) v(p_g2b) v(p_s2) v(p_s2b) v(p_o2) v(p_o2b) v(p_d2) v(p_d2b) v(iso_n) v(iso_nb) v(iso_p) v(iso_pb) v(iso_d) v(iso_db) v(isi_n) v(isi_nb) v(isi_p) v(isi_pb) v(isi_d) v(isi_db) v(rso_n) v(rso_nb) v(rso_p) v(rso_pb) v(rso_d) v(rso_db) v(rsi_n) v(rsi_nb) v(rsi_p) v(rsi_pb) v(rsi_d) v(rsi_db) v(side) v(sideb) v(trk) v(trkb) v(pdq) v(pdqb) v(xglue.clk_reg) v(rf1) v(rf2) v(rf3) v(word) v(iso_r) v(iso_rb) v(c_rf1) v(c_rf1b) v(c_rf2) v(c_rf2b) v(c_rf3) v(c_rf3b) v(c_word) v(c_wordb) v(sink_ga) v(sink_gab) v(sink_gb) v(sink_gbb) v(src_ga) v(src_gab) v(src_gb) v(src_gbb) v(ib_ga) v(ib_gab) v(ib_gb) v(ib_gbb) v(hold) v(holdb) v(cal)
 .endc
 .end

@@ -8,7 +8,7 @@
 .include glue.sp
 
 .subckt cuscycleadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p
-+ pre_n pre_p first odd cmp pd rf1 rf2 rf3 word dp dq
++ pre_n pre_p first odd cmp pd rf1 rf2 rf3 word cal dp dq
 
 * copier pairs
 xcopier_n vdd vss iin bus_n bus_p sns_n vbp idump
@@ -37,7 +37,7 @@ xcomparator_lo vdd vss sns_n sns_p vth_n25 vth_p25 side sideb trk trkb q_lo q_lo
 
 * phase drivers, steering and decision registers
 xglue vdd vss smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
-+ rf1 rf2 rf3 word q_hi q_lo
++ rf1 rf2 rf3 word cal q_hi q_lo
 + dp dq n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b n_o2 n_o2b n_d2 n_d2b
 + n_in n_inb n_id n_idb p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b
 + p_o2 p_o2b p_d2 p_d2b iso_n iso_nb iso_p iso_pb iso_d iso_db iso_r iso_rb

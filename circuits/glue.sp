@@ -8,7 +8,7 @@ xsquare ramp vss vss vdd vdd out sky130_fd_sc_hd__inv_1
 .ends glue_delay
 
 .subckt glue vdd vss smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
-+ rf1 rf2 rf3 word q_hi q_lo
++ rf1 rf2 rf3 word cal q_hi q_lo
 + dp dq n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b n_o2 n_o2b n_d2 n_d2b
 + n_in n_inb n_id n_idb p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2
 + p_o2b p_d2 p_d2b iso_n iso_nb iso_p iso_pb iso_d iso_db iso_r iso_rb isi_n isi_nb isi_p isi_pb
@@ -36,6 +36,7 @@ xrf3_buf rf3 vss vss vdd vdd rf3_e sky130_fd_sc_hd__buf_1
 xrf1_inv rf1 vss vss vdd vdd rf1b_e sky130_fd_sc_hd__inv_1
 xword_buf word vss vss vdd vdd word_e sky130_fd_sc_hd__buf_1
 xword_inv word_e vss vss vdd vdd wordb_e sky130_fd_sc_hd__inv_1
+xcal_buf cal vss vss vdd vdd cal_e sky130_fd_sc_hd__buf_1
 xq_hi_buf q_hi vss vss vdd vdd q_hi_e sky130_fd_sc_hd__buf_1
 xq_lo_inv q_lo vss vss vdd vdd q_lo_eb sky130_fd_sc_hd__inv_1
 
@@ -154,22 +155,29 @@ xeven_ll even_l even_ll vdd vss glue_delay size=20
 xoddp_l oddp_e oddp_l vdd vss glue_delay size=20
 xoddp_ll oddp_l oddp_ll vdd vss glue_delay size=20
 
+* Cell steering enable, low in the calibration word and in power-down
+* Every calibrated cell then sits on its dump. On a bus that no copier holds it would be
+* driven to a rail, and a cell refreshed from that state does not settle at ss_cold.
+xcell_en_e cal_e pd_e vss vss vdd vdd cell_en_e sky130_fd_sc_hd__nor2_1
+xcell_en_l cell_en_e cell_en_l vdd vss glue_delay size=20
+xcell_en_ll cell_en_l cell_en_ll vdd vss glue_delay size=20
+
 * steering switches, break before make
 xiso_n_n iso_n_l iso_n_ll vss vss vdd vdd iso_nb sky130_fd_sc_hd__nand2_1
 xiso_n_drv iso_nb vss vss vdd vdd iso_n sky130_fd_sc_hd__inv_2
 xiso_p_n oddp_l oddp_ll vss vss vdd vdd iso_pb sky130_fd_sc_hd__nand2_1
 xiso_p_drv iso_pb vss vss vdd vdd iso_p sky130_fd_sc_hd__inv_2
-xisi_n_n even_l even_ll vss vss vdd vdd isi_nb sky130_fd_sc_hd__nand2_1
+xisi_n_n even_l even_ll cell_en_l cell_en_ll vss vss vdd vdd isi_nb sky130_fd_sc_hd__nand4_1
 xisi_n_drv isi_nb vss vss vdd vdd isi_n sky130_fd_sc_hd__inv_2
-xisi_p_n first_l first_ll vss vss vdd vdd isi_pb sky130_fd_sc_hd__nand2_1
+xisi_p_n first_l first_ll cell_en_l cell_en_ll vss vss vdd vdd isi_pb sky130_fd_sc_hd__nand4_1
 xisi_p_drv isi_pb vss vss vdd vdd isi_p sky130_fd_sc_hd__inv_2
-xrsi_n_n rsi_n_l rsi_n_ll vss vss vdd vdd rsi_nb sky130_fd_sc_hd__nand2_1
+xrsi_n_n rsi_n_l rsi_n_ll cell_en_l cell_en_ll vss vss vdd vdd rsi_nb sky130_fd_sc_hd__nand4_1
 xrsi_n_drv rsi_nb vss vss vdd vdd rsi_n sky130_fd_sc_hd__inv_2
-xrsi_p_n rsi_p_l rsi_p_ll vss vss vdd vdd rsi_pb sky130_fd_sc_hd__nand2_1
+xrsi_p_n rsi_p_l rsi_p_ll cell_en_l cell_en_ll vss vss vdd vdd rsi_pb sky130_fd_sc_hd__nand4_1
 xrsi_p_drv rsi_pb vss vss vdd vdd rsi_p sky130_fd_sc_hd__inv_2
-xrso_n_n rso_n_l rso_n_ll vss vss vdd vdd rso_nb sky130_fd_sc_hd__nand2_1
+xrso_n_n rso_n_l rso_n_ll cell_en_l cell_en_ll vss vss vdd vdd rso_nb sky130_fd_sc_hd__nand4_1
 xrso_n_drv rso_nb vss vss vdd vdd rso_n sky130_fd_sc_hd__inv_2
-xrso_p_n rso_p_l rso_p_ll vss vss vdd vdd rso_pb sky130_fd_sc_hd__nand2_1
+xrso_p_n rso_p_l rso_p_ll cell_en_l cell_en_ll vss vss vdd vdd rso_pb sky130_fd_sc_hd__nand4_1
 xrso_p_drv rso_pb vss vss vdd vdd rso_p sky130_fd_sc_hd__inv_2
 
 * Ib source into the refresh route during the Ib sink refresh

@@ -13,7 +13,7 @@ GLITCH_NS = 2.0
 LAST_SAMPLE_NS = 30.0
 
 COARSE = ["smp_n1", "smp_n2", "smp_p1", "smp_p2", "out_n", "out_p",
-          "pre_n", "pre_p", "first", "odd", "cmp", "pd", "rf1", "rf2", "rf3", "word"]
+          "pre_n", "pre_p", "first", "odd", "cmp", "pd", "rf1", "rf2", "rf3", "word", "cal"]
 COMPARATOR = ["q_hi", "q_lo"]
 COPIER_GATES = ["n_g1", "n_g2", "p_g1", "p_g2"]
 CELL_GATES = ["sink_ga", "sink_gb", "src_ga", "src_gb", "ib_ga", "ib_gb"]
@@ -144,8 +144,10 @@ def expected_levels(inputs, dp, dq):
     level["iso_p"] = odd and not pre_n
     level["iso_r"] = inputs["rf3"]
     level["iso_d"] = not (level["iso_n"] or level["iso_p"] or level["iso_r"])
-    level["isi_n"] = not odd and not first
-    level["isi_p"] = first
+    # calibrated cells stay on their dumps in the calibration word and in power-down
+    cells = not (inputs["cal"] or pd)
+    level["isi_n"] = not odd and not first and cells
+    level["isi_p"] = first and cells
     level["isi_d"] = not (level["isi_n"] or level["isi_p"])
     level["side"] = odd
     level["trk"] = inputs["cmp"]
@@ -159,11 +161,11 @@ def expected_levels(inputs, dp, dq):
         level[f"{cell}_ga"] = refresh and not word
         level[f"{cell}_gb"] = refresh and word
     if dp is not None:
-        level["rsi_n"] = first or (not odd and not first and dp)
-        level["rsi_p"] = odd and not pre_n and dq
+        level["rsi_n"] = (first or (not odd and not first and dp)) and cells
+        level["rsi_p"] = odd and not pre_n and dq and cells
         level["rsi_d"] = not (level["rsi_n"] or level["rsi_p"])
-        level["rso_n"] = not odd and not first and dq
-        level["rso_p"] = odd and not pre_n and dp
+        level["rso_n"] = not odd and not first and dq and cells
+        level["rso_p"] = odd and not pre_n and dp and cells
         level["rso_d"] = not (level["rso_n"] or level["rso_p"])
         level["dp"] = dp
         level["dq"] = dq

@@ -4,7 +4,7 @@
 Writes ngspice PWL sources for the copier benches (fine switch phases with
 their own break-before-make timing) and for the converter benches (coarse
 phases of the top level, one word after another, the first of them the
-calibration word after power-up).
+calibration word after power-up, which refreshes both cell sets).
 """
 
 import argparse
@@ -20,9 +20,11 @@ PARK_OVERLAP_NS = 0.5
 TRAILING_PERIODS = 2
 
 COARSE = ["smp_n1", "smp_n2", "smp_p1", "smp_p2", "out_n", "out_p",
-          "pre_n", "pre_p", "first", "odd", "cmp", "pd", "rf1", "rf2", "rf3", "word"]
+          "pre_n", "pre_p", "first", "odd", "cmp", "pd", "rf1", "rf2", "rf3", "word", "cal"]
 CALIBRATION_WORDS = 1
 TOGGLE_PERIOD = 20
+# The calibration word refreshes the second cell set after a gap period with no step.
+CALIBRATION_TOGGLE_PERIOD = 12
 
 N_FINE = ["n_g1", "n_s1", "n_o1", "n_d1", "n_g2", "n_s2", "n_o2", "n_d2",
           "n_in", "n_id"]
@@ -59,13 +61,29 @@ def word_periods(bits):
     return levels
 
 
-def word_toggle(index):
-    """Level of word in each period of word `index`: it toggles at the start of period 20.
+def calibration_periods():
+    """Coarse phase levels of the calibration word: the 10-bit pattern, both cell sets refreshed."""
+    levels = word_periods(10)
+    second = CALIBRATION_TOGGLE_PERIOD - 5
+    for name in ("rf1", "rf2", "rf3"):
+        levels[name] = [1 if level or (period > second and levels[name][period - second - 1])
+                        else 0 for period, level in enumerate(levels[name], 1)]
+    levels["cal"] = [1] * 20
+    return levels
 
-    Cells a serve while word is high, so the calibration word refreshes cells b and
-    hands them over at its period 20.
+
+def word_toggle(index):
+    """Level of word in each period of word `index`.
+
+    Cells a serve while word is high. The calibration word starts high, refreshes cells b,
+    toggles at the start of period 12, refreshes cells a and toggles back at the start of
+    period 20, so cells a serve the first valid word. Every later word toggles at the start
+    of period 20 only.
     """
-    serving = 1 - index % 2
+    if index == 0:
+        return ([1] * (CALIBRATION_TOGGLE_PERIOD - 1) + [0] * (TOGGLE_PERIOD - CALIBRATION_TOGGLE_PERIOD)
+                + [1] * (21 - TOGGLE_PERIOD))
+    serving = index % 2
     return [serving] * (TOGGLE_PERIOD - 1) + [1 - serving] * (21 - TOGGLE_PERIOD)
 
 
@@ -106,11 +124,15 @@ def coarse_sources(modes, period_ns, start_ns):
     """Coarse phases for a sequence of words, each 10 or 6 bits."""
     sequence = {name: [] for name in COARSE if name != "cmp"}
     for index, bits in enumerate(modes):
-        levels = dict(word_periods(bits), word=word_toggle(index))
+        if index < CALIBRATION_WORDS:
+            levels = calibration_periods()
+        else:
+            levels = dict(word_periods(bits), cal=[0] * 20)
+        levels["word"] = word_toggle(index)
         for name in sequence:
             sequence[name] += levels[name]
     # Append the first two periods of one more word, whose register edge takes d9 of the last.
-    trailing = dict(word_periods(modes[-1]), word=word_toggle(len(modes)))
+    trailing = dict(word_periods(modes[-1]), word=word_toggle(len(modes)), cal=[0] * 20)
     for name in sequence:
         sequence[name] += trailing[name][:TRAILING_PERIODS]
     lines = []
@@ -240,7 +262,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["copier_n", "copier_p", "words"])
     parser.add_argument("--modes",
-                        help="comma-separated word modes, the calibration word first, e.g. 6,10,10")
+                        help="comma-separated word modes, the calibration word first, e.g. 10,6,10")
     parser.add_argument("--inputs",
                         help="comma-separated input currents in uA, one a word")
     parser.add_argument("--period-ns", type=float, default=250.0)
@@ -259,9 +281,11 @@ def main(argv=None):
             parser.error("one input current a word")
         if len(modes) <= CALIBRATION_WORDS:
             parser.error("the calibration word needs at least one word after it")
+        if any(bits != 10 for bits in modes[:CALIBRATION_WORDS]):
+            parser.error("the calibration word runs the 10-bit pattern, so its mode must be 10")
         stop = args.start_ns + (len(modes) * 20 + TRAILING_PERIODS) * args.period_ns
         header.append(f"* simulate to {stop:g} ns")
-        header.append("* word 1 calibrates the cells after power-up; its code is not valid")
+        header.append("* word 1 calibrates both cell sets after power-up; its code is not valid")
         header.append(f"* schedule start_ns={args.start_ns:g} period_ns={args.period_ns:g} "
                       f"bits={','.join(map(str, modes))} inputs_ua={','.join(f'{c:g}' for c in currents)} "
                       f"calibration_words={CALIBRATION_WORDS}")

@@ -21,7 +21,7 @@ START_NS = 20.0
 INPUT_RAMP_NS = 1.0
 OUTPUT_RAMP_NS = 0.2
 
-# Period 20 of one 10-bit word, then periods 1 to 6 of the next
+# Period 20 of a calibration word, then periods 1 to 6 of the first valid word
 PERIODS = [20, 1, 2, 3, 4, 5, 6]
 HIGH = {
     "smp_n1": {1, 5, 9, 13, 17, 20}, "smp_n2": {2, 6, 10, 14, 18, 20},
@@ -30,6 +30,7 @@ HIGH = {
     "pre_n": {20}, "pre_p": {1, 2}, "first": {1, 2},
     "odd": {3, 4, 7, 8, 11, 12, 15, 16, 19, 20}, "pd": set(),
     "rf1": {5, 6}, "rf2": {7, 8}, "rf3": {9, 10}, "word": set(range(1, 21)),
+    "cal": {20},
 }
 # Comparator outputs left by the strobes of periods 1, 3 and 5
 Q_HI = [1, 0, 1]
@@ -47,6 +48,7 @@ def reference(inputs, dp, dq):
     first, odd, pre_n, pd = (inputs[name] for name in ("first", "odd", "pre_n", "pd"))
     out_n, out_p = inputs["out_n"], inputs["out_p"]
     rf1, rf2, rf3, word = (inputs[name] for name in ("rf1", "rf2", "rf3", "word"))
+    cells = not inputs["cal"] and not pd
     level = {
         "n_g1": inputs["smp_n1"], "n_s1": inputs["smp_n1"], "n_o1": out_n,
         "n_d1": not inputs["smp_n1"] and not out_n and not pd,
@@ -59,9 +61,10 @@ def reference(inputs, dp, dq):
         "n_in": first, "n_id": not first,
         "iso_n": first or pre_n, "iso_p": odd and not pre_n, "iso_r": rf3,
         "iso_d": not first and not pre_n and not odd and not rf3,
-        "isi_n": not odd and not first, "isi_p": first, "isi_d": odd and not first,
-        "rsi_n": first or (not odd and dp), "rsi_p": odd and not pre_n and dq,
-        "rso_n": not odd and not first and dq, "rso_p": odd and not pre_n and dp,
+        "isi_n": cells and not odd and not first, "isi_p": cells and first,
+        "isi_d": not cells or (odd and not first),
+        "rsi_n": cells and (first or (not odd and dp)), "rsi_p": cells and odd and not pre_n and dq,
+        "rso_n": cells and not odd and not first and dq, "rso_p": cells and odd and not pre_n and dp,
         "side": odd, "trk": inputs["cmp"], "pdq": pd, "dp": dp, "dq": dq,
         "c_rf1": rf1, "c_rf2": rf2, "c_rf3": rf3, "c_word": word, "hold": rf1,
         "sink_ga": rf1 and not word, "sink_gb": rf1 and word,
