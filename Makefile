@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 	benches/phases/adc10.inc benches/phases/adc6.inc \
 	benches/phases/adc10_8mhz.inc benches/phases/adc_power.inc \
-	benches/phases/adc_range.inc
+	benches/phases/adc_range.inc benches/phases/edges.inc
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -33,11 +33,12 @@ images: layout
 phases:
 	$(PYTHON) scripts/phases.py copier_n --start-ns 250 --output benches/phases/copier_n.inc
 	$(PYTHON) scripts/phases.py copier_p --start-ns 250 --output benches/phases/copier_p.inc
-	$(PYTHON) scripts/phases.py words --modes 10,6,10,10,10,10,6,10 --inputs 20.30,20.30,0.95,10.30,20.30,30.30,20.30,39.05 --output benches/phases/adc10.inc
+	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10,6,10,6,10 --inputs 20.30,10.30,0.95,20.30,30.30,20.30,39.05,20.30,0.95 --output benches/phases/adc10.inc
 	$(PYTHON) scripts/phases.py words --modes 10,6,6,6,6,6 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --output benches/phases/adc6.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10,10 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --period-ns 125 --start-ns 2000 --output benches/phases/adc10_8mhz.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,6,6 --inputs 20.30,0.95,39.05,0.95,39.05 --output benches/phases/adc_power.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10 --inputs 20.30,0,0.95,45,39.05 --output benches/phases/adc_range.inc
+	$(PYTHON) scripts/phases.py words --modes 10,10,6 --skip-periods 10 --start-ns 50 --output benches/phases/edges.inc
 
 # regenerate and compare with the committed files
 check-phases: phases

@@ -33,13 +33,13 @@ cdq dq vss 5f
 set num_threads=1
 rusage time
 save v(dp) v(dq) v(vdd) v(iin) v(xadc.bus_n) v(xadc.bus_p)
-tran 20n 42.5u
+tran 20n 47.5u
 rusage totiter
 wrdata decisions.txt v(dp) v(dq) v(vdd)
 
-* input pin step at the cycle 0 sample of the first judged word
-meas tran pin_dump find v(iin) at=6990n
-meas tran pin_sample find v(iin) at=7490n
+* input pin step at the cycle 0 sample of the first 0.95 uA word
+meas tran pin_dump find v(iin) at=11990n
+meas tran pin_sample find v(iin) at=12490n
 let pin_step = abs(pin_sample - pin_dump)*1e3
 echo "input_pin_step_mv = $&pin_step"
 .endc

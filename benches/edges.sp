@@ -3,139 +3,13 @@
 
 vdd vdd 0 {vdd}
 
-* Coarse phases from 50 ns, period 250 ns, 1 ns edges through 100 Ohm
-* The run starts in period 20 of an earlier 10-bit word and ends in period 1 of the next.
-* word falls at the start of period 20, so the 10-bit word refreshes cells b and the
-* 6-bit word cells a.
-vsmp_n1 smp_n1_src 0 pwl(
-+ 0n {vdd} 300n {vdd} 301n 0 1050n 0 1051n {vdd} 1300n {vdd}
-+ 1301n 0 2050n 0 2051n {vdd} 2300n {vdd} 2301n 0 3050n 0
-+ 3051n {vdd} 3300n {vdd} 3301n 0 4050n 0 4051n {vdd} 4300n {vdd}
-+ 4301n 0 4800n 0 4801n {vdd} 5300n {vdd} 5301n 0 6050n 0
-+ 6051n {vdd} 6300n {vdd} 6301n 0 7050n 0 7051n {vdd} 7300n {vdd}
-+ 7301n 0 9800n 0 9801n {vdd}
-+ )
-rsmp_n1 smp_n1_src smp_n1 100
-vsmp_n2 smp_n2_src 0 pwl(
-+ 0n {vdd} 50n {vdd} 51n 0 300n 0 301n {vdd} 550n {vdd}
-+ 551n 0 1300n 0 1301n {vdd} 1550n {vdd} 1551n 0 2300n 0
-+ 2301n {vdd} 2550n {vdd} 2551n 0 3300n 0 3301n {vdd} 3550n {vdd}
-+ 3551n 0 4300n 0 4301n {vdd} 4550n {vdd} 4551n 0 4800n 0
-+ 4801n {vdd} 5050n {vdd} 5051n 0 5300n 0 5301n {vdd} 5550n {vdd}
-+ 5551n 0 6300n 0 6301n {vdd} 6550n {vdd} 6551n 0 7300n 0
-+ 7301n {vdd} 7550n {vdd} 7551n 0 9800n 0 9801n {vdd} 10050n {vdd}
-+ 10051n 0
-+ )
-rsmp_n2 smp_n2_src smp_n2 100
-vsmp_p1 smp_p1_src 0 pwl(
-+ 0n 0 50n 0 51n {vdd} 800n {vdd} 801n 0 1550n 0
-+ 1551n {vdd} 1800n {vdd} 1801n 0 2550n 0 2551n {vdd} 2800n {vdd}
-+ 2801n 0 3550n 0 3551n {vdd} 3800n {vdd} 3801n 0 4550n 0
-+ 4551n {vdd} 4800n {vdd} 4801n 0 5050n 0 5051n {vdd} 5800n {vdd}
-+ 5801n 0 6550n 0 6551n {vdd} 6800n {vdd} 6801n 0 7550n 0
-+ 7551n {vdd} 7800n {vdd} 7801n 0 10050n 0 10051n {vdd}
-+ )
-rsmp_p1 smp_p1_src smp_p1 100
-vsmp_p2 smp_p2_src 0 pwl(
-+ 0n 0 50n 0 51n {vdd} 550n {vdd} 551n 0 800n 0
-+ 801n {vdd} 1050n {vdd} 1051n 0 1800n 0 1801n {vdd} 2050n {vdd}
-+ 2051n 0 2800n 0 2801n {vdd} 3050n {vdd} 3051n 0 3800n 0
-+ 3801n {vdd} 4050n {vdd} 4051n 0 5050n 0 5051n {vdd} 5550n {vdd}
-+ 5551n 0 5800n 0 5801n {vdd} 6050n {vdd} 6051n 0 6800n 0
-+ 6801n {vdd} 7050n {vdd} 7051n 0 10050n 0 10051n {vdd}
-+ )
-rsmp_p2 smp_p2_src smp_p2 100
-vout_n out_n_src 0 pwl(
-+ 0n 0 550n 0 551n {vdd} 1050n {vdd} 1051n 0 1550n 0
-+ 1551n {vdd} 2050n {vdd} 2051n 0 2550n 0 2551n {vdd} 3050n {vdd}
-+ 3051n 0 3550n 0 3551n {vdd} 4050n {vdd} 4051n 0 4550n 0
-+ 4551n {vdd} 4800n {vdd} 4801n 0 5550n 0 5551n {vdd} 6050n {vdd}
-+ 6051n 0 6550n 0 6551n {vdd} 7050n {vdd} 7051n 0 7550n 0
-+ 7551n {vdd} 7800n {vdd} 7801n 0
-+ )
-rout_n out_n_src out_n 100
-vout_p out_p_src 0 pwl(
-+ 0n 0 1050n 0 1051n {vdd} 1550n {vdd} 1551n 0 2050n 0
-+ 2051n {vdd} 2550n {vdd} 2551n 0 3050n 0 3051n {vdd} 3550n {vdd}
-+ 3551n 0 4050n 0 4051n {vdd} 4550n {vdd} 4551n 0 6050n 0
-+ 6051n {vdd} 6550n {vdd} 6551n 0 7050n 0 7051n {vdd} 7550n {vdd}
-+ 7551n 0
-+ )
-rout_p out_p_src out_p 100
-vpre_n pre_n_src 0 pwl(
-+ 0n {vdd} 50n {vdd} 51n 0 4800n 0 4801n {vdd} 5050n {vdd}
-+ 5051n 0 9800n 0 9801n {vdd} 10050n {vdd} 10051n 0
-+ )
-rpre_n pre_n_src pre_n 100
-vpre_p pre_p_src 0 pwl(
-+ 0n 0 50n 0 51n {vdd} 550n {vdd} 551n 0 5050n 0
-+ 5051n {vdd} 5550n {vdd} 5551n 0 10050n 0 10051n {vdd}
-+ )
-rpre_p pre_p_src pre_p 100
-vfirst first_src 0 pwl(
-+ 0n 0 50n 0 51n {vdd} 550n {vdd} 551n 0 5050n 0
-+ 5051n {vdd} 5550n {vdd} 5551n 0 10050n 0 10051n {vdd}
-+ )
-rfirst first_src first 100
-vodd odd_src 0 pwl(
-+ 0n {vdd} 50n {vdd} 51n 0 550n 0 551n {vdd} 1050n {vdd}
-+ 1051n 0 1550n 0 1551n {vdd} 2050n {vdd} 2051n 0 2550n 0
-+ 2551n {vdd} 3050n {vdd} 3051n 0 3550n 0 3551n {vdd} 4050n {vdd}
-+ 4051n 0 4550n 0 4551n {vdd} 5050n {vdd} 5051n 0 5550n 0
-+ 5551n {vdd} 6050n {vdd} 6051n 0 6550n 0 6551n {vdd} 7050n {vdd}
-+ 7051n 0 7550n 0 7551n {vdd} 8050n {vdd} 8051n 0 8550n 0
-+ 8551n {vdd} 9050n {vdd} 9051n 0 9550n 0 9551n {vdd} 10050n {vdd}
-+ 10051n 0
-+ )
-rodd odd_src odd 100
-vpd pd_src 0 pwl(
-+ 0n 0 7800n 0 7801n {vdd} 9800n {vdd} 9801n 0
-+ )
-rpd pd_src pd 100
-vrf1 rf1_src 0 pwl(
-+ 0n 0 1050n 0 1051n {vdd} 1550n {vdd} 1551n 0 6050n 0
-+ 6051n {vdd} 6550n {vdd} 6551n 0
-+ )
-rrf1 rf1_src rf1 100
-vrf2 rf2_src 0 pwl(
-+ 0n 0 1550n 0 1551n {vdd} 2050n {vdd} 2051n 0 6550n 0
-+ 6551n {vdd} 7050n {vdd} 7051n 0
-+ )
-rrf2 rf2_src rf2 100
-vrf3 rf3_src 0 pwl(
-+ 0n 0 2050n 0 2051n {vdd} 2550n {vdd} 2551n 0 7050n 0
-+ 7051n {vdd} 7550n {vdd} 7551n 0
-+ )
-rrf3 rf3_src rf3 100
-vword word_src 0 pwl(
-+ 0n {vdd} 4800n {vdd} 4801n 0 9800n 0 9801n {vdd}
-+ )
-rword word_src word 100
-* The run starts at the end of a calibration word, so cal falls with first rising.
-vcal cal_src 0 pwl(
-+ 0n {vdd} 50n {vdd} 51n 0
-+ )
-rcal cal_src cal 100
-vcmp cmp_src 0 pwl(
-+ 0n 0 50n 0 51n {vdd} 175n {vdd} 176n 0 550n 0
-+ 551n {vdd} 675n {vdd} 676n 0 1050n 0 1051n {vdd} 1175n {vdd}
-+ 1176n 0 1550n 0 1551n {vdd} 1675n {vdd} 1676n 0 2050n 0
-+ 2051n {vdd} 2175n {vdd} 2176n 0 2550n 0 2551n {vdd} 2675n {vdd}
-+ 2676n 0 3050n 0 3051n {vdd} 3175n {vdd} 3176n 0 3550n 0
-+ 3551n {vdd} 3675n {vdd} 3676n 0 4050n 0 4051n {vdd} 4175n {vdd}
-+ 4176n 0 4550n 0 4551n {vdd} 4675n {vdd} 4676n 0 5050n 0
-+ 5051n {vdd} 5175n {vdd} 5176n 0 5550n 0 5551n {vdd} 5675n {vdd}
-+ 5676n 0 6050n 0 6051n {vdd} 6175n {vdd} 6176n 0 6550n 0
-+ 6551n {vdd} 6675n {vdd} 6676n 0 7050n 0 7051n {vdd} 7175n {vdd}
-+ 7176n 0 7550n 0 7551n {vdd} 7675n {vdd} 7676n 0 8050n 0
-+ 8051n {vdd} 8175n {vdd} 8176n 0 8550n 0 8551n {vdd} 8675n {vdd}
-+ 8676n 0 9050n 0 9051n {vdd} 9175n {vdd} 9176n 0 9550n 0
-+ 9551n {vdd} 9675n {vdd} 9676n 0 10050n 0 10051n {vdd} 10175n {vdd}
-+ 10176n 0
-+ )
-rcmp cmp_src cmp 100
+* Coarse phases, period 250 ns, 1 ns edges through 100 Ohm
+* The run starts in period 11 of the calibration word, with its second refresh set and
+* both word toggles, then a 10-bit word from 2550 ns and a 6-bit word, and ends in
+* period 1 of the next word.
+.include phases/edges.inc
 
-* Comparator outputs, 5 ns after each strobe
+* Comparator outputs, 5 ns after each strobe of the 10-bit and the 6-bit word
 vq_hi q_hi_src 0 pwl(
 + 0n 0 180n 0 181n {vdd} 680n {vdd} 681n 0 1180n 0
 + 1181n {vdd} 2180n {vdd} 2181n 0 3180n 0 3181n {vdd} 3680n {vdd}
@@ -143,7 +17,7 @@ vq_hi q_hi_src 0 pwl(
 + 5681n {vdd} 6680n {vdd} 6681n 0 7180n 0 7181n {vdd} 7680n {vdd}
 + 7681n 0 8680n 0 8681n {vdd} 9680n {vdd} 9681n 0 10180n 0
 + 10181n {vdd}
-+ )
++ ) td=2500n
 rq_hi q_hi_src q_hi 100
 vq_lo q_lo_src 0 pwl(
 + 0n {vdd} 1180n {vdd} 1181n 0 2180n 0 2181n {vdd} 2680n {vdd}
@@ -151,7 +25,7 @@ vq_lo q_lo_src 0 pwl(
 + 4681n {vdd} 5680n {vdd} 5681n 0 6680n 0 6681n {vdd} 8180n {vdd}
 + 8181n 0 9180n 0 9181n {vdd} 9680n {vdd} 9681n 0 10180n 0
 + 10181n {vdd}
-+ )
++ ) td=2500n
 rq_lo q_lo_src q_lo 100
 
 xglue vdd 0 smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first odd cmp pd
@@ -281,7 +155,7 @@ cpdqb pdqb 0 30f
 
 .control
 set num_threads=1
-tran 0.1n 10.15u 0 0.5n
+tran 0.1n 12.65u 0 0.5n
 
 * Write the waveforms for scripts/edge_order.py
 set wr_singlescale

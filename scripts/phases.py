@@ -23,7 +23,7 @@ COARSE = ["smp_n1", "smp_n2", "smp_p1", "smp_p2", "out_n", "out_p",
           "pre_n", "pre_p", "first", "odd", "cmp", "pd", "rf1", "rf2", "rf3", "word", "cal"]
 CALIBRATION_WORDS = 1
 TOGGLE_PERIOD = 20
-# The calibration word refreshes the second cell set after a gap period with no step.
+# The calibration word swaps the cell sets between its two refresh sets.
 CALIBRATION_TOGGLE_PERIOD = 12
 
 N_FINE = ["n_g1", "n_s1", "n_o1", "n_d1", "n_g2", "n_s2", "n_o2", "n_d2",
@@ -62,12 +62,17 @@ def word_periods(bits):
 
 
 def calibration_periods():
-    """Coarse phase levels of the calibration word: the 10-bit pattern, both cell sets refreshed."""
-    levels = word_periods(10)
-    second = CALIBRATION_TOGGLE_PERIOD - 5
-    for name in ("rf1", "rf2", "rf3"):
-        levels[name] = [1 if level or (period > second and levels[name][period - second - 1])
-                        else 0 for period, level in enumerate(levels[name], 1)]
+    """Coarse phase levels of the calibration word.
+
+    The copiers stay parked and the input and Ib source on their dumps, so that no cycle
+    runs away without the cells, until the N preset of period 20. Both cell sets are
+    refreshed in even cycles, where the Ib source is free: cells b in periods 5 to 10 and
+    cells a in periods 13 to 18, with the word toggle between them in period 12.
+    """
+    pattern = word_periods(10)
+    levels = {name: [0] * 19 + [pattern[name][19]] for name in pattern}
+    for name, periods in (("rf1", {5, 6, 13, 14}), ("rf2", {7, 8, 15, 16}), ("rf3", {9, 10, 17, 18})):
+        levels[name] = [1 if period in periods else 0 for period in range(1, 21)]
     levels["cal"] = [1] * 20
     return levels
 
@@ -77,8 +82,8 @@ def word_toggle(index):
 
     Cells a serve while word is high. The calibration word starts high, refreshes cells b,
     toggles at the start of period 12, refreshes cells a and toggles back at the start of
-    period 20, so cells a serve the first valid word. Every later word toggles at the start
-    of period 20 only.
+    period 20, so cells a serve the first valid word and cells b the second. Every later
+    word toggles at the start of period 20 only.
     """
     if index == 0:
         return ([1] * (CALIBRATION_TOGGLE_PERIOD - 1) + [0] * (TOGGLE_PERIOD - CALIBRATION_TOGGLE_PERIOD)
@@ -87,12 +92,12 @@ def word_toggle(index):
     return [serving] * (TOGGLE_PERIOD - 1) + [1 - serving] * (21 - TOGGLE_PERIOD)
 
 
-def cmp_waveform(words, period_ns, start_ns, trailing=0):
+def cmp_waveform(words, period_ns, start_ns, trailing=0, skip=0):
     """Return the (time, level) corners of cmp: high in the first half of odd periods."""
     points = [(0.0, 0)]
-    for index in range(words * 20 + trailing):
+    for index in range(skip, words * 20 + trailing):
         if index % 2 == 0:
-            begin = start_ns + index * period_ns
+            begin = start_ns + (index - skip) * period_ns
             middle = begin + period_ns / 2
             points += [(begin, 0), (begin + EDGE_NS, 1),
                        (middle, 1), (middle + EDGE_NS, 0)]
@@ -120,8 +125,10 @@ def pwl_text(name, node, points):
     return f"v{name} {node} 0 dc {initial} pwl({body})"
 
 
-def coarse_sources(modes, period_ns, start_ns):
-    """Coarse phases for a sequence of words, each 10 or 6 bits."""
+def coarse_sources(modes, period_ns, start_ns, skip=0):
+    """Coarse phases for a sequence of words, each 10 or 6 bits, less the first skip periods."""
+    if skip % 2:
+        raise ValueError("skip a whole number of cycles")
     sequence = {name: [] for name in COARSE if name != "cmp"}
     for index, bits in enumerate(modes):
         if index < CALIBRATION_WORDS:
@@ -135,13 +142,17 @@ def coarse_sources(modes, period_ns, start_ns):
     trailing = dict(word_periods(modes[-1]), word=word_toggle(len(modes)), cal=[0] * 20)
     for name in sequence:
         sequence[name] += trailing[name][:TRAILING_PERIODS]
+    for name in sequence:
+        sequence[name] = sequence[name][skip:]
     lines = []
     for name in COARSE:
         if name == "cmp":
-            points = cmp_waveform(len(modes), period_ns, start_ns, TRAILING_PERIODS)
+            points = cmp_waveform(len(modes), period_ns, start_ns, TRAILING_PERIODS, skip)
         else:
-            # word starts at its level of period 1, so that it only moves at a toggle
-            initial = sequence[name][0] if name == "word" else 0
+            # word and cal start at their levels of period 1, so that word only moves at a
+            # toggle and no cell is steered onto a bus before the calibration word; a run
+            # that starts mid-stream starts every phase at its level
+            initial = sequence[name][0] if skip or name in ("word", "cal") else 0
             points = level_waveform(sequence[name], period_ns, start_ns, 0.0, initial)
         lines.append(pwl_text(name, f"{name}_src", points))
         lines.append(f"r{name} {name}_src {name} 100")
@@ -265,6 +276,8 @@ def main(argv=None):
                         help="comma-separated word modes, the calibration word first, e.g. 10,6,10")
     parser.add_argument("--inputs",
                         help="comma-separated input currents in uA, one a word")
+    parser.add_argument("--skip-periods", type=int, default=0,
+                        help="leave out the first periods of the sequence, for a run that starts mid-stream")
     parser.add_argument("--period-ns", type=float, default=250.0)
     parser.add_argument("--start-ns", type=float, default=2000.0)
     parser.add_argument("--output", required=True)
@@ -273,24 +286,28 @@ def main(argv=None):
     header = [f"* Generated by scripts/phases.py {' '.join(sys.argv[1:] if argv is None else argv)}",
               "* Do not edit; run make phases."]
     if args.kind == "words":
-        if not args.modes or not args.inputs:
-            parser.error("words needs --modes and --inputs")
+        if not args.modes:
+            parser.error("words needs --modes")
         modes = [int(mode) for mode in args.modes.split(",")]
-        currents = [float(current) for current in args.inputs.split(",")]
-        if len(modes) != len(currents):
+        currents = [float(current) for current in args.inputs.split(",")] if args.inputs else []
+        if currents and len(modes) != len(currents):
             parser.error("one input current a word")
         if len(modes) <= CALIBRATION_WORDS:
             parser.error("the calibration word needs at least one word after it")
         if any(bits != 10 for bits in modes[:CALIBRATION_WORDS]):
             parser.error("the calibration word runs the 10-bit pattern, so its mode must be 10")
-        stop = args.start_ns + (len(modes) * 20 + TRAILING_PERIODS) * args.period_ns
+        stop = args.start_ns + (len(modes) * 20 + TRAILING_PERIODS - args.skip_periods) * args.period_ns
         header.append(f"* simulate to {stop:g} ns")
         header.append("* word 1 calibrates both cell sets after power-up; its code is not valid")
-        header.append(f"* schedule start_ns={args.start_ns:g} period_ns={args.period_ns:g} "
-                      f"bits={','.join(map(str, modes))} inputs_ua={','.join(f'{c:g}' for c in currents)} "
-                      f"calibration_words={CALIBRATION_WORDS}")
-        lines = coarse_sources(modes, args.period_ns, args.start_ns)
-        lines += input_source(currents, args.period_ns, args.start_ns)
+        if args.skip_periods:
+            header.append(f"* the run starts in period {args.skip_periods + 1} of word 1")
+        if currents:
+            header.append(f"* schedule start_ns={args.start_ns:g} period_ns={args.period_ns:g} "
+                          f"bits={','.join(map(str, modes))} inputs_ua={','.join(f'{c:g}' for c in currents)} "
+                          f"calibration_words={CALIBRATION_WORDS}")
+        lines = coarse_sources(modes, args.period_ns, args.start_ns, args.skip_periods)
+        if currents:
+            lines += input_source(currents, args.period_ns, args.start_ns)
     else:
         lines = copier_sources(args.kind[-1], args.period_ns, args.start_ns)
     with open(args.output, "w") as handle:

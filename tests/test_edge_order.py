@@ -43,12 +43,12 @@ TIMING = {"gate_open": 0.5, "open": 3.0, "close": 7.0, "gate_close": 7.1,
           "clock": 2.8, "register": 3.5, "skew": 0.1}
 
 
-def reference(inputs, dp, dq):
+def reference(inputs, dp, dq, ignore_cal=False):
     """Output levels written out from the equations, one line each."""
     first, odd, pre_n, pd = (inputs[name] for name in ("first", "odd", "pre_n", "pd"))
     out_n, out_p = inputs["out_n"], inputs["out_p"]
     rf1, rf2, rf3, word = (inputs[name] for name in ("rf1", "rf2", "rf3", "word"))
-    cells = not inputs["cal"] and not pd
+    cells = (ignore_cal or not inputs["cal"]) and not pd
     level = {
         "n_g1": inputs["smp_n1"], "n_s1": inputs["smp_n1"], "n_o1": out_n,
         "n_d1": not inputs["smp_n1"] and not out_n and not pd,
@@ -76,14 +76,15 @@ def reference(inputs, dp, dq):
     return level
 
 
-def segments():
+def segments(high=None):
     """Return [(start in ns, input levels, dp, dq)], one entry for each stretch between edges."""
+    high = high or HIGH
     stretches = []
     strobes = 0
     dp = dq = False
     for index, period in enumerate(PERIODS):
         begin = START_NS + (index - 1) * PERIOD_NS if index else 0.0
-        levels = {name: period in periods for name, periods in HIGH.items()}
+        levels = {name: period in periods for name, periods in high.items()}
         if index and period % 2 == 1:
             # Register the comparator outputs left by the previous strobe
             if strobes:
@@ -96,12 +97,12 @@ def segments():
     return stretches
 
 
-def synthesize(overrides=None, extra=None):
+def synthesize(overrides=None, extra=None, high=None, ignore_cal=False):
     """Build piecewise-linear waveforms: {name: [(time_ns, volts), ...]}."""
     overrides = overrides or {}
     waves = {name: [] for name in edge_order.REQUIRED}
     waves["vdd"] = [(0.0, SUPPLY)]
-    stretches = segments()
+    stretches = segments(high)
     previous = None
     for number, (begin, inputs, dp, dq) in enumerate(stretches):
         for name in edge_order.COARSE:
@@ -115,7 +116,7 @@ def synthesize(overrides=None, extra=None):
                 waves[name].append((0.0, SUPPLY if name == "q_lo" else 0.0))
         edge = begin + INPUT_RAMP_NS / 2
         timing = dict(TIMING, **overrides.get(number, {}))
-        levels = reference(inputs, dp, dq)
+        levels = reference(inputs, dp, dq, ignore_cal)
         for pair in edge_order.PAIRS + edge_order.REGISTERS:
             names = [pair] if pair in edge_order.REGISTERS else [pair, pair + "b"]
             for name in names:
@@ -279,6 +280,18 @@ class Faults(unittest.TestCase):
         code, figures, _ = run(write_case("edge_order_wrong_level", waves))
         self.assertEqual(code, 0)
         self.assertEqual(figures["logic_errors"], 1)
+
+    def test_cells_held_in_calibration(self):
+        print("* cell steering in the calibration word")
+        high = dict(HIGH, cal={20, 1, 2})
+        code, figures, _ = run(write_case("edge_order_calibration", synthesize(high=high)))
+        self.assertEqual(code, 0)
+        self.assertEqual(figures["logic_errors"], 0)
+        print("* a glue that steers the cells onto the buses in the calibration word")
+        waves = synthesize(high=high, ignore_cal=True)
+        code, figures, _ = run(write_case("edge_order_calibration_ignored", waves))
+        self.assertEqual(code, 0)
+        self.assertGreater(figures["logic_errors"], 0)
 
     def test_missing_file(self):
         print("* missing data")
