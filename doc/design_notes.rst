@@ -1476,3 +1476,58 @@ At ss 85 C the master's memory gate is 67 uV (16 uA tail) and 75 uV (20 uA) shor
 its period 4 value at the end of period 7, so the row measures the master's own settling
 after its hold, which the larger tail slows by about 9 nA of Ib.
 
+
+Empty cells served the first valid words
+----------------------------------------
+
+One calibration word refreshed only cells b. Cells a served that word while they held
+nothing, so the steering drove their outputs to the rails, and they served the second
+valid word after one refresh from that state, which did not settle at ss_cold. In run G
+``adc_range`` at ss_cold converted 0, 0.95, 45 and 39.05 uA to 0, 0, 1023 and 997
+(24 LSB), and four other DC inputs put the second valid word of ``adc10`` 11 LSB low.
+
+Cause: the calibration word was an ordinary word, so half of the cells served it empty
+and were then refreshed from a rail.
+
+Fix: the calibration word refreshes both cell sets, cells b in periods 5 to 10 and
+cells a in periods 13 to 18, with the word toggle in period 12. A new coarse input
+``cal`` is high through the calibration word and from power-up, and the glue holds every
+cell steering switch open while ``cal`` or ``pd`` is high, so the cells sit on their
+dumps in the calibration word and in the 6-bit power-down. The copiers stay parked and
+the input and the Ib source stay on their dumps in the calibration word until the N
+preset of its period 20, so no cycle runs away without the cells. The second refresh
+set first sat in periods 12 to 17, where rf3 overlapped the Ib source's use on bus_p
+in period 16; it moved to the even cycles 6 to 8 (design review, review of the
+calibration word, Y1).
+
+Codes at ss_cold after the fix (``signoff sim`` of commit edf2141, copier pairs
+extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Inputs (uA)
+     - Codes
+     - Ideal
+     - Worst (LSB)
+   * - ``adc_range``
+     - 0, 0.95, 45, 39.05
+     - 0, 24, 1023, 996
+     - 0, 24, 1023, 999
+     - 3
+   * - ``adc10``
+     - 10.30, 0.95, 20.30, 30.30, 39.05, 0.95
+     - 262, 24, 517, 773, 997, 24
+     - 263, 24, 519, 775, 999, 24
+     - 2
+
+``adc10`` now converts 10.30 and 0.95 uA as its first two valid words, so both cell
+sets serve a judged 10-bit word right after the calibration word, and 0.95 uA again
+after a 6-bit word. At ff_hot the same commit gave 2, 26, 1023 and 1005 in
+``adc_range``: range_recovery is met (6 LSB, 7 in run G), but the 0 uA word, now served
+by cells a after their refresh from empty, converts to 2 where the row range_low asks
+for 0. Its digits are -1 for eight cycles and then 0, so the residue climbed off the
+bottom of its range, which an input-referred error of about +1.5 LSB does at that
+input. The 0.95 and 39.05 uA words are 2 and 6 LSB high, as in run G, which is the
+offset at ff_hot of the residue cycle (code errors at ff_hot).
