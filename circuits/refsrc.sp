@@ -164,15 +164,21 @@ xt1 da mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 p
 xt2 da mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xt3 da mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xt4 da mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtc1 pdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA cascode unit
-xtc2 pdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtc3 pdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtc4 pdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtc1 tdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA cascode unit
+xtc2 tdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtc3 tdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtc4 tdo cg da vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Open the mirror in power-down, so that pg floats at its held value and every P
+* feed restarts from its operating point when power-down ends
+xtpd tdo pdo pdb pd vdd vss refsrc_tg
 
-* Transfer amplifier, da against the master drain
+* Transfer amplifier, db against the master drain
+* The amplifier senses the always-on vbp branch rather than the transfer mirror, so that
+* the shared cascode gate stays regulated while the mirror is open in power-down. Both
+* branches are master units under the same cascode at the same current, so da follows db.
 xrt2 vdd t2 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ about 10 uA tail
 xa2 oa2 md t2 t2 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular vt lifts t2 above the cascode gate
-xb2 co da t2 t2 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb2 co db t2 t2 sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xla2 oa2 oa2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode near the cascode gate voltage
 xlb2 co oa2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -229,20 +235,22 @@ xgn vbna vbn pdb pd vdd vss refsrc_tg
 xdn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P mirror input, a regulated cascode in its sampling state
+* Its cascode gate also drives the input dump source, so both stop in power-down.
 xpdu pdx pg vdd refsrc_punits
-xpdr vdd vss pdo pdx pdxa pdc vbna vdd refsrc_preg
+xpdr vdd vss pdo pdx pdxa pdc vbn pdb refsrc_preg
 cpg pg vss 20f $ wire load estimate
 
 * Feed of the N mirror input
+* Both cascodes are off in power-down, so ng floats at its held value like pg.
 xnfu nfx pg vdd refsrc_punits
-xnfr vdd vss ndo nfx nfxa nfc vbna vdd refsrc_preg
+xnfr vdd vss ndo nfx nfxa nfc vbn pdb refsrc_preg
 
 * N mirror input
 xndu ndx ng vss refsrc_nunits
-xndr vdd vss ndo ndx ndxa ndc vbpa vss refsrc_nreg
+xndr vdd vss ndo ndx ndxa ndc vbp pd refsrc_nreg
 cng ng vss 20f $ wire load estimate
 
-* Input dump source, 10 uA, always on
+* Input dump source, 10 uA, off in power-down
 xid1 idx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ P unit
 xid2 idx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xidc idump pdc idx vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of MP2, so idx sits at pdx
@@ -250,26 +258,26 @@ xidc idump pdc idx vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd
 * 25 uA feed of the N replica
 xf25u fn25x pg vdd refsrc_punits
 xf25a fn25x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xf25r vdd vss vth_n25 fn25x fn25xa fn25c vbna pdb refsrc_preg
+xf25r vdd vss vth_n25 fn25x fn25xa fn25c vbn pdb refsrc_preg
 
 * 35 uA feed of the N replica
 xf35u fn35x pg vdd refsrc_punits
 xf35a fn35x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xf35b fn35x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xf35c fn35x pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xf35r vdd vss vth_n35 fn35x fn35xa fn35c vbna pdb refsrc_preg
+xf35r vdd vss vth_n35 fn35x fn35xa fn35c vbn pdb refsrc_preg
 
 * 25 uA sink of the P replica
 xg25u fp25x ng vss refsrc_nunits
 xg25a fp25x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg25r vdd vss vth_p25 fp25x fp25xa fp25c vbpa pd refsrc_nreg
+xg25r vdd vss vth_p25 fp25x fp25xa fp25c vbp pd refsrc_nreg
 
 * 35 uA sink of the P replica
 xg35u fp35x ng vss refsrc_nunits
 xg35a fp35x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xg35b fp35x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xg35c fp35x ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg35r vdd vss vth_p35 fp35x fp35xa fp35c vbpa pd refsrc_nreg
+xg35r vdd vss vth_p35 fp35x fp35xa fp35c vbp pd refsrc_nreg
 
 * Threshold replicas
 xrn25 vdd vss vth_n25 rn25x rn25xa rn25c rn25g vbp pd refsrc_ncore
