@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 	benches/phases/adc10.inc benches/phases/adc6.inc \
 	benches/phases/adc10_8mhz.inc benches/phases/adc_power.inc \
-	benches/phases/adc_range.inc
+	benches/phases/adc_range.inc benches/adc_power_top.sp
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -29,7 +29,7 @@ images: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/copier_n.gds --output doc/img/copier_n.png
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/gds/copier_p.gds --output doc/img/copier_p.png
 
-# generate the bench phase sources
+# generate the bench phase sources, and the top netlist with block ammeters for adc_power
 phases:
 	$(PYTHON) scripts/phases.py copier_n --start-ns 250 --output benches/phases/copier_n.inc
 	$(PYTHON) scripts/phases.py copier_p --start-ns 250 --output benches/phases/copier_p.inc
@@ -38,10 +38,11 @@ phases:
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10,10 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --period-ns 125 --start-ns 2000 --output benches/phases/adc10_8mhz.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,6,6 --inputs 20.30,0.95,39.05,0.95,39.05 --output benches/phases/adc_power.inc
 	$(PYTHON) scripts/phases.py words --modes 6,10,10,10,10 --inputs 20.30,0,0.95,45,39.05 --output benches/phases/adc_range.inc
+	$(PYTHON) scripts/metered_top.py circuits/cuscycleadc.sp --output benches/adc_power_top.sp
 
 # regenerate and compare with the committed files
 check-phases: phases
-	@git diff --exit-code -- $(PHASE_FILES) && echo "phases: committed phase files match their generator"
+	@git diff --exit-code -- $(PHASE_FILES) && echo "phases: committed phase files and metered top netlist match their generators"
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
