@@ -1476,3 +1476,92 @@ At ss 85 C the master's memory gate is 67 uV (16 uA tail) and 75 uV (20 uA) shor
 its period 4 value at the end of period 7, so the row measures the master's own settling
 after its hold, which the larger tail slows by about 9 nA of Ib.
 
+
+refsrc biases left on through the 6-bit power-down
+--------------------------------------------------
+
+``adc_power`` at tt on commit be5cacb gave power10 1.108 mW and supply_ratio6 79.5 %,
+within 0.5 % of the 80 % limit where the plan budgets 65 %. ``sources`` gave 123 uA for
+refsrc in power-down (refsrc_idd_pd_ua).
+
+Cause: pd switched off the threshold replicas, their feeds and the bias ports vbp and
+vbn, but not the chain behind them. The transfer mirror (20 uA) kept feeding pg, and the
+N mirror input (20 uA) kept feeding ng, though nothing used either in power-down. The
+input dump source (10 uA) kept running, and the regulating amplifiers of the mirror
+inputs and of the four replica feeds (2 uA each) took their loads from the always-on
+vbpa and vbna, so each still drew its load current through its own power-down clamp.
+
+Fix: in power-down a transmission gate opens the transfer mirror's output, and the
+cascodes of the P and N mirror inputs and of the N feed are switched off, so pg and ng
+float at their operating points and every feed restarts from there when pd falls. The
+input dump source shares its cascode gate with the P mirror input and stops with it.
+The amplifier loads of these regulated cascodes and of the replica feeds now come from
+the gated ports vbp and vbn. The transfer amplifier now compares the always-on vbpa
+branch (db) with the master drain instead of the transfer mirror (da), so the shared
+cascode gate stays regulated while the mirror is open. Both branches are four master
+units under the same cascode gate at 20 uA, so da still follows the master drain.
+
+What stays on is what the calibrated cells and the next word need: the master with its
+amplifier and the pin reference vpin, the transfer amplifier, and vbpa and vbna, which
+bias the regulating amplifiers of the held cells. refsrc draws 58.9 uA in power-down at
+tt (52.4 uA at ss_cold, 69.2 uA at ff_hot).
+
+Figures of ``signoff sim`` on commit c92674b, 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - source_recovery
+     - 220.7 ns
+     - 213.9 ns
+     - 250.5 ns
+     - 400 ns
+   * - master_startup
+     - 10.03 uA
+     - 10.00 uA
+     - 10.52 uA
+     - 9.5 uA
+   * - master_startup_pin
+     - 0.204 V
+     - 0.184 V
+     - 0.213 V
+     - 0.3 V
+   * - loop_pm_refsrc
+     - 66.7 deg
+     - 72.5 deg
+     - 65.5 deg
+     - 55 deg
+   * - calsrc_master_p7
+     - -0.094 %
+     - -0.124 %
+     - -0.208 %
+     - 0.4 %
+   * - calsrc_master_p9
+     - -0.0004 %
+     - -0.0013 %
+     - -0.0004 %
+     - 0.05 %
+   * - threshold_systematic
+     - 0.260 uA
+     - 0.276 uA
+     - 0.259 uA
+     - 1 uA
+
+Before the change source_recovery was 209.0 ns at tt (same bench on commit be5cacb) and
+197.3 and 231.0 ns at ss_cold and ff_hot (run G). The transfer loop keeps 72 degrees at
+every corner, and the worst loop of refsrc is still the 25 uA P replica's.
+
+The converter runs are ``signoff sim`` at tt, copier pairs extracted. ``adc_power`` on
+commit 1de3980 gives power10 1.113 mW and supply_ratio6 75.7 % (79.5 % and 1.108 mW on
+commit be5cacb), with refsrc at 59.2 uA in power-down. ``adc6`` on commit 1de3980 keeps
+every code (1, 16, 32, 48 and 62, code_error6_lsb 0).
+
+Status: supply_ratio6 is met with 4.3 % of margin, still above the plan's 65 %. The
+supply current of each block is in the README. In power-down the largest part is now
+calsrc (129.5 uA), whose cells all sit on their dumps, then refsrc (59.2 uA) and the
+glue (19.9 uA).

@@ -139,6 +139,26 @@ The pictures are made by scripts/layout_png.py (`make images`). Copier 1 and cop
 
 Every seed is within the 6 LSB of codes10. The worst, seed 2 at ss_cold, is at the limit: 0.95 uA converts to 18 instead of 24. `make mismatch` has not been run again on the circuits of run G, in which the calibrated cells, refsrc's mirror units and the copier_n dummies have changed.
 
+### Supply current of each block
+
+The table gives the average supply current of each block at tt in `adc_power` (`signoff sim signoff/cuscycleadc.toml adc_power --corner tt --samples 0` on commit 1de3980, copier pairs extracted, the other blocks on their schematics). The 10-bit figure is the average over the two 10-bit words (0.95 and 39.05 uA). The power-down figure is the average over the last 1.7 us of the power-down of each of the two 6-bit words, which leaves out the first 250 ns while the blocks switch off.
+
+| Block | 10-bit (uA) | Power-down (uA) |
+|---|---|---|
+| copier_n | 19.4 | 0.0 |
+| copier_p | 59.6 | 0.0 |
+| refsrc | 277.5 | 59.2 |
+| offsrc | 68.3 | 0.1 |
+| calsrc | 122.0 | 129.5 |
+| comparators (both) | 3.7 | 4.2 |
+| glue | 39.6 | 19.9 |
+| Sum of the blocks | 590.0 | 212.8 |
+| vdd source | 590.0 | 212.8 |
+
+In the same run power10 was 1.113 mW and supply_ratio6 75.7 %. In power-down, refsrc keeps the master and its amplifier, the transfer amplifier, the pin reference (vpin) and the always-on biases vbpa and vbna, which the calibrated cells need to hold their currents. calsrc draws more in power-down than in operation, because every cell is steered to its dump, so each held current flows from the supply.
+
+`adc_power` simulates benches/adc_power_top.sp, a copy of the top netlist that `make phases` generates from circuits/cuscycleadc.sp with a 0 V ammeter in the supply line of each block instance (scripts/metered_top.py). `make test` fails if the committed copy differs from its generator's output, so the copy always matches the top netlist. The deck prints one line for each block (for example `block_current_ua refsrc 10bit=277.478 pd=59.154`) and lines for the sum of the blocks and the vdd source, so you can rebuild the table from the log of any `adc_power` run. The ammeters and the eight saved currents leave the run's cost unchanged (153468 Newton iterations on commit be5cacb, 153524 on commit 1de3980).
+
 ### Crossings
 
 The crossing runs document holds every figure of each block's shortest bench at the crossings of the specification's ranges that the signed corners leave out (`make crossings`).
