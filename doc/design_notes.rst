@@ -1559,7 +1559,9 @@ every corner, and the worst loop of refsrc is still the 25 uA P replica's.
 The converter runs are ``signoff sim`` at tt, copier pairs extracted. ``adc_power`` on
 commit 1de3980 gives power10 1.113 mW and supply_ratio6 75.7 % (79.5 % and 1.108 mW on
 commit be5cacb), with refsrc at 59.2 uA in power-down. ``adc6`` on commit 1de3980 keeps
-every code (1, 16, 32, 48 and 62, code_error6_lsb 0).
+every code (1, 16, 32, 48 and 62, code_error6_lsb 0), and ``adc10`` on the same commit
+gives code_error10_lsb 1, with the 0.95 and 39.05 uA words that follow a 6-bit word at
+24 and 998.
 
 Status: supply_ratio6 is met with 4.3 % of margin, still above the plan's 65 %. The
 supply current of each block is in the README. In power-down the largest part is now
