@@ -1561,7 +1561,9 @@ commit 1de3980 gives power10 1.113 mW and supply_ratio6 75.7 % (79.5 % and 1.108
 commit be5cacb), with refsrc at 59.2 uA in power-down. ``adc6`` on commit 1de3980 keeps
 every code (1, 16, 32, 48 and 62, code_error6_lsb 0), and ``adc10`` on the same commit
 gives code_error10_lsb 1, with the 0.95 and 39.05 uA words that follow a 6-bit word at
-24 and 998.
+24 and 998. ``adc6`` at ff_hot on commit 1de3980 gives 1, 16, 32, 48 and 63
+(code_error6_lsb 1, as in run G). Neither converter bench was run at ss_cold, and
+``adc10`` was not run at ff_hot.
 
 Status: supply_ratio6 is met with 4.3 % of margin, still above the plan's 65 %. The
 supply current of each block is in the README. In power-down the largest part is now
