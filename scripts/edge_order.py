@@ -280,6 +280,11 @@ def measure(table):
             if level_at(time, table[name], moment, threshold) != wanted:
                 errors += 1
 
+        # The Ib source refreshes the Ib sink only while no bus takes it
+        refresh = level_at(time, table["iso_r"], moment, threshold)
+        if refresh and any(level_at(time, table[name], moment, threshold) for name in ("iso_n", "iso_p")):
+            errors += 1
+
     notes = [f"{len(time)} points, {len(edges)} coarse edges, {len(samples)} sample times, "
              f"{checked} levels checked, {strays} crossings away from any edge"]
     figures = [

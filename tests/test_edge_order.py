@@ -293,6 +293,14 @@ class Faults(unittest.TestCase):
         self.assertEqual(code, 0)
         self.assertGreater(figures["logic_errors"], 0)
 
+    def test_refresh_with_source_on_a_bus(self):
+        print("* Ib sink refresh while the Ib source feeds a bus")
+        high = dict(HIGH, rf3={3, 4})
+        code, figures, _ = run(write_case("edge_order_refresh_overlap", synthesize(high=high)))
+        self.assertEqual(code, 0)
+        # periods 3 and 4 hold three sample times, two of them in period 3 around its strobe
+        self.assertEqual(figures["logic_errors"], 3)
+
     def test_missing_file(self):
         print("* missing data")
         folder = os.path.join(CASES, "edge_order_missing")
