@@ -257,3 +257,137 @@ built. The figures in the last column are ``signoff sim`` runs of the cells of c
      - moderate
      - A short cell bench in CI and ``make mismatch`` outside it.
      - ``calsrc`` runs 33 times in CI; ``make mismatch`` codes are in the README.
+
+Review of release 2
+-------------------
+
+Release 2 was read as a designer would, with its netlists, benches, layout scripts,
+extracted netlists, design notes and pending list, and single benches of its main were
+run with inputs and word orders of the reviewers' own (copier pairs extracted). The
+runs that cover each row are ``signoff sim`` runs of the commits named, and the clean
+CI run of this release (run H, README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - One calibration word refreshed only cells b. Cells a served that word empty,
+       were driven to the rails and served the second valid word after one refresh
+       from there. At ss_cold ``adc_range`` gave 0, 0, 1023, 997 for 0, 0.95, 45 and
+       39.05 uA (24 LSB), and four other DC inputs put the second valid word of
+       ``adc10`` 11 LSB low.
+     - serious
+     - The calibration word refreshes both cell sets, with the copiers parked and
+       every cell on its dump (new coarse input cal, cell steering enable in the
+       glue, also low in power-down). Design notes, empty cells served the first
+       valid words.
+     - ``adc_range`` at ss_cold gives 0, 24, 1023, 996 (3 LSB) and ``adc10`` at
+       ss_cold 2 LSB with 10.30 and 0.95 uA as the first two valid words (commit
+       edf2141). ``calsrc`` refreshes each kind of cell from empty and judges it.
+       ``edges`` runs the second half of the calibration word.
+   * - X2
+     - The Ib sink copies the Ib source at ibr (about 0.74 V) while the source is used
+       on bus_p near 1.6 V at ff_hot. With 24 MOhm of output resistance that is about
+       37 nA against the 10 nA of the budget, and the row read the source at vdd/2.
+     - serious
+     - See the design notes on the Ib source's output resistance.
+     - ``calsrc`` reads the Ib source and the Ib sink against it on buses at the P
+       sample voltages of 10 and 48 uA, row calsrc_offset.
+   * - X3
+     - 39.05 uA converts 7 LSB high at ff_hot while every block row passes. No row
+       sees two copies summed into one sample, the park-then-drive sequence, the cells
+       on the bus or samples of 48 to 58 uA.
+     - serious
+     - A bench of one residue cycle as the converter runs it, and the split of
+       copiers from cells with ideal Iref and Ib (design notes, code errors at
+       ff_hot).
+     - ``cycle`` at every corner; codes10 at ff_hot.
+   * - X4
+     - The 6-bit supply ratio was 79.5 % against 80 %, and refsrc drew 123 uA in
+       power-down.
+     - moderate
+     - refsrc's transfer mirror, dump feed and replica feeds are off in power-down,
+       and the amplifier loads take the gated biases (design notes, refsrc biases
+       left on through the 6-bit power-down).
+     - ``adc_power`` at tt, supply_ratio6 75.7 % (commit 1de3980); the supply current
+       of each block is in the README.
+   * - X5
+     - CI took 283 core-minutes in run G, which misses CI's 120 minutes on a 2-core
+       machine.
+     - serious
+     - make test runs at most four simulations at once (design notes, make test over
+       its CPU budget).
+     - CPU time of make test in run H, README.
+
+Review of the calibration word
+------------------------------
+
+The fix of X1 was reviewed before it was built, against the specification, the plan
+and the glue, calsrc and phase schedule as changed. The coarse levels of the
+calibration word were printed from the schedule and the steering equations applied to
+them period by period, and the edge checker's tests were run with the new enable term
+removed. No simulation was part of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - The second Ib sink refresh, first planned in periods 16 and 17, overlapped the
+       Ib source's use on bus_p in period 16 (odd, pre_n low), so cell a of the Ib
+       sink followed bus_p and had one period left to settle.
+     - serious
+     - The second refresh set runs in periods 13 to 18, the even cycles 6 to 8, where
+       the Ib source is free, as in every other word.
+     - Unit tests of the schedule (rf3 never with first, pre_n or odd, in any word)
+       and of the edge checker, which counts iso_r with iso_n or iso_p as a logic
+       error; ``edges`` at every corner.
+   * - Y2
+     - No gating bench judged a 10-bit first valid word, which after the change is
+       the word served by the cells refreshed from empty in the calibration word.
+     - serious
+     - ``adc10`` converts 10.30 and 0.95 uA as its first two valid words, and 0.95
+       and 39.05 uA after 6-bit words.
+     - ``adc10`` at every corner.
+   * - Y3
+     - With the cells on their dumps the copiers ran away through the calibration
+       word, doubling J every cycle to the rails, so every preset started the first
+       valid word from saturation.
+     - moderate
+     - The copiers stay parked, and the input and the Ib source on their dumps,
+       through the calibration word until the N preset of its period 20.
+     - Unit test of the schedule; ``adc10`` and ``adc_range`` at every corner.
+   * - Y4
+     - cal was low until the first clock edge, so with every coarse input low the Ib
+       sink cell sat on bus_n while every copier was parked.
+     - minor
+     - cal starts high at power-up, as word does. The controller must drive cal high
+       while reset is asserted.
+     - Phase files of the converter benches; the controller's reset test follows.
+   * - Y5
+     - The new gating had no check that could fail: the edge checker's tests passed
+       with the cal term removed, and ``edges`` held cal high only in a period with
+       no cell steering.
+     - moderate
+     - A unit test with cal high while steering terms are high, with a known answer,
+       and ``edges`` starting in period 11 of the calibration word, with its second
+       refresh set and both word toggles.
+     - ``tests/test_edge_order.py`` fails with the cal term removed; ``edges`` at
+       tt, ss_cold and ff_hot gives edge_logic 0 (commit edf2141).
+   * - Y6
+     - ``adc10`` measured its input pin step at cycle 0 of the 6-bit lead-in word
+       instead of a 0.95 uA word.
+     - minor
+     - The measures moved to cycle 0 of the first 0.95 uA word.
+     - ``adc10`` prints input_pin_step_mv at 0.95 uA.
