@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 	benches/phases/adc10.inc benches/phases/adc6.inc \
 	benches/phases/adc10_8mhz.inc benches/phases/adc_power.inc \
-	benches/phases/adc_range.inc
+	benches/phases/adc_range.inc benches/phases/cycle.inc
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -38,6 +38,7 @@ phases:
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10,10 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --period-ns 125 --start-ns 2000 --output benches/phases/adc10_8mhz.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,6,6 --inputs 20.30,0.95,39.05,0.95,39.05 --output benches/phases/adc_power.inc
 	$(PYTHON) scripts/phases.py words --modes 6,10,10,10,10 --inputs 20.30,0,0.95,45,39.05 --output benches/phases/adc_range.inc
+	$(PYTHON) scripts/phases.py cycle --start-ns 1000 --input-ua 39.05 --output benches/phases/cycle.inc
 
 # regenerate and compare with the committed files
 check-phases: phases

@@ -136,9 +136,14 @@ def input_source(currents, period_ns, start_ns):
     return [f"iin_src 0 iin_node dc {currents[0]:g}u pwl({corners})"]
 
 
-def fine_pair(name, levels, period_ns, start_ns, initial=0):
-    """One fine switch control and its complement, through 100 Ohm into kit cells."""
-    if "_g" in name:
+def fine_pair(name, levels, period_ns, start_ns, initial=0, timing=None):
+    """One fine switch control and its complement, through 100 Ohm into kit cells.
+
+    timing, if given, is the (opening, closing) delay of the falling and rising edges.
+    """
+    if timing is not None:
+        opening, closing = timing
+    elif "_g" in name:
         opening, closing = GATE_OPEN_NS, CLOSE_NS
     elif name.endswith("_d1") or name.endswith("_d2") or name in ("n_id", "b_id"):
         # Park the node: close as the others open, open just after the others close.
@@ -236,13 +241,104 @@ def copier_sources(side, period_ns, start_ns):
     return lines
 
 
+# Edge delays of the residue cycle bench, (falling, rising), as the glue forms them
+CYCLE_TIMING = {
+    "gate": (GATE_OPEN_NS, CLOSE_NS),
+    "switch": (OTHER_OPEN_NS, CLOSE_NS),
+    "park": (CLOSE_NS + PARK_OVERLAP_NS, OTHER_OPEN_NS),
+    "hold": (CLOSE_NS, GATE_OPEN_NS),
+    "late": (OTHER_OPEN_NS, OTHER_OPEN_NS),
+}
+CYCLE_STEERING = ["iso_n", "iso_p", "iso_r", "rsi_n", "rsi_p", "rso_n", "rso_p",
+                  "isi_n", "isi_p"]
+CYCLE_DUMPS = {"iso_d": ("iso_n", "iso_p", "iso_r"), "rsi_d": ("rsi_n", "rsi_p"),
+               "rso_d": ("rso_n", "rso_p"), "isi_d": ("isi_n", "isi_p")}
+CYCLE_CELLS = ["rf1", "rf2", "rf3", "sink_gb", "src_gb", "ib_gb", "hold", "word"]
+
+
+def cycle_schedule():
+    """Per-period levels of the residue cycle bench.
+
+    Cells b are refreshed as in periods 5 to 10 of a word and then serve. N1 and N2
+    sample the input with the Ib source and the Iref sink on bus_n, as in the sample
+    cycle, then both drive bus_p while P1 and then P2 sample with the Ib and Iref
+    sources steered as for d = +1. Last, P1 and P2 each drive out into an N copier.
+    """
+    steps = [
+        set(),
+        {"rf1", "hold", "sink_gb"},
+        {"rf1", "hold", "sink_gb"},
+        {"rf2", "src_gb"},
+        {"rf2", "src_gb"},
+        {"rf3", "ib_gb", "iso_r"},
+        {"rf3", "ib_gb", "iso_r"},
+        {"n_g1", "n_s1", "n_in", "iso_n", "rsi_n", "trk"},
+        {"n_g2", "n_s2", "n_in", "iso_n", "rsi_n"},
+        {"n_o1", "n_o2", "p_g1", "p_s1", "iso_p", "rso_p", "side", "trk"},
+        {"n_o1", "n_o2", "p_g2", "p_s2", "iso_p", "rso_p", "side"},
+        {"p_o1", "n_g1", "n_s1", "trk"},
+        {"p_o2", "n_g2", "n_s2"},
+    ]
+    names = N_FINE + P_FINE + CYCLE_STEERING + list(CYCLE_DUMPS) + CYCLE_CELLS + ["side"]
+    periods = []
+    for index, step in enumerate(steps):
+        state = {name: int(name in step) for name in names}
+        for pre in ("n", "p"):
+            for copier in ("1", "2"):
+                state[f"{pre}_d{copier}"] = int(not (state[f"{pre}_s{copier}"]
+                                                     or state[f"{pre}_o{copier}"]))
+        state["n_id"] = int(not state["n_in"])
+        for dump, switches in CYCLE_DUMPS.items():
+            state[dump] = int(not any(state[switch] for switch in switches))
+        # cells a serve until the refresh of cells b is done
+        state["word"] = int(index < 7)
+        state["trk"] = int("trk" in step)
+        periods.append(state)
+    return periods
+
+
+def cycle_sources(period_ns, start_ns, input_ua):
+    periods = cycle_schedule()
+    lines = []
+    for name in N_FINE + P_FINE + CYCLE_STEERING + list(CYCLE_DUMPS) + CYCLE_CELLS + ["side"]:
+        levels = [state[name] for state in periods]
+        if name in CYCLE_DUMPS or name in ("n_d1", "n_d2", "p_d1", "p_d2", "n_id"):
+            timing = CYCLE_TIMING["park"]
+        elif "_g" in name:
+            timing = CYCLE_TIMING["gate"]
+        elif name == "hold":
+            timing = CYCLE_TIMING["hold"]
+        elif name in ("word", "side"):
+            timing = CYCLE_TIMING["late"]
+        else:
+            timing = CYCLE_TIMING["switch"]
+        lines += fine_pair(name, levels, period_ns, start_ns, initial=levels[0], timing=timing)
+    # Comparator track phase, from the close delay to the middle of the period
+    points = [(0.0, 0)]
+    for index, state in enumerate(periods):
+        if state["trk"]:
+            begin = start_ns + index * period_ns
+            points += [(begin + CLOSE_NS, 0), (begin + CLOSE_NS + EDGE_NS, 1),
+                       (begin + period_ns / 2, 1), (begin + period_ns / 2 + EDGE_NS, 0)]
+    lines += [pwl_text("trk", "trk_src", points),
+              "rtrk trk_src trk_in 100",
+              "xtrk_buf trk_in vss vss vdd vdd trk sky130_fd_sc_hd__buf_2",
+              "xtrk_inv trk_in vss vss vdd vdd trkb sky130_fd_sc_hd__inv_2"]
+    stop = start_ns + len(periods) * period_ns
+    lines.append(f"* {len(periods)} periods, stop at {stop:g} ns")
+    lines.append(f"iin_src 0 iin_node dc {input_ua:g}u")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["copier_n", "copier_p", "words"])
+    parser.add_argument("kind", choices=["copier_n", "copier_p", "words", "cycle"])
     parser.add_argument("--modes",
                         help="comma-separated word modes, the calibration word first, e.g. 6,10,10")
     parser.add_argument("--inputs",
                         help="comma-separated input currents in uA, one a word")
+    parser.add_argument("--input-ua", type=float, default=39.05,
+                        help="input current of the residue cycle bench")
     parser.add_argument("--period-ns", type=float, default=250.0)
     parser.add_argument("--start-ns", type=float, default=2000.0)
     parser.add_argument("--output", required=True)
@@ -267,6 +363,8 @@ def main(argv=None):
                       f"calibration_words={CALIBRATION_WORDS}")
         lines = coarse_sources(modes, args.period_ns, args.start_ns)
         lines += input_source(currents, args.period_ns, args.start_ns)
+    elif args.kind == "cycle":
+        lines = cycle_sources(args.period_ns, args.start_ns, args.input_ua)
     else:
         lines = copier_sources(args.kind[-1], args.period_ns, args.start_ns)
     with open(args.output, "w") as handle:

@@ -1,0 +1,145 @@
+* Residue cycle of a full-scale word
+.include ../circuits/copier_n.sp
+.include ../circuits/copier_p.sp
+.include ../circuits/refsrc.sp
+.include ../circuits/offsrc.sp
+.include ../circuits/calsrc.sp
+.include ../circuits/comparator.sp
+.include phases/cycle.inc
+
+* supply ramp
+vdd vdd 0 pwl(0 0 200n {vdd})
+vss vss 0 0
+vpd pd 0 0
+vpdb pdb 0 pwl(0 0 200n {vdd})
+
+* reference current with its source resistance and capacitance
+iref_src 0 iref 20u
+rref iref 0 20meg
+cref iref 0 0.5p
+
+* input source with its output resistance and capacitance
+rin iin_node 0 20meg
+cin iin_node 0 1p
+vmi iin_node iin 0
+
+* reference master and biases
+xref vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
++ hold holdb rf1 rf1b refsrc
+
+* Copier pairs
+* Every block reaches each bus through an ammeter of its own, so that the bench knows
+* what each copier sampled and what each source put on the bus.
+xcopier_n vdd vss iin bus_n_cn bus_p_cn sns_n vbp idump
++ n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b n_o2 n_o2b n_d2 n_d2b
++ n_in n_inb n_id n_idb pd copier_n
+vmnn bus_n bus_n_cn 0
+vmnp bus_p bus_p_cn 0
+xcopier_p vdd vss bus_n_cp bus_p_cp sns_p vbn
++ p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2 p_o2b p_d2 p_d2b
++ pdb copier_p
+vmpn bus_n_cp bus_n 0
+vmpp bus_p_cp bus_p 0
+
+* Ib source
+xoffsrc vdd vss vbn vbp pd pdb bus_n_os bus_p_os ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
++ iso_r iso_rb offsrc
+vmon bus_n_os bus_n 0
+vmop bus_p_os bus_p 0
+
+* calibrated cells; cells a stay empty on their dumps, cells b are refreshed and serve
+xcalsrc vdd vss vbpa vbna vpin iref ibr bus_n_cs bus_p_cs word wordb rf1 rf1b rf2 rf2b rf3 rf3b
++ vss vdd sink_gb sink_gbb vss vdd src_gb src_gbb vss vdd ib_gb ib_gbb
++ rso_n rso_nb rso_p rso_pb rso_d rso_db rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db
++ isi_n isi_nb isi_p isi_pb isi_d isi_db calsrc
+vmcn bus_n_cs bus_n 0
+vmcp bus_p_cs bus_p 0
+
+* comparators at 35 uA and 25 uA on the sense nodes
+xcomparator_hi vdd vss sns_n sns_p vth_n35 vth_p35 side sideb trk trkb q_hi q_hib comparator
+xcomparator_lo vdd vss sns_n sns_p vth_n25 vth_p25 side sideb trk trkb q_lo q_lob comparator
+cq_hi q_hi vss 5f
+cq_lo q_lo vss 5f
+
+* wire load estimate, as in the top netlist
+cbus_n bus_n vss 40f
+cbus_p bus_p vss 40f
+cthreshold_n25 vth_n25 vss 20f
+cthreshold_n35 vth_n35 vss 20f
+cthreshold_p25 vth_p25 vss 20f
+cthreshold_p35 vth_p35 vss 20f
+
+* KLU cuts the matrix factor time; no noise analysis runs here.
+.option klu
+
+.control
+set num_threads=1
+
+* Gear steps of at most 1 ns with trtol=1, as the copier benches
+option method=gear trtol=1
+save i(vmi) i(vmnn) i(vmnp) i(vmpn) i(vmpp) i(vmop) i(vmcp) v(bus_n) v(bus_p)
+tran 0.1n 4250n 0 1n
+
+* Read each current once, 1 ns before the edge that ends its period; a failed
+* measure keeps its sentinel
+let ok = 1
+foreach name in1 busn1 in2 busn2 ndrive1 psample1 ib1 iref1 ndrive2 psample2 ib2 iref2 pout1 pout2
+  let $name = -1
+end
+meas tran in1 find i(vmi) at=2999n
+meas tran busn1 find i(vmnn) at=2999n
+meas tran in2 find i(vmi) at=3249n
+meas tran busn2 find i(vmnn) at=3249n
+meas tran ndrive1 find i(vmnp) at=3499n
+meas tran psample1 find i(vmpp) at=3499n
+meas tran ib1 find i(vmop) at=3499n
+meas tran iref1 find i(vmcp) at=3499n
+meas tran ndrive2 find i(vmnp) at=3749n
+meas tran psample2 find i(vmpp) at=3749n
+meas tran ib2 find i(vmop) at=3749n
+meas tran iref2 find i(vmcp) at=3749n
+meas tran pout1 find i(vmpn) at=3999n
+meas tran pout2 find i(vmpn) at=4249n
+foreach name in1 busn1 in2 busn2 ndrive1 psample1 ib1 iref1 ndrive2 psample2 ib2 iref2 pout1 pout2
+  if $name = -1
+    echo "measure $name failed"
+    let ok = 0
+  end
+end
+
+if ok = 1
+  * N samples as taken, and the residue each P copier should hold
+  let sample_n1 = in1 + busn1
+  let sample_n2 = in2 + busn2
+  let ideal1 = sample_n1 + sample_n2 - ib1 - iref1
+  let ideal2 = sample_n1 + sample_n2 - ib2 - iref2
+
+  * errors in nA
+  let error1 = (pout1 - ideal1)*1e9
+  let error2 = (pout2 - ideal2)*1e9
+  let worst = error1
+  if abs(error2) > abs(error1)
+    let worst = error2
+  end
+  let n_error = (ndrive1 - sample_n1 - sample_n2)*1e9
+  let p_error1 = (pout1 - psample1)*1e9
+  let p_error2 = (pout2 - psample2)*1e9
+  let residue_ua = ideal1*1e6
+  let ib_ua = ib1*1e6
+  let iref_ua = iref1*1e6
+  let n1_ua = sample_n1*1e6
+  let n2_ua = sample_n2*1e6
+  echo "residue_error_na = $&worst"
+  echo "residue_error_p1_na = $&error1"
+  echo "residue_error_p2_na = $&error2"
+  echo "n_copy_error_na = $&n_error"
+  echo "p1_copy_error_na = $&p_error1"
+  echo "p2_copy_error_na = $&p_error2"
+  echo "residue_ua = $&residue_ua"
+  echo "n1_sample_ua = $&n1_ua"
+  echo "n2_sample_ua = $&n2_ua"
+  echo "ib_ua = $&ib_ua"
+  echo "iref_ua = $&iref_ua"
+end
+.endc
+.end
