@@ -47,9 +47,9 @@ xoffsrc vdd vss vbn vbp pd pdb bus_n_os bus_p_os ibr iso_n iso_nb iso_p iso_pb i
 vmon bus_n_os bus_n 0
 vmop bus_p_os bus_p 0
 
-* calibrated cells; cells a stay empty on their dumps, cells b are refreshed and serve
+* calibrated cells; cells b are refreshed and serve, cells a refresh during the word
 xcalsrc vdd vss vbpa vbna vpin iref ibr bus_n_cs bus_p_cs word wordb rf1 rf1b rf2 rf2b rf3 rf3b
-+ vss vdd sink_gb sink_gbb vss vdd src_gb src_gbb vss vdd ib_gb ib_gbb
++ sink_ga sink_gab sink_gb sink_gbb src_ga src_gab src_gb src_gbb vss vdd ib_gb ib_gbb
 + rso_n rso_nb rso_p rso_pb rso_d rso_db rsi_n rsi_nb rsi_p rsi_pb rsi_d rsi_db
 + isi_n isi_nb isi_p isi_pb isi_d isi_db calsrc
 vmcn bus_n_cs bus_n 0
@@ -77,30 +77,30 @@ set num_threads=1
 
 * Gear steps of at most 1 ns with trtol=1, as the copier benches
 option method=gear trtol=1
-save i(vmi) i(vmnn) i(vmnp) i(vmpn) i(vmpp) i(vmop) i(vmcp) v(bus_n) v(bus_p)
-tran 0.1n 4250n 0 1n
+save i(vmi) i(vmnn) i(vmnp) i(vmpn) i(vmpp) i(vmop) i(vmcp) i(vmcn) v(bus_n) v(bus_p)
+tran 0.1n 4500n 0 1n
 
 * Read each current once, 1 ns before the edge that ends its period; a failed
 * measure keeps its sentinel
 let ok = 1
-foreach name in1 busn1 in2 busn2 ndrive1 psample1 ib1 iref1 ndrive2 psample2 ib2 iref2 pout1 pout2
+set currents = ( in1 busn1 in2 busn2 ib1 iref1 ib2 iref2 pdrive1 sinks1 pdrive2 sinks2 ndrive )
+foreach name $currents
   let $name = -1
 end
 meas tran in1 find i(vmi) at=2999n
 meas tran busn1 find i(vmnn) at=2999n
 meas tran in2 find i(vmi) at=3249n
 meas tran busn2 find i(vmnn) at=3249n
-meas tran ndrive1 find i(vmnp) at=3499n
-meas tran psample1 find i(vmpp) at=3499n
 meas tran ib1 find i(vmop) at=3499n
 meas tran iref1 find i(vmcp) at=3499n
-meas tran ndrive2 find i(vmnp) at=3749n
-meas tran psample2 find i(vmpp) at=3749n
 meas tran ib2 find i(vmop) at=3749n
 meas tran iref2 find i(vmcp) at=3749n
-meas tran pout1 find i(vmpn) at=3999n
-meas tran pout2 find i(vmpn) at=4249n
-foreach name in1 busn1 in2 busn2 ndrive1 psample1 ib1 iref1 ndrive2 psample2 ib2 iref2 pout1 pout2
+meas tran pdrive1 find i(vmpn) at=3999n
+meas tran sinks1 find i(vmcn) at=3999n
+meas tran pdrive2 find i(vmpn) at=4249n
+meas tran sinks2 find i(vmcn) at=4249n
+meas tran ndrive find i(vmnp) at=4499n
+foreach name $currents
   if $name = -1
     echo "measure $name failed"
     let ok = 0
@@ -108,38 +108,30 @@ foreach name in1 busn1 in2 busn2 ndrive1 psample1 ib1 iref1 ndrive2 psample2 ib2
 end
 
 if ok = 1
-  * N samples as taken, and the residue each P copier should hold
-  let sample_n1 = in1 + busn1
-  let sample_n2 = in2 + busn2
-  let ideal1 = sample_n1 + sample_n2 - ib1 - iref1
-  let ideal2 = sample_n1 + sample_n2 - ib2 - iref2
+  * Cycle 1: each P copier should hold twice the N sample less Ib and Iref
+  let sample_n = in1 + busn1 + in2 + busn2
+  let ideal_p1 = sample_n - ib1 - iref1
+  let ideal_p2 = sample_n - ib2 - iref2
+  let error_p = (pdrive1 - ideal_p1 - ideal_p2)/2*1e9
 
-  * errors in nA
-  let error1 = (pout1 - ideal1)*1e9
-  let error2 = (pout2 - ideal2)*1e9
-  let worst = error1
-  if abs(error2) > abs(error1)
-    let worst = error2
-  end
-  let n_error = (ndrive1 - sample_n1 - sample_n2)*1e9
-  let p_error1 = (pout1 - psample1)*1e9
-  let p_error2 = (pout2 - psample2)*1e9
-  let residue_ua = ideal1*1e6
+  * Cycle 2, while the master holds: each N copier should hold the P pair's sum less
+  * the Ib and Iref sinks, as it sampled them
+  let ideal_n1 = pdrive1 + sinks1
+  let ideal_n2 = pdrive2 + sinks2
+  let error_n = (ndrive - ideal_n1 - ideal_n2)/2*1e9
+
+  let residue_ua = (ideal_p1 + ideal_p2)/2*1e6
+  let next_ua = (ideal_n1 + ideal_n2)/2*1e6
   let ib_ua = ib1*1e6
   let iref_ua = iref1*1e6
-  let n1_ua = sample_n1*1e6
-  let n2_ua = sample_n2*1e6
-  echo "residue_error_na = $&worst"
-  echo "residue_error_p1_na = $&error1"
-  echo "residue_error_p2_na = $&error2"
-  echo "n_copy_error_na = $&n_error"
-  echo "p1_copy_error_na = $&p_error1"
-  echo "p2_copy_error_na = $&p_error2"
+  let sinks_ua = -sinks1*1e6
+  echo "residue_error_na = $&error_p"
+  echo "next_residue_error_na = $&error_n"
   echo "residue_ua = $&residue_ua"
-  echo "n1_sample_ua = $&n1_ua"
-  echo "n2_sample_ua = $&n2_ua"
+  echo "next_residue_ua = $&next_ua"
   echo "ib_ua = $&ib_ua"
   echo "iref_ua = $&iref_ua"
+  echo "sinks_ua = $&sinks_ua"
 end
 .endc
 .end

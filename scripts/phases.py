@@ -253,16 +253,20 @@ CYCLE_STEERING = ["iso_n", "iso_p", "iso_r", "rsi_n", "rsi_p", "rso_n", "rso_p",
                   "isi_n", "isi_p"]
 CYCLE_DUMPS = {"iso_d": ("iso_n", "iso_p", "iso_r"), "rsi_d": ("rsi_n", "rsi_p"),
                "rso_d": ("rso_n", "rso_p"), "isi_d": ("isi_n", "isi_p")}
-CYCLE_CELLS = ["rf1", "rf2", "rf3", "sink_gb", "src_gb", "ib_gb", "hold", "word"]
+CYCLE_CELLS = ["rf1", "rf2", "rf3", "sink_ga", "sink_gb", "src_ga", "src_gb", "ib_gb", "hold",
+               "word"]
 
 
 def cycle_schedule():
     """Per-period levels of the residue cycle bench.
 
-    Cells b are refreshed as in periods 5 to 10 of a word and then serve. N1 and N2
-    sample the input with the Ib source and the Iref sink on bus_n, as in the sample
-    cycle, then both drive bus_p while P1 and then P2 sample with the Ib and Iref
-    sources steered as for d = +1. Last, P1 and P2 each drive out into an N copier.
+    Cells b are refreshed as in periods 5 to 10 of a word and then serve. Then the
+    first periods of a full-scale word follow with every decision d = +1: N1 and N2
+    sample the input with the Ib source and the Iref sink on bus_n, both drive bus_p
+    while P1 and then P2 sample with the Ib and Iref sources on it, and the P pair
+    drives bus_n into N1 and N2 with the Ib and Iref sinks on it, while cells a
+    refresh as cells of an idle set do (the master holds in periods 5 and 6 of the
+    word). Last, the N pair drives bus_p once more.
     """
     steps = [
         set(),
@@ -276,8 +280,9 @@ def cycle_schedule():
         {"n_g2", "n_s2", "n_in", "iso_n", "rsi_n"},
         {"n_o1", "n_o2", "p_g1", "p_s1", "iso_p", "rso_p", "side", "trk"},
         {"n_o1", "n_o2", "p_g2", "p_s2", "iso_p", "rso_p", "side"},
-        {"p_o1", "n_g1", "n_s1", "trk"},
-        {"p_o2", "n_g2", "n_s2"},
+        {"p_o1", "p_o2", "n_g1", "n_s1", "isi_n", "rsi_n", "rf1", "hold", "sink_ga", "trk"},
+        {"p_o1", "p_o2", "n_g2", "n_s2", "isi_n", "rsi_n", "rf1", "hold", "sink_ga"},
+        {"n_o1", "n_o2", "p_g1", "p_s1", "iso_p", "rso_p", "rf2", "src_ga", "side", "trk"},
     ]
     names = N_FINE + P_FINE + CYCLE_STEERING + list(CYCLE_DUMPS) + CYCLE_CELLS + ["side"]
     periods = []
