@@ -1198,9 +1198,115 @@ After the copier_n dummies were retrimmed on the converged copier bench (0.46 an
 met) and ``adc10`` misses codes10 there by 7 LSB (``signoff sim``, working tree of
 main, 2026-12-23).
 
-Status: codes10 and range_recovery at ff_hot stay in signoff/pending. No repair has
-been tried. The next step is a copier bench that sums both N copies into the P sample
-at 48 uA, as in the first cycles of a full-scale word.
+The cause was found with the residue cycle bench (next entry). It is not in the copier
+pairs but in the biases of their regulating amplifiers, which move while the reference
+master holds its gate.
+
+Copier biases move while the master holds
+-----------------------------------------
+
+The residue cycle bench (``cycle``) runs the first periods of a 39.05 uA word with
+every decision at d = +1, as the converter runs them. Cells b are refreshed first, as
+in periods 5 to 10 of a word, and then serve. N1 and N2 of the drawn copier_n each
+sample the input with the Ib source and the Iref sink cell on bus_n (49.05 uA). Both
+then drive bus_p while P1 and P2 of the drawn copier_p sample in turn with the Ib
+source and the Iref source cell steered onto it (48.1 uA), and the P pair drives bus_n
+into the N pair with the Ib and Iref sink cells on it, while cells a refresh from the
+pin as the idle set of a word does. Every block reaches each bus through an ammeter of
+its own, and the switch phases keep the converter's order (gate switch first, park in
+every gap, break before make). The bench prints the error of each P copy against
+2J - Ib - Iref, where J is what N1 and N2 drew while they sampled and Ib and Iref are
+what the sources gave to bus_p (residue_error_na), and the same for the next N sample
+(next_residue_error_na). The row residue_cycle holds the first at 50 nA, the plan's
+loop offset and radix budgets together.
+
+A first version of the bench read P1 and P2 one at a time, after a park and without
+a refresh. At ff_hot each P copy then erred by +54 to +56 nA and the sum of the N
+copies by +24 nA, a residue error of +80 nA (``signoff sim``, commit 7dda666, -21 nA
+at tt, -58 nA at ss_cold). The copier_p bench gives about -17 nA at 50 uA there. The
+difference is the bench's own sequence: it opens the sample switch 4 ns before the
+output switch closes, with the parking switch open, so the output floats to 1.95 V in
+the gap and P1's memory gate moves by +0.44 mV after its switch opened, against
++0.17 mV when the node is parked as the converter parks it. The copier_p dummies were
+trimmed with that gap in place.
+
+That accounts for about 2 LSB. The rest appears when the P pair drives during the
+refresh of an Iref sink cell, as it does in periods 5 and 6 of every word:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Residue error, nA
+     - tt
+     - ss_cold
+     - ff_hot
+   * - P copies during the master's hold (residue_error_na)
+     - -34.3
+     - -49.4
+     - 437.5
+   * - next N copies (next_residue_error_na)
+     - -13.9
+     - -11.6
+     - -45.3
+
+Runs: ``signoff sim`` of ``cycle`` on commit 1a64927, copier pairs extracted, the other
+blocks on their schematics. Note that +437 nA on each P copy of cycle 2 is worth
++219 nA, or 5.6 LSB, at the input, which with the first cycle's 2 LSB makes up the
++7 LSB of the 39.05 uA word.
+
+Cause: the master's gate mg jumps by +2.8 mV when its hold switch opens and the pin
+is handed to a cell, and its drain moves from 0.209 to 0.258 V on the stand-in. Every
+bias mirror follows, so vbn rises by 3.9 mV and vbp falls by 11 mV (about 6 % more
+current in the amplifier loads) until the hold ends. The P regulating amplifier sets
+the memory drain at its own source-gate voltage, so that drain falls by 3.4 mV
+(1.797 to 1.794 V). At ff_hot the P memory has only 0.18 V across it, close to its
+linear region, and its held current moves by about 150 nA per mV of drain. With the
+copiers' amplifier loads fed from bench bias units instead of refsrc (a probe, not a
+design change), the same run gave +53 nA and +13 nA.
+
+Split between copiers and cells: ``adc_range`` at ff_hot with ideal 20 uA and 30 uA
+currents (with a soft compliance) in place of the Iref and Ib sink cells, the Iref
+source cells and the Ib source, in a copy of the tree that was not kept, gave 0, 25,
+1023 and 1006 (7 LSB). The same bench with the cells gave 0, 26, 1023 and 1006, so
+the cells add at most 1 LSB at ff_hot (``signoff sim``, commit be5cacb with only those
+two netlists changed).
+
+Attempts, each in a copy of refsrc that was not kept, ``cycle`` at ff_hot unless noted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in refsrc
+     - residue_error_na
+     - next_residue_error_na
+     - Result
+   * - 4 pF MIM on the master gate mg
+     - 117.2
+     - -14.9
+     - mg no longer jumps, but the drain shift on the stand-in still moves vbn through
+       the transfer and bias mirror cascodes, and the P copies drift upwards by 200 nA
+       over the hold
+   * - vbp and vbn ports held by transmission gates (4 and 8 um) opened by hold, with
+       1 pF on each port
+     - -569.7
+     - 37.1
+     - the gates' own charge moves vbn by some 6 mV when they open
+   * - vbp and vbn ports held by a single minimum PMOS and NMOS switch opened by hold,
+       with 2 pF on each port
+     - 30.1 (tt -26.7, ss_cold 9.2)
+     - 12.4 (tt -14.5, ss_cold 6.2)
+     - meets residue_cycle at every corner, but the small switches and the large port
+       capacitors slow the biases after power-down and after the hold:
+       source_recovery 624 ns at ff_hot (limit 400), calsrc_master_p7 -0.43 % at
+       ff_hot and 1.06 % at ss_cold, calsrc_master_p9 2.14 % at ss_cold and -0.12 % at
+       tt, calsrc_offset -541 nA at ss_cold
+
+Status: refsrc is unchanged, so residue_cycle misses at ff_hot and stays in
+signoff/pending with codes10 and range_recovery. The third attempt shows that the
+copier biases must not follow the master while it holds. A repair that keeps the Ib
+source's recovery feeds the copiers' amplifier loads from bias ports of their own,
+held while the master holds and with the hold switches' charge cancelled, and leaves
+offsrc on the live vbp.
 
 Lost word after a 0 uA input at ss_cold with the wider source cell
 ------------------------------------------------------------------
