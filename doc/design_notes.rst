@@ -1267,9 +1267,9 @@ design change), the same run gave +53 nA and +13 nA.
 Split between copiers and cells: ``adc_range`` at ff_hot with ideal 20 uA and 30 uA
 currents (with a soft compliance) in place of the Iref and Ib sink cells, the Iref
 source cells and the Ib source, in a copy of the tree that was not kept, gave 0, 25,
-1023 and 1006 (7 LSB). The same bench with the cells gave 0, 26, 1023 and 1006, so
-the cells add at most 1 LSB at ff_hot (``signoff sim``, commit be5cacb with only those
-two netlists changed).
+1023 and 1006 (7 LSB), and the same bench with the cells gave 0, 26, 1023 and 1006, so
+the cells add at most 1 LSB at ff_hot (``signoff sim``, commit be5cacb, the first run
+with only those two netlists changed).
 
 Attempts, each in a copy of refsrc that was not kept, ``cycle`` at ff_hot unless noted:
 
@@ -1295,7 +1295,8 @@ Attempts, each in a copy of refsrc that was not kept, ``cycle`` at ff_hot unless
        with 2 pF on each port
      - 30.1 (tt -26.7, ss_cold 9.2)
      - 12.4 (tt -14.5, ss_cold 6.2)
-     - meets residue_cycle at every corner, but the small switches and the large port
+     - meets residue_cycle at every corner, and ``adc10`` at ff_hot gives 22, 264, 520,
+       775, 998 and 996 (3 LSB, codes10 met), but the small switches and the large port
        capacitors slow the biases after power-down and after the hold:
        source_recovery 624 ns at ff_hot (limit 400), calsrc_master_p7 -0.43 % at
        ff_hot and 1.06 % at ss_cold, calsrc_master_p9 2.14 % at ss_cold and -0.12 % at
