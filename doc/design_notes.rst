@@ -1250,7 +1250,9 @@ refresh of an Iref sink cell, as it does in periods 5 and 6 of every word:
      - -45.3
 
 Runs: ``signoff sim`` of ``cycle`` on commit 1a64927, copier pairs extracted, the other
-blocks on their schematics. Note that +437 nA on each P copy of cycle 2 is worth
+blocks on their schematics. ``adc10`` at ff_hot on the same circuits converts the five
+inputs and the 39.05 uA word after the 6-bit word to 24, 267, 523, 778, 1005 and 1006
+(7 LSB), against 24, 263, 519, 775, 999 and 999. Note that +437 nA on each P copy of cycle 2 is worth
 +219 nA, or 5.6 LSB, at the input, which with the first cycle's 2 LSB makes up the
 +7 LSB of the 39.05 uA word.
 
@@ -1298,16 +1300,21 @@ Attempts, each in a copy of refsrc that was not kept, ``cycle`` at ff_hot unless
      - meets residue_cycle at every corner, and ``adc10`` at ff_hot gives 22, 264, 520,
        775, 998 and 996 (3 LSB, codes10 met), but the small switches and the large port
        capacitors slow the biases after power-down and after the hold:
-       source_recovery 624 ns at ff_hot (limit 400), calsrc_master_p7 -0.43 % at
-       ff_hot and 1.06 % at ss_cold, calsrc_master_p9 2.14 % at ss_cold and -0.12 % at
-       tt, calsrc_offset -541 nA at ss_cold
+       source_recovery 624 ns at ff_hot (limit 400, no recovery at all at tt and
+       ss_cold), calsrc_master_p7 -0.43 % at ff_hot and 1.06 % at ss_cold,
+       calsrc_master_p9 2.14 % at ss_cold and -0.12 % at tt, calsrc_offset -541 nA at
+       ss_cold, and ``adc10`` at ss_cold converts every word wrong (127, 255, 383, 511,
+       767 and 127, the input pin at 6.5 mV while it is sampled) after the calibration
+       word's power-down
 
 Status: refsrc is unchanged, so residue_cycle misses at ff_hot and stays in
 signoff/pending with codes10 and range_recovery. The third attempt shows that the
-copier biases must not follow the master while it holds. A repair that keeps the Ib
-source's recovery feeds the copiers' amplifier loads from bias ports of their own,
-held while the master holds and with the hold switches' charge cancelled, and leaves
-offsrc on the live vbp.
+copier biases must not follow the master while it holds, and that they must still
+return within the recovery time after power-down. A repair along these lines feeds the
+copiers' amplifier loads from bias ports of their own, held while the master holds,
+with switches whose charge is cancelled and which are closed in power-down, and leaves
+offsrc and the start-up path on the live vbp and vbn. Lowering the master gate's jump
+(first attempt) helps as well. None of this has been run.
 
 Lost word after a 0 uA input at ss_cold with the wider source cell
 ------------------------------------------------------------------
