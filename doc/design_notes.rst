@@ -1230,8 +1230,9 @@ the gap and P1's memory gate moves by +0.44 mV after its switch opened, against
 +0.17 mV when the node is parked as the converter parks it. The copier_p dummies were
 trimmed with that gap in place.
 
-That accounts for about 2 LSB. The rest appears when the P pair drives during the
-refresh of an Iref sink cell, as it does in periods 5 and 6 of every word:
+Repeated in every cycle, that error would be worth about 2 LSB at the input. The rest
+appears when the P pair drives during the refresh of an Iref sink cell, as it does in
+periods 5 and 6 of every word:
 
 .. list-table::
    :header-rows: 1
@@ -1252,9 +1253,10 @@ refresh of an Iref sink cell, as it does in periods 5 and 6 of every word:
 Runs: ``signoff sim`` of ``cycle`` on commit 1a64927, copier pairs extracted, the other
 blocks on their schematics. ``adc10`` at ff_hot on the same circuits converts the five
 inputs and the 39.05 uA word after the 6-bit word to 24, 267, 523, 778, 1005 and 1006
-(7 LSB), against 24, 263, 519, 775, 999 and 999. Note that +437 nA on each P copy of cycle 2 is worth
-+219 nA, or 5.6 LSB, at the input, which with the first cycle's 2 LSB makes up the
-+7 LSB of the 39.05 uA word.
+(7 LSB), against 24, 263, 519, 775, 999 and 999. Each P copy of the first residue
+errs by +437 nA while it drives, which is +219 nA or 5.6 LSB at the input. With the
+input sample's N copies and the later cycles, whose copies the master's recovery in
+periods 7 and 8 still moves, this makes up the +7 LSB of the 39.05 uA word.
 
 Cause: the master's gate mg jumps by +2.8 mV when its hold switch opens and the pin
 is handed to a cell, and its drain moves from 0.209 to 0.258 V on the stand-in. Every
@@ -1285,9 +1287,9 @@ Attempts, each in a copy of refsrc that was not kept, ``cycle`` at ff_hot unless
    * - 4 pF MIM on the master gate mg
      - 117.2
      - -14.9
-     - mg no longer jumps, but the drain shift on the stand-in still moves vbn through
-       the transfer and bias mirror cascodes, and the P copies drift upwards by 200 nA
-       over the hold
+     - mg no longer jumps, but vbn still drifts during the hold, probably through the
+       master drain's shift on the stand-in, which the transfer and bias mirror
+       cascodes follow, and the P copies drift upwards by 200 nA over the hold
    * - vbp and vbn ports held by transmission gates (4 and 8 um) opened by hold, with
        1 pF on each port
      - -569.7
