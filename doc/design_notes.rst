@@ -1198,9 +1198,9 @@ After the copier_n dummies were retrimmed on the converged copier bench (0.46 an
 met) and ``adc10`` misses codes10 there by 7 LSB (``signoff sim``, working tree of
 main, 2026-12-23).
 
-The cause was found with the residue cycle bench (next entry). It is not in the copier
-pairs but in the biases of their regulating amplifiers, which move while the reference
-master holds its gate.
+The cause was found with the residue cycle bench (next entry). Most of the error is
+not in the copier pairs themselves but in the biases of their regulating amplifiers,
+which move while the reference master holds its gate.
 
 Copier biases move while the master holds
 -----------------------------------------
