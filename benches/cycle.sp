@@ -4,7 +4,6 @@
 .include ../circuits/refsrc.sp
 .include ../circuits/offsrc.sp
 .include ../circuits/calsrc.sp
-.include ../circuits/comparator.sp
 .include phases/cycle.inc
 
 * supply ramp
@@ -55,11 +54,11 @@ xcalsrc vdd vss vbpa vbna vpin iref ibr bus_n_cs bus_p_cs word wordb rf1 rf1b rf
 vmcn bus_n_cs bus_n 0
 vmcp bus_p_cs bus_p 0
 
-* comparators at 35 uA and 25 uA on the sense nodes
-xcomparator_hi vdd vss sns_n sns_p vth_n35 vth_p35 side sideb trk trkb q_hi q_hib comparator
-xcomparator_lo vdd vss sns_n sns_p vth_n25 vth_p25 side sideb trk trkb q_lo q_lob comparator
-cq_hi q_hi vss 5f
-cq_lo q_lo vss 5f
+* The comparators are left out. Strobed on the sense nodes as in the converter, they
+* moved both figures by less than 1.5 nA at tt and ff_hot and doubled the CPU time.
+* Their off input switches stay as a load estimate.
+csns_n sns_n vss 5f
+csns_p sns_p vss 5f
 
 * wire load estimate, as in the top netlist
 cbus_n bus_n vss 40f

@@ -276,15 +276,15 @@ def cycle_schedule():
         {"rf2", "src_gb"},
         {"rf3", "ib_gb", "iso_r"},
         {"rf3", "ib_gb", "iso_r"},
-        {"n_g1", "n_s1", "n_in", "iso_n", "rsi_n", "trk"},
+        {"n_g1", "n_s1", "n_in", "iso_n", "rsi_n"},
         {"n_g2", "n_s2", "n_in", "iso_n", "rsi_n"},
-        {"n_o1", "n_o2", "p_g1", "p_s1", "iso_p", "rso_p", "side", "trk"},
-        {"n_o1", "n_o2", "p_g2", "p_s2", "iso_p", "rso_p", "side"},
-        {"p_o1", "p_o2", "n_g1", "n_s1", "isi_n", "rsi_n", "rf1", "hold", "sink_ga", "trk"},
+        {"n_o1", "n_o2", "p_g1", "p_s1", "iso_p", "rso_p"},
+        {"n_o1", "n_o2", "p_g2", "p_s2", "iso_p", "rso_p"},
+        {"p_o1", "p_o2", "n_g1", "n_s1", "isi_n", "rsi_n", "rf1", "hold", "sink_ga"},
         {"p_o1", "p_o2", "n_g2", "n_s2", "isi_n", "rsi_n", "rf1", "hold", "sink_ga"},
-        {"n_o1", "n_o2", "p_g1", "p_s1", "iso_p", "rso_p", "rf2", "src_ga", "side", "trk"},
+        {"n_o1", "n_o2", "p_g1", "p_s1", "iso_p", "rso_p", "rf2", "src_ga"},
     ]
-    names = N_FINE + P_FINE + CYCLE_STEERING + list(CYCLE_DUMPS) + CYCLE_CELLS + ["side"]
+    names = N_FINE + P_FINE + CYCLE_STEERING + list(CYCLE_DUMPS) + CYCLE_CELLS
     periods = []
     for index, step in enumerate(steps):
         state = {name: int(name in step) for name in names}
@@ -297,7 +297,6 @@ def cycle_schedule():
             state[dump] = int(not any(state[switch] for switch in switches))
         # cells a serve until the refresh of cells b is done
         state["word"] = int(index < 7)
-        state["trk"] = int("trk" in step)
         periods.append(state)
     return periods
 
@@ -305,7 +304,7 @@ def cycle_schedule():
 def cycle_sources(period_ns, start_ns, input_ua):
     periods = cycle_schedule()
     lines = []
-    for name in N_FINE + P_FINE + CYCLE_STEERING + list(CYCLE_DUMPS) + CYCLE_CELLS + ["side"]:
+    for name in N_FINE + P_FINE + CYCLE_STEERING + list(CYCLE_DUMPS) + CYCLE_CELLS:
         levels = [state[name] for state in periods]
         if name in CYCLE_DUMPS or name in ("n_d1", "n_d2", "p_d1", "p_d2", "n_id"):
             timing = CYCLE_TIMING["park"]
@@ -313,22 +312,11 @@ def cycle_sources(period_ns, start_ns, input_ua):
             timing = CYCLE_TIMING["gate"]
         elif name == "hold":
             timing = CYCLE_TIMING["hold"]
-        elif name in ("word", "side"):
+        elif name == "word":
             timing = CYCLE_TIMING["late"]
         else:
             timing = CYCLE_TIMING["switch"]
         lines += fine_pair(name, levels, period_ns, start_ns, initial=levels[0], timing=timing)
-    # Comparator track phase, from the close delay to the middle of the period
-    points = [(0.0, 0)]
-    for index, state in enumerate(periods):
-        if state["trk"]:
-            begin = start_ns + index * period_ns
-            points += [(begin + CLOSE_NS, 0), (begin + CLOSE_NS + EDGE_NS, 1),
-                       (begin + period_ns / 2, 1), (begin + period_ns / 2 + EDGE_NS, 0)]
-    lines += [pwl_text("trk", "trk_src", points),
-              "rtrk trk_src trk_in 100",
-              "xtrk_buf trk_in vss vss vdd vdd trk sky130_fd_sc_hd__buf_2",
-              "xtrk_inv trk_in vss vss vdd vdd trkb sky130_fd_sc_hd__inv_2"]
     stop = start_ns + len(periods) * period_ns
     lines.append(f"* {len(periods)} periods, stop at {stop:g} ns")
     lines.append(f"iin_src 0 iin_node dc {input_ua:g}u")
