@@ -1218,7 +1218,7 @@ every gap, break before make). The bench prints the error of each P copy against
 2J - Ib - Iref, where J is what N1 and N2 drew while they sampled and Ib and Iref are
 what the sources gave to bus_p (residue_error_na), and the same for the next N sample
 (next_residue_error_na). The row residue_cycle holds the first at 50 nA, the plan's
-loop offset and radix budgets together.
+loop offset and radix budgets together. The comparators are left out of the bench.
 
 A first version of the bench read P1 and P2 one at a time, after a park and without
 a refresh. At ff_hot each P copy then erred by +54 to +56 nA and the sum of the N
@@ -1242,16 +1242,18 @@ periods 5 and 6 of every word:
      - ss_cold
      - ff_hot
    * - P copies during the master's hold (residue_error_na)
-     - -34.3
-     - -49.4
-     - 437.5
+     - -33.4
+     - -49.8
+     - 435.1
    * - next N copies (next_residue_error_na)
-     - -13.9
-     - -11.6
+     - -14.2
+     - -11.7
      - -45.3
 
-Runs: ``signoff sim`` of ``cycle`` on commit 1a64927, copier pairs extracted, the other
-blocks on their schematics. ``adc10`` at ff_hot on the same circuits converts the five
+Runs: ``signoff sim`` of ``cycle`` on commit a774070, copier pairs extracted, the other
+blocks on their schematics, about 70 s of CPU time a run. Commit 1a64927, whose bench
+also strobed both comparators on the sense nodes, gave -34.3, -49.4 and 437.5 nA and
+-13.9, -11.6 and -45.3 nA in twice the time. ``adc10`` at ff_hot on the same circuits converts the five
 inputs and the 39.05 uA word after the 6-bit word to 24, 267, 523, 778, 1005 and 1006
 (7 LSB), against 24, 263, 519, 775, 999 and 999. Each P copy of the first residue
 errs by +437 nA while it drives, which is +219 nA or 5.6 LSB at the input. With the

@@ -184,7 +184,7 @@ Minutes of wall time of each run of signoff/cuscycleadc.toml in run G, from the 
 | threshold | 0.9 | 1.0 | 0.9 | 60 runs, 0.90 each | 57 |
 | all runs of signoff/cuscycleadc.toml | | | | | 277 |
 
-The residue cycle bench (cycle), which came after run G, takes about 1.3 CPU minutes a run at each of the three corners (81 s of user time for `signoff sim` at ff_hot, extraction of both pairs included).
+The residue cycle bench (cycle), which came after run G, takes about 1.2 CPU minutes a run at each of the three corners (66 to 70 s of user time for `signoff sim`, extraction of both pairs included).
 
 ## Documents
 
