@@ -1256,7 +1256,7 @@ also strobed both comparators on the sense nodes, gave -34.3, -49.4 and 437.5 nA
 -13.9, -11.6 and -45.3 nA in twice the time. ``adc10`` at ff_hot on the same circuits converts the five
 inputs and the 39.05 uA word after the 6-bit word to 24, 267, 523, 778, 1005 and 1006
 (7 LSB), against 24, 263, 519, 775, 999 and 999. Each P copy of the first residue
-errs by +437 nA while it drives, which is +219 nA or 5.6 LSB at the input. With the
+errs by +435 nA while it drives, which is +218 nA or 5.6 LSB at the input. With the
 input sample's N copies and the later cycles, whose copies the master's recovery in
 periods 7 and 8 still moves, this makes up the +7 LSB of the 39.05 uA word.
 
