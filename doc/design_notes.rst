@@ -1268,7 +1268,7 @@ the memory drain at its own source-gate voltage, so that drain falls by 3.4 mV
 (1.797 to 1.794 V). At ff_hot the P memory has only 0.18 V across it, close to its
 linear region, and its held current moves by about 150 nA per mV of drain. With the
 copiers' amplifier loads fed from bench bias units instead of refsrc (a probe, not a
-design change), the same run gave +53 nA and +13 nA.
+design change), the bench of commit 1a64927 gave +53 nA and +13 nA.
 
 Split between copiers and cells: ``adc_range`` at ff_hot with ideal 20 uA and 30 uA
 currents (with a soft compliance) in place of the Iref and Ib sink cells, the Iref
@@ -1277,7 +1277,8 @@ source cells and the Ib source, in a copy of the tree that was not kept, gave 0,
 the cells add at most 1 LSB at ff_hot (``signoff sim``, commit be5cacb, the first run
 with only those two netlists changed).
 
-Attempts, each in a copy of refsrc that was not kept, ``cycle`` at ff_hot unless noted:
+Attempts, each in a copy of refsrc that was not kept, ``cycle`` of commit 1a64927 (with
+the comparators) at ff_hot unless noted:
 
 .. list-table::
    :header-rows: 1
