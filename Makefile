@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 	benches/phases/adc10.inc benches/phases/adc6.inc \
 	benches/phases/adc10_8mhz.inc benches/phases/adc_power.inc \
-	benches/phases/adc_range.inc benches/phases/edges.inc benches/adc_power_top.sp
+	benches/phases/adc_range.inc benches/phases/edges.inc benches/adc_power_top.sp \
+	benches/phases/cycle.inc
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -40,6 +41,7 @@ phases:
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10 --inputs 20.30,0,0.95,45,39.05 --output benches/phases/adc_range.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,6 --skip-periods 10 --start-ns 50 --output benches/phases/edges.inc
 	$(PYTHON) scripts/metered_top.py circuits/cuscycleadc.sp --output benches/adc_power_top.sp
+	$(PYTHON) scripts/phases.py cycle --start-ns 1000 --input-ua 39.05 --output benches/phases/cycle.inc
 
 # regenerate and compare with the committed files
 check-phases: phases
