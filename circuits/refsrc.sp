@@ -140,6 +140,7 @@ xm2 md mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 p
 xm3 md mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm4 md mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpin iref rf1b md vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 mV at 20 uA and 0.2 V
+xmgc mg vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, holds the hold switch charge to about a mV
 cmg mg vss 10f $ wire load estimate
 
 * Stand-in while the pin is taken
