@@ -1312,8 +1312,39 @@ the comparators) at ff_hot unless noted:
        767 and 127, the input pin at 6.5 mV while it is sampled) after the calibration
        word's power-down
 
-Status: refsrc is unchanged, so residue_cycle misses at ff_hot and stays in
-signoff/pending with codes10 and range_recovery. The third attempt shows that the
+A fourth attempt was kept: a 2 pF MIM on the master gate, half the capacitor of the
+first attempt, which with 4 pF had broken calsrc_source at ss_cold (-0.079 %, the
+master recovering too slowly for the Iref source's refresh in periods 7 and 8) and cut
+the master loop's margin to 57.2 degrees at tt. With 2 pF (commit 35330a6, ``signoff
+sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - residue_error_na (limit 50)
+     - -28.3
+     - -50.9
+     - 161.6
+   * - source_recovery (ns)
+     - 210.0
+     - 214.0
+     - 240.9
+   * - ``adc10`` worst (LSB)
+     - 3
+     - see below
+     - 3
+
+``adc10`` at ff_hot converts 10.30, 0.95, 20.30, 30.30, 39.05 and 0.95 uA to 265, 25,
+520, 777, 1002 and 25 (3 LSB, 6 LSB on the commit before), and at tt to 263, 24, 518,
+774, 996 and 24. Every calsrc row and calsrc_master_p7 and p9 stay met at the three
+corners, and loop_pm_refsrc gives 65.5 to 72.6 degrees. The P copies still drift while the master holds, so residue_cycle misses at
+ff_hot (162 nA) and by 0.9 nA at ss_cold.
+
+Status: residue_cycle stays in signoff/pending. The third attempt shows that the
 copier biases must not follow the master while it holds, and that they must still
 return within the recovery time after power-down. A repair along these lines feeds the
 copiers' amplifier loads from bias ports of their own, held while the master holds,
