@@ -1,10 +1,15 @@
-calsrc refresh of one word, then each held current against its reference
+calsrc refresh from empty after a supply ramp, a second refresh, then each held current against its reference
 .include ../circuits/refsrc.sp
 .include ../circuits/offsrc.sp
 .include ../circuits/calsrc.sp
 
-vdd vdd 0 {vdd}
-.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+* Supply ramp from zero with the bench currents present, as in the converter benches
+vdd vdd 0 pwl(0 0 200n {vdd})
+* Loose node and current tolerances with a tight reltol. Against vntol=1e-8, abstol=1e-14
+* and reltol=1e-5 these take a third of the Newton iterations and move no figure by more
+* than 0.001 % or 0.3 nA of droop. A vntol of 1e-6, or device bypass, moved the droop
+* figure by 5 nA.
+.options reltol=3e-5 abstol=1e-13 vntol=1e-7
 * KLU cuts the matrix factor time; no noise analysis runs here.
 .option klu
 
@@ -20,34 +25,44 @@ riref irefs 0 20meg
 ciref irefs 0 0.5p
 vpin irefs iref 0
 
-* Copier cores sampling 10 uA, whose sense nodes give the bus voltages of a 10 uA sample
+* Copier cores whose sense nodes give the bus voltages of a sample
+* The N core samples 10 uA, the P cores 10 and 48 uA. Their currents start after the
+* supply ramp, because a sink into a core without supply would pull its node far below vss.
 xcoren vdd 0 coren corenx corenx corenc coren vbp 0 refsrc_ncore
-icoren 0 coren dc 10u
+icoren 0 coren dc 0 pwl(0 0 200n 0 400n 10u)
 rcoren coren 0 20meg
 ccoren coren 0 1p
 xcorep vdd 0 corep corepx corepx corepc corep vbn vdd refsrc_pcore
-icorep corep 0 dc 10u
+icorep corep 0 dc 0 pwl(0 0 200n 0 400n 10u)
 rcorep corep 0 20meg
 ccorep corep 0 1p
+xcorep48 vdd 0 corep48 corep48x corep48x corep48c corep48 vbn vdd refsrc_pcore
+icorep48 corep48 0 dc 0 pwl(0 0 200n 0 400n 48u)
+rcorep48 corep48 0 20meg
+ccorep48 corep48 0 1p
 
 * Bus voltages, the calibrated cells and offsrc each on buses of their own
-* While sample is high, cbus_n and cbus_p sit at the sense nodes of the cores instead of vdd/2.
-vsample sample 0 dc 0 pwl(0n 0 2257n 0 2258n 1 2500n 1 2501n 0 2757n 0 2758n 1 3000n 1 3001n 0)
-bcbn cbnb 0 v={vdd/2} + v(sample)*(v(coren) - {vdd/2})
+* While sample is high, cbus_n and cbus_p sit at the 10 uA sense nodes instead of vdd/2.
+* While p10 or p48 is high, obus_p sits at the P sense node of that sample.
+vsample sample 0 dc 0 pwl(0n 0 4503n 0 4504n 1 5003n 1 5004n 0)
+vp10 p10 0 dc 0 pwl(0n 0 4250n 0 4251n 1 4500n 1 4501n 0)
+vp48 p48 0 dc 0 pwl(0n 0 4500n 0 4501n 1 4750n 1 4751n 0)
+bcbn cbnb 0 v=v(vdd)/2 + v(sample)*(v(coren) - v(vdd)/2)
 vcbn cbns cbnb 0
 rcbn cbns cbus_n 10
-bcbp cbpb 0 v={vdd/2} + v(sample)*(v(corep) - {vdd/2})
+bcbp cbpb 0 v=v(vdd)/2 + v(sample)*(v(corep) - v(vdd)/2)
 vcbp cbps cbpb 0
 rcbp cbps cbus_p 10
-vobn obns 0 {vdd/2}
-robn obns obus_n 10
-vobp obps 0 {vdd/2}
+bobp obpb 0 v=v(vdd)/2 + v(p10)*(v(corep) - v(vdd)/2) + v(p48)*(v(corep48) - v(vdd)/2)
+vobp obps obpb 0
 robp obps obus_p 10
+bobn obns 0 v=v(vdd)/2
+robn obns obus_n 10
 
 * Input dump diode of copier_n
 xidump idump idump 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Blocks under test; cells a serve the first word and are never refreshed
+* Blocks under test
 xref vdd 0 iref 0 vdd vbn vbp vbpa vbna vrefpin idump vth_n25 vth_n35 vth_p25 vth_p35
 + hold holdb rf1 rf1b refsrc
 xoff vdd 0 vbn vbp 0 vdd obus_n obus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
@@ -57,28 +72,31 @@ xcal vdd 0 vbpa vbna vrefpin iref ibr cbus_n cbus_p word wordb rf1 rf1b rf2 rf2b
 + 0 vdd rso_p rso_pb rso_d rso_db rsi_n rsi_nb 0 vdd rsi_d rsi_db isi_n isi_nb 0 vdd isi_d isi_db
 + calsrc
 
-* Phases, periods of 250 ns from 250 ns
-* Refresh in the bench periods 1 to 6 with cells b idle, word toggle 10 ns after them,
-* then cells b on the buses: Iref sink and source for two periods, Ib sink for two, the
-* Iref pair again for droop. The Ib source is on obus_p but in bench periods 5 and 6.
-* The first period of the Ib sink and of the second Iref pair runs at the 10 uA sample.
-vhold hold_src 0 dc 0 pwl(0n 0 250n 0 251n {vdd} 757n {vdd} 758n 0)
-vrf1 rf1_src 0 dc 0 pwl(0n 0 253n 0 254n {vdd} 753n {vdd} 754n 0)
-vsink_gb sink_gb_src 0 dc 0 pwl(0n 0 257n 0 258n {vdd} 750n {vdd} 751n 0)
-vrf2 rf2_src 0 dc 0 pwl(0n 0 757n 0 758n {vdd} 1253n {vdd} 1254n 0)
-vsrc_gb src_gb_src 0 dc 0 pwl(0n 0 757n 0 758n {vdd} 1250n {vdd} 1251n 0)
-vrf3 rf3_src 0 dc 0 pwl(0n 0 1257n 0 1258n {vdd} 1753n {vdd} 1754n 0)
-vib_gb ib_gb_src 0 dc 0 pwl(0n 0 1257n 0 1258n {vdd} 1750n {vdd} 1751n 0)
-viso_r iso_r_src 0 dc 0 pwl(0n 0 1257n 0 1258n {vdd} 1753n {vdd} 1754n 0)
-vrsi_n rsi_n_src 0 dc 0 pwl(0n 0 1771n 0 1772n {vdd} 2253n {vdd} 2254n 0 2757n 0 2758n {vdd} 3250n {vdd} 3251n 0)
-vrso_p rso_p_src 0 dc 0 pwl(0n 0 1771n 0 1772n {vdd} 2253n {vdd} 2254n 0 2757n 0 2758n {vdd} 3250n {vdd} 3251n 0)
-visi_n isi_n_src 0 dc 0 pwl(0n 0 2257n 0 2258n {vdd} 2753n {vdd} 2754n 0)
-viso_p iso_p_src 0 dc {vdd} pwl(0n {vdd} 1253n {vdd} 1254n 0 1757n 0 1758n {vdd})
-viso_d iso_d_src 0 dc 0 pwl(0n 0 1253n 0 1254n {vdd} 1257n {vdd} 1258n 0 1753n 0 1754n {vdd} 1757n {vdd} 1758n 0)
-vword word_src 0 dc {vdd} pwl(0n {vdd} 1763n {vdd} 1764n 0)
-vrsi_d rsi_d_src 0 dc {vdd} pwl(0n {vdd} 1767n {vdd} 1768n 0 2257n 0 2258n {vdd} 2753n {vdd} 2754n 0)
-vrso_d rso_d_src 0 dc {vdd} pwl(0n {vdd} 1767n {vdd} 1768n 0 2257n 0 2258n {vdd} 2753n {vdd} 2754n 0)
-visi_d isi_d_src 0 dc {vdd} pwl(0n {vdd} 2253n {vdd} 2254n 0 2757n 0 2758n {vdd})
+* Phases
+* Every cell sits empty on its dump from the ramp on. Cells b refresh from that state
+* from 750 ns (Iref sink, Iref source, Ib sink, two periods of 250 ns each), serve for
+* two periods, and refresh again from their held currents from 2750 ns. They serve from
+* 4250 ns: the Iref pair at vdd/2 and then at the 10 uA sample, the Ib sink at the 10 uA
+* sample and then at vdd/2, and the Iref pair at vdd/2 again for droop. Cells a are
+* never refreshed and stay on their dumps. The Ib source is on obus_p except while it
+* refreshes a cell, at the P sample of 10 uA from 4250 ns and of 48 uA from 4500 ns.
+vhold hold_src 0 dc 0 pwl(0n 0 750n 0 751n {vdd} 1257n {vdd} 1258n 0 2750n 0 2751n {vdd} 3257n {vdd} 3258n 0)
+vrf1 rf1_src 0 dc 0 pwl(0n 0 753n 0 754n {vdd} 1253n {vdd} 1254n 0 2753n 0 2754n {vdd} 3253n {vdd} 3254n 0)
+vsink_gb sink_gb_src 0 dc 0 pwl(0n 0 757n 0 758n {vdd} 1250n {vdd} 1251n 0 2757n 0 2758n {vdd} 3250n {vdd} 3251n 0)
+vrf2 rf2_src 0 dc 0 pwl(0n 0 1257n 0 1258n {vdd} 1753n {vdd} 1754n 0 3257n 0 3258n {vdd} 3753n {vdd} 3754n 0)
+vsrc_gb src_gb_src 0 dc 0 pwl(0n 0 1257n 0 1258n {vdd} 1750n {vdd} 1751n 0 3257n 0 3258n {vdd} 3750n {vdd} 3751n 0)
+vrf3 rf3_src 0 dc 0 pwl(0n 0 1757n 0 1758n {vdd} 2253n {vdd} 2254n 0 3757n 0 3758n {vdd} 4253n {vdd} 4254n 0)
+vib_gb ib_gb_src 0 dc 0 pwl(0n 0 1757n 0 1758n {vdd} 2250n {vdd} 2251n 0 3757n 0 3758n {vdd} 4250n {vdd} 4251n 0)
+viso_r iso_r_src 0 dc 0 pwl(0n 0 1757n 0 1758n {vdd} 2253n {vdd} 2254n 0 3757n 0 3758n {vdd} 4253n {vdd} 4254n 0)
+vrsi_n rsi_n_src 0 dc 0 pwl(0n 0 2271n 0 2272n {vdd} 2503n {vdd} 2504n 0 4271n 0 4272n {vdd} 4743n {vdd} 4744n 0 5247n 0 5248n {vdd} 5500n {vdd} 5501n 0)
+vrso_p rso_p_src 0 dc 0 pwl(0n 0 2271n 0 2272n {vdd} 2503n {vdd} 2504n 0 4271n 0 4272n {vdd} 4743n {vdd} 4744n 0 5247n 0 5248n {vdd} 5500n {vdd} 5501n 0)
+visi_n isi_n_src 0 dc 0 pwl(0n 0 2507n 0 2508n {vdd} 2733n {vdd} 2734n 0 4747n 0 4748n {vdd} 5243n {vdd} 5244n 0)
+viso_p iso_p_src 0 dc 0 pwl(0n 0 200n {vdd} 1753n {vdd} 1754n 0 2257n 0 2258n {vdd} 3753n {vdd} 3754n 0 4257n 0 4258n {vdd})
+viso_d iso_d_src 0 dc 0 pwl(0n 0 1753n 0 1754n {vdd} 1757n {vdd} 1758n 0 2253n 0 2254n {vdd} 2257n {vdd} 2258n 0 3753n 0 3754n {vdd} 3757n {vdd} 3758n 0 4253n 0 4254n {vdd} 4257n {vdd} 4258n 0)
+vword word_src 0 dc 0 pwl(0n 0 200n {vdd} 2263n {vdd} 2264n 0 2743n 0 2744n {vdd} 4263n {vdd} 4264n 0)
+vrsi_d rsi_d_src 0 dc 0 pwl(0n 0 200n {vdd} 2267n {vdd} 2268n 0 2507n 0 2508n {vdd} 4267n {vdd} 4268n 0 4747n 0 4748n {vdd} 5243n {vdd} 5244n 0)
+vrso_d rso_d_src 0 dc 0 pwl(0n 0 200n {vdd} 2267n {vdd} 2268n 0 2507n 0 2508n {vdd} 4267n {vdd} 4268n 0 4747n 0 4748n {vdd} 5243n {vdd} 5244n 0)
+visi_d isi_d_src 0 dc 0 pwl(0n 0 200n {vdd} 2503n {vdd} 2504n 0 2737n 0 2738n {vdd} 4743n {vdd} 4744n 0 5247n 0 5248n {vdd})
 rhold hold_src hold_in 100
 xhold hold_in hold holdb vdd 0 drive
 rrf1 rf1_src rf1_in 100
@@ -116,31 +134,39 @@ xisi_d isi_d_in isi_d isi_db vdd 0 drive
 
 .control
 set num_threads=1
+rusage time
 
-* Gear steps of at most 1 ns
+* Gear steps of at most 2 ns
 option method=gear
-save i(vcbn) i(vcbp) i(vobp) v(iref)
-tran 1n 3250n 0 1n
+save i(vcbn) i(vcbp) i(vobp) v(iref) v(obus_p)
+tran 1n 5500n 0 2n
+rusage time
 
 * Read each figure once; a failed measure leaves its sentinel
 let ok = 1
-foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3 ibsinkc sinkc sourcec
+foreach name ib4 ib7 ib9 pin esink esource eibsink sink1 source1 src10 sinkc sourcec src48 ibsinkc ibsink sink3 source3 vp10 vp48
   let $name = -1
 end
-meas tran ib4 find i(vobp) at=248n
-meas tran ib7 find i(vobp) at=998n
-meas tran ib9 find i(vobp) at=1248n
-meas tran pin avg v(iref) from=650n to=748n
-meas tran sink1 find i(vcbn) at=2248n
-meas tran source1 find i(vcbp) at=2248n
-meas tran ibsink find i(vcbn) at=2748n
-meas tran ibsource find i(vobp) at=2748n
-meas tran sink3 find i(vcbn) at=3248n
-meas tran source3 find i(vcbp) at=3248n
-meas tran ibsinkc find i(vcbn) at=2498n
-meas tran sinkc find i(vcbn) at=2998n
-meas tran sourcec find i(vcbp) at=2998n
-foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3 ibsinkc sinkc sourcec
+meas tran esink find i(vcbn) at=2498n
+meas tran esource find i(vcbp) at=2498n
+meas tran eibsink find i(vcbn) at=2730n
+meas tran ib4 find i(vobp) at=2748n
+meas tran pin avg v(iref) from=3150n to=3248n
+meas tran ib7 find i(vobp) at=3498n
+meas tran ib9 find i(vobp) at=3748n
+meas tran sink1 find i(vcbn) at=4498n
+meas tran source1 find i(vcbp) at=4498n
+meas tran src10 find i(vobp) at=4498n
+meas tran vp10 find v(obus_p) at=4498n
+meas tran sinkc find i(vcbn) at=4740n
+meas tran sourcec find i(vcbp) at=4740n
+meas tran src48 find i(vobp) at=4748n
+meas tran vp48 find v(obus_p) at=4748n
+meas tran ibsinkc find i(vcbn) at=4998n
+meas tran ibsink find i(vcbn) at=5240n
+meas tran sink3 find i(vcbn) at=5498n
+meas tran source3 find i(vcbp) at=5498n
+foreach name ib4 ib7 ib9 pin esink esource eibsink sink1 source1 src10 sinkc sourcec src48 ibsinkc ibsink sink3 source3 vp10 vp48
   if $name = -1
     echo "measure $name failed"
     let ok = 0
@@ -148,16 +174,33 @@ foreach name ib4 ib7 ib9 pin sink1 source1 ibsink ibsource sink3 source3 ibsinkc
 end
 
 if ok = 1
+  * Cells refreshed from empty
+  let empty_sink = 100*(-esink - 20u)/20u
+  let empty_source = 100*(esource + esink)/20u
+  let empty_ib10 = (-eibsink - src10)*1e9
+  let empty_ib48 = (-eibsink - src48)*1e9
+  let empty_ib = empty_ib10
+  if abs(empty_ib48) > abs(empty_ib)
+    let empty_ib = empty_ib48
+  end
+
+  * Cells refreshed from their held currents
   let isink = -sink1
   let isource = source1
-  let ibsnk = -ibsink
   let sink_error = 100*(isink - 20u)/20u
   let source_error = 100*(isource - isink)/20u
-  let ib_error = (ibsnk - ibsource)*1e9
-  let ib_abs = ibsource*1e6
-  let ib_abs_error = (ibsource - 30u)*1e6
+  * The Ib sink against the Ib source at the P samples of 10 and 48 uA, the worse
+  let ib_error10 = (-ibsink - src10)*1e9
+  let ib_error48 = (-ibsink - src48)*1e9
+  let ib_error = ib_error10
+  if abs(ib_error48) > abs(ib_error)
+    let ib_error = ib_error48
+  end
+  let ib_abs = src10*1e6
+  let ib_abs_error = (src10 - 30u)*1e6
   let master7 = 100*(ib7 - ib4)/ib4
   let master9 = 100*(ib9 - ib4)/ib4
+
   * Scale the change over four periods to the longest hold, 37 periods
   let droop_sink = abs(sink3 - sink1)*1e9*37/4
   let droop_source = abs(source3 - source1)*1e9*37/4
@@ -165,14 +208,22 @@ if ok = 1
   if droop_source > droop
     let droop = droop_source
   end
+
   * Compare each cell at the 10 uA sample with the same hold at vdd/2
-  let sink_compliance = 100*(sink3 - sinkc)/20u
-  let source_compliance = 100*(sourcec - source3)/20u
+  let sink_compliance = 100*(sink1 - sinkc)/20u
+  let source_compliance = 100*(sourcec - source1)/20u
   let ib_compliance = (ibsink - ibsinkc)*1e9
+  echo "empty_sink_error_pct = $&empty_sink"
+  echo "empty_source_error_pct = $&empty_source"
+  echo "empty_ib_error_na = $&empty_ib"
   echo "iref_sink_error_pct = $&sink_error"
   echo "iref_source_error_pct = $&source_error"
   echo "ib_sink_error_na = $&ib_error"
+  echo "ib_sink_error_p10_na = $&ib_error10"
+  echo "ib_sink_error_p48_na = $&ib_error48"
   echo "ib_source_ua = $&ib_abs"
+  echo "bus_p10_v = $&vp10"
+  echo "bus_p48_v = $&vp48"
   echo "ib_source_error_ua = $&ib_abs_error"
   echo "iref_pin_refresh_v = $&pin"
   echo "master_p7_pct = $&master7"

@@ -18,6 +18,21 @@ xload cg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xoff cg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascode off
 .ends offsrc_preg
 
+* P regulating amplifier and cascode of the Ib source
+* The amplifier senses the memory drain through an N follower, so that the drain sits
+* vsg of a regular P device less vgs of a low-threshold N device below vdd. That keeps
+* the memory and the cascode saturated at the P sample of 10 uA at every corner, where
+* an amplifier on the drain itself spends 0.56 V at ss_cold and 0.2 V at ff_hot.
+.subckt offsrc_sreg vdd vss out x xa cg vbn pdb
+xcas out cg x vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ long for gain with 0.15 V across it
+xfol vdd xa y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the memory drain 0.25 V (ff_hot) to 0.4 V (ss_cold) below vdd
+xfs y vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
+xamp1 cg y vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xamp2 cg y vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload cg vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA unit at twice the length, for gain
+xoff cg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascode off
+.ends offsrc_sreg
+
 * Transmission gate
 .subckt offsrc_tg a b en enb vdd vss
 xn a en b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes 0.5 to 1.6 V
@@ -70,7 +85,7 @@ xpgc pg vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, slows the diode loo
 xsou1 sox pg vdd offsrc_punits
 xsou2 sox pg vdd offsrc_punits
 xsou3 sox pg vdd offsrc_punits
-xsrg vdd vss so sox soxa soc vbn pdb offsrc_preg
+xsrg vdd vss so sox soxa soc vbn pdb offsrc_sreg
 xson so bus_n iso_n iso_nb vdd vss offsrc_tg
 xsop so bus_p iso_p iso_pb vdd vss offsrc_tg
 xsor so ibr iso_r iso_rb vdd vss offsrc_tg
