@@ -65,7 +65,8 @@ xidump idump idump 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12
 * Blocks under test
 xref vdd 0 iref 0 vdd vbn vbp vbpa vbna vrefpin idump vth_n25 vth_n35 vth_p25 vth_p35
 + hold holdb rf1 rf1b refsrc
-xoff vdd 0 vbn vbp 0 vdd obus_n obus_p ibr iso_n iso_nb iso_p iso_pb iso_d iso_db
+* The Ib source never goes to bus_n here, so that switch is held open.
+xoff vdd 0 vbn vbp 0 vdd obus_n obus_p ibr 0 vdd iso_p iso_pb iso_d iso_db
 + iso_r iso_rb offsrc
 xcal vdd 0 vbpa vbna vrefpin iref ibr cbus_n cbus_p word wordb rf1 rf1b rf2 rf2b rf3 rf3b
 + 0 vdd sink_gb sink_gbb 0 vdd src_gb src_gbb 0 vdd ib_gb ib_gbb

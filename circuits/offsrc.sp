@@ -9,23 +9,16 @@ xoff cg pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xcc cg vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, makes cg the dominant pole
 .ends offsrc_nreg
 
-* P regulating amplifier and cascode
-.subckt offsrc_preg vdd vss out x xa cg vbn pdb
-xcas out cg x vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ MP2 of the P copier
-xamp1 cg xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ amplifier of the P copier
-xamp2 cg xa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xload cg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
-xoff cg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascode off
-.ends offsrc_preg
-
-* P regulating amplifier and cascode of the Ib source
+* P regulating amplifier and cascode of the Ib source and its mirror input
 * The amplifier senses the memory drain through an N follower, so that the drain sits
 * vsg of a regular P device less vgs of a low-threshold N device below vdd. That keeps
 * the memory and the cascode saturated at the P sample of 10 uA at every corner, where
-* an amplifier on the drain itself spends 0.56 V at ss_cold and 0.2 V at ff_hot.
+* an amplifier on the drain itself spends 0.56 V at ss_cold and 0.2 V at ff_hot. The
+* mirror input must use the same circuit, or the two memory drains part by up to 0.14 V
+* and Ib moves by 3 % at ff_hot.
 .subckt offsrc_sreg vdd vss out x xa cg vbn pdb
 xcas out cg x vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ long for gain with 0.15 V across it
-xfol vdd xa y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the memory drain 0.25 V (ff_hot) to 0.4 V (ss_cold) below vdd
+xfol vdd xa y vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the memory drain 0.22 V (ff_hot) to 0.42 V (ss_cold) below vdd
 xfs y vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA unit
 xamp1 cg y vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xamp2 cg y vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -77,7 +70,7 @@ xcpr vdd vss pdo cpx cpxa cpc vbp vss offsrc_nreg
 * P mirror input
 xpdu1 pdx pg vdd offsrc_punits
 xpdu2 pdx pg vdd offsrc_punits
-xpdr vdd vss pdo pdx pdxa pdc vbn vdd offsrc_preg
+xpdr vdd vss pdo pdx pdxa pdc vbn vdd offsrc_sreg
 cpg pg vss 15f $ wire load estimate
 xpgc pg vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, slows the diode loop below the x node pole
 
