@@ -135,13 +135,12 @@ xisi_d isi_d_in isi_d isi_db vdd 0 drive
 
 .control
 set num_threads=1
-rusage time
 
 * Gear steps of at most 2 ns
 option method=gear
 save i(vcbn) i(vcbp) i(vobp) v(iref) v(obus_p)
 tran 1n 5500n 0 2n
-rusage time
+rusage time traniter
 
 * Read each figure once; a failed measure leaves its sentinel
 let ok = 1

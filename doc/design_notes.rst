@@ -1476,3 +1476,240 @@ At ss 85 C the master's memory gate is 67 uV (16 uA tail) and 75 uV (20 uA) shor
 its period 4 value at the end of period 7, so the row measures the master's own settling
 after its hold, which the larger tail slows by about 9 nA of Ib.
 
+Ib source output resistance at the P sample
+-------------------------------------------
+
+The Ib sink cell copies the Ib source at the refresh node ibr, which sits at the
+sampling voltage of the cell (0.71 to 0.77 V over the corners), while the converter uses
+the source on bus_p at the voltage of the P sample. That voltage is 1.27 V at tt, 0.92 V
+at ss_cold and 1.62 V at ff_hot for a 10 uA sample, and 1.11, 0.79 and 1.41 V for 48 uA.
+The old ``calsrc`` read the source on a bus at vdd/2 and could not see the difference.
+With the new bench (next entry), the old Ib source at ff_hot gave an Ib sink error of
+47.7 nA at the 10 uA sample and 21.8 nA at 48 uA, against 10 nA.
+
+Cause: the regulated cascode of the source did not regulate at the P sample. Its
+amplifier holds the memory drain one amplifier vsg below vdd, which is 0.56 V at ss_cold
+and 0.20 V at ff_hot. At ss_cold that leaves the cascode 80 mV at the 10 uA sample,
+below its vdsat of 110 mV, and at ff_hot the memory sits at its own vdsat (0.20 V) with
+the cascode again in its linear region. A longer, wider cascode, wider memory units and
+a longer amplifier each helped at one corner only, because the amplifier's vsg moves
+the wrong way across the corners for the headroom that each corner needs.
+
+Fix: the amplifier is a regular-threshold P device that senses the memory drain through
+a low-threshold N follower (offsrc_sreg in ``circuits/offsrc.sp``), so the memory drain
+sits at the difference of the two gate voltages, 0.42 V below vdd at ss_cold, 0.33 V at
+tt and 0.22 V at ff_hot. The cascode is w=192 l=1 instead of w=48 l=0.5, and the
+amplifier load is a 2 uA unit at l=4. The P mirror input uses the same circuit. With
+the new circuit on the source alone the two memory drains sat up to 0.14 V apart, and
+the Ib source moved from 30.31 to 30.96 uA at ff_hot and from 29.96 to 29.54 uA at
+ss_cold; with both, Ib is 30.16, 29.96 and 30.36 uA at tt, ss_cold and ff_hot, as
+before. The two followers add 4 uA, which power-down removes with vbn. The mirror units
+are unchanged.
+
+The output resistance below is that of an ac analysis at 1 Hz of refsrc and offsrc
+alone, with the source steered onto a bus held at each P sample voltage. The voltages
+come from the P copier core of refsrc sampling 10 and 48 uA at that corner. The change
+of the source current between the two bus voltages in a dc run agrees with these
+figures within the resolution of the simulator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, 10 uA
+     - Before, 48 uA
+     - After, 10 uA
+     - After, 48 uA
+   * - tt
+     - 37 MOhm
+     - 168 MOhm
+     - 596 MOhm
+     - 1.56 GOhm
+   * - ss_cold
+     - 29 MOhm
+     - 148 MOhm
+     - 1.90 GOhm
+     - 2.14 GOhm
+   * - ff_hot
+     - 3.2 MOhm
+     - 18 MOhm
+     - 20 MOhm
+     - 241 MOhm
+
+Attempts, each in the same ac or dc run of the source alone (Rout at the 10 uA sample at
+tt, ss_cold and ff_hot):
+
+- Cascode w=192 l=1 alone: 193, 136 and 21 MOhm (dc).
+- That cascode with memory units of twice the width and amplifier halves of w=64 l=2:
+  243, 78 and 64 MOhm (dc). The ss_cold figure falls because the amplifier's vsg there
+  grows.
+- A regular-threshold N follower in place of the low-threshold one: 0.44 GOhm, 1.2 GOhm
+  and 32 MOhm (dc), with the memory drain only 91 mV below vdd at ff_hot.
+- The kept circuit with a cascode of w=288 l=1.5: 821 MOhm, 2.8 GOhm and 20 MOhm (ac),
+  but ``sources`` at ss_cold gave a source_recovery of 425 ns against 400 ns, because the
+  larger cascode gate slews from vdd on the 2 uA load after power-down.
+
+Status: the output resistance is at least 1 GOhm at ss_cold and at tt for the 48 uA
+sample, but 596 MOhm at tt for the 10 uA sample and 20 to 241 MOhm at ff_hot, so the
+1 GOhm of the plan is not met there. At ff_hot and 1.62 V the bus leaves 0.36 V to the
+source, which the memory (vdsat 0.20 V at 30 uA), the cascode and the switch must
+share, and no cascode is saturated there by a wide margin without a memory of lower
+current density, which slows the recovery after the master's hold (see "Ib source"
+above). The Ib sink error that the review asked for is met at every corner (next entry),
+and so are the source's own rows: ``loop_offsrc`` gives 66.5, 62.9 and 69.0 degrees at
+tt, ss_cold and ff_hot (the source loops 66.5, 62.9 and 71.0 degrees), source_recovery
+210, 221 and 232 ns. Runs: ``signoff sim`` on commit 4e0f373 of branch cal, 2026-12-24.
+
+calsrc from a supply ramp, with cells refreshed from empty
+----------------------------------------------------------
+
+``calsrc`` started from an operating point that converged only through the transient
+fallback of ngspice, so the state of every cell before its first refresh was whatever
+that fallback left. The converter starts from a supply ramp, after which the bench
+currents have lifted the idle nodes through junctions, with an empty P cell near
+vdd + 0.37 V.
+
+Change: the bench ramps vdd from zero in 200 ns with the reference current present from
+the start. Every cell stays on its dump from the ramp on. Cells b refresh from that
+empty state from 750 ns, serve for two periods, in which the empty figures are read,
+refresh again from their held currents from 2750 ns, and then serve for five periods as
+before. The Ib sink is compared with the Ib source on a bus at the P sample of 10 uA
+and of 48 uA (a second P core of refsrc samples 48 uA), and the worse of the two is the
+figure. The master's rows are read in the second refresh, 2.5 us after the ramp.
+
+Three traps of the new bench:
+
+- The bench currents into the copier cores that set the bus voltages must start after
+  the ramp. A 48 uA sink into a P core without supply pulled its node to -141 V, and the
+  run took 170 s.
+- With the old tolerances (vntol=1e-8, abstol=1e-14) the ramped bench took 150 s at tt,
+  with about eight Newton iterations at each time point where the old bench needed
+  three. vntol=1e-7, abstol=1e-13 and reltol=3e-5 cut the iterations to 23 000 and moved
+  no figure by more than 0.001 % or 0.01 nA, the droop by 0.3 nA. A vntol of 1e-6, or
+  device bypass, moved the droop figure from 2.3 to 7 or 9 nA, and steps of up to 2 or
+  4 ns instead of 1 ns saved little.
+- The gates of offsrc's bus_n switch were left floating in the bench, as they were in
+  the old one. Tied off, they moved the droop figure from 1.9, 2.5 and 3.3 nA to 1.0,
+  1.3 and 0.7 nA at tt, ss_cold and ff_hot and no other figure by more than 0.2 nA or
+  0.003 %. The droop is read as a change of about 0.1 nA over four periods, so it is
+  close to the resolution of the run.
+
+Figures of ``signoff sim`` on commit 4e0f373 of branch cal, 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - calsrc_empty_gain
+     - -0.038 %
+     - -0.050 %
+     - -0.063 %
+     - 0.1 %
+   * - calsrc_empty_source
+     - -0.004 %
+     - 0.012 %
+     - -0.038 %
+     - 0.05 %
+   * - calsrc_empty_offset
+     - -3.40 nA
+     - -1.09 nA
+     - -3.83 nA
+     - 10 nA
+   * - calsrc_gain
+     - -0.029 %
+     - 0.013 %
+     - -0.066 %
+     - 0.1 %
+   * - calsrc_source
+     - -0.004 %
+     - 0.014 %
+     - -0.039 %
+     - 0.05 %
+   * - calsrc_offset, 10 uA sample
+     - -3.23 nA
+     - -1.05 nA
+     - -0.98 nA
+     - 10 nA
+   * - calsrc_offset, 48 uA sample
+     - -3.45 nA
+     - -1.17 nA
+     - -3.95 nA
+     - 10 nA
+   * - calsrc_droop
+     - 0.9 nA
+     - 1.3 nA
+     - 0.6 nA
+     - 5 nA
+   * - calsrc_master_p7
+     - -0.094 %
+     - -0.119 %
+     - -0.210 %
+     - 0.4 %
+   * - calsrc_master_p9
+     - -0.0004 %
+     - -0.0014 %
+     - -0.0005 %
+     - 0.05 %
+
+The figures of the cells refreshed from empty are within 0.003 % of the old
+calsrc_gain and calsrc_source figures, because the old bench also refreshed its cells
+from the state the fallback left. Refreshed from their held currents, the cells differ
+most at ss_cold, where the Iref sink holds 0.013 % against -0.050 % from empty, so the
+first refresh after power-up is the one to watch (see "Iref sink cell at ss_cold"). The
+compliance rows are within 0.002 % or 0.1 nA of their old figures and the pin voltage
+within 0.4 mV. ``loop_calsrc`` gives 57.7, 62.7 and 58.2 degrees, as before.
+
+Over 30 seeds at ss_cold (``signoff sim`` with 30 samples, commit 4e0f373) every
+mismatch row of the cells is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Least
+     - Greatest
+     - Limit
+   * - calsrc_empty_gain_mismatch
+     - -0.063 %
+     - -0.026 %
+     - 0.1 %
+   * - calsrc_empty_source_mismatch
+     - -0.028 %
+     - 0.032 %
+     - 0.05 %
+   * - calsrc_empty_offset_mismatch
+     - -2.65 nA
+     - 1.26 nA
+     - 10 nA
+   * - calsrc_gain_mismatch
+     - -0.001 %
+     - 0.030 %
+     - 0.1 %
+   * - calsrc_source_mismatch
+     - -0.027 %
+     - 0.036 %
+     - 0.05 %
+   * - calsrc_offset_mismatch
+     - -2.67 nA
+     - 1.24 nA
+     - 10 nA
+
+The Ib source spans -2.20 to 2.34 uA at three sigma (calsrc_ib_abs, 2 uA), against
+-2.99 to 2.83 uA before. Note that the seeds draw other devices whenever a device is
+added ahead of the cells in the netlist. On commit a3bb9c5, whose offsrc had two devices
+fewer, the same 30 seeds put one Iref source cell at 0.061 % (refreshed from its held
+current) and 0.058 % (from empty) against 0.05 %, with the rest within -0.026 and 0.044 %.
+In that seed the memory gate had settled to 1 uV 100 ns before the gate switch opened,
+so the error is the cell's own copy error and not its settling. calsrc_source_mismatch
+is therefore as close to its limit as the earlier draws showed (see "Calibrated cells
+in mismatch").
+
+The bench now runs 5.5 us instead of 3.25 us and refreshes every cell twice. One tt run
+took 72.8 s of CPU against 48.5 s for the old bench and circuits, both run at the same
+time on a loaded machine (ngspice alone, 2026-12-24), so it costs about 1.5 times the
+old one, about 0.7 CPU minutes on a free core.
+
