@@ -1508,9 +1508,11 @@ are unchanged.
 
 The output resistance below is that of an ac analysis at 1 Hz of refsrc and offsrc
 alone, with the source steered onto a bus held at each P sample voltage. The voltages
-come from the P copier core of refsrc sampling 10 and 48 uA at that corner. The change
-of the source current between the two bus voltages in a dc run agrees with these
-figures within the resolution of the simulator.
+come from the P copier core of refsrc sampling 10 and 48 uA at that corner. A dc sweep
+of the same circuit gives 1.9 GOhm at ss_cold and 76 MOhm at ff_hot from the change of
+the source current between the two voltages, and at ff_hot a source current at the
+10 uA sample 5.0 nA below that at 0.71 V, where the Ib sink samples it (54.5 nA
+before).
 
 .. list-table::
    :header-rows: 1
