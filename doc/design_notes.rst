@@ -1561,6 +1561,9 @@ above). The Ib sink error that the review asked for is met at every corner (next
 and so are the source's own rows: ``loop_offsrc`` gives 66.5, 62.9 and 69.0 degrees at
 tt, ss_cold and ff_hot (the source loops 66.5, 62.9 and 71.0 degrees), source_recovery
 210, 221 and 232 ns. Runs: ``signoff sim`` on commit 4e0f373 of branch cal, 2026-12-24.
+``adc10`` at ff_hot on commit 9fa6bd6 (copier pairs extracted) converted the six judged
+words to 24, 267, 522, 778, 1006 and 1005, a worst error of 7 LSB as before, so the
+output resistance of the Ib source is not the cause of the codes10 miss at ff_hot.
 
 calsrc from a supply ramp, with cells refreshed from empty
 ----------------------------------------------------------
