@@ -32,7 +32,7 @@ CROSSINGS = [
 ]
 
 BENCHES = ["copier_n", "copier_p", "threshold", "calsrc", "edges", "comparator", "sources",
-           "loop_copier_n", "loop_copier_p", "loop_refsrc", "loop_offsrc", "loop_calsrc"]
+           "loop_copier_n", "loop_copier_p", "loop_refsrc", "loop_offsrc", "loop_calsrc", "cycle"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 ROW = re.compile(r"^row (\S+), ([^:]+):")

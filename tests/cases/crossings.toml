@@ -108,3 +108,7 @@ deck = "benches/threshold.sp"
 name = "edges"
 deck = "benches/edges.sp"
 post = "python3 scripts/edge_order.py"
+
+[[bench]]
+name = "cycle"
+deck = "benches/cycle.sp"
