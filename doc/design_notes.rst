@@ -1103,6 +1103,34 @@ instead of 29 s, which saves about a third of the 120 mismatch runs.
 
 Status: the whole-CI figure is in the README.
 
+Three more attempts followed run G (283 core-minutes, 8 simulations at once):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU
+     - Result
+   * - copier benches with steps of at most 2 ns instead of 1 ns
+     - 16 to 19 s a run against 19 s
+     - copy offset and slope moved by up to 4.4 nA (copier_p at ss_cold), not kept
+   * - copier benches with device bypass
+     - 14 to 15 s a run against 19 s
+     - copy slope moved by up to 72 nA (copier_p at ss_cold), not kept
+   * - threshold bench with steps of at most 10 ns, with and without bypass
+     - 48 s and 33 s against 48 s
+     - the step limit does not set the step (device loading is 77 % of the time); bypass
+       moved two trip points by 0.07 and 0.11 uA, not kept
+   * - at most four simulations at once (``SIGNOFF_JOBS``, kept)
+     - threshold at tt 52, 54 and 74 s of CPU a run with one, four and eight at once
+     - eight simulations on the eight cores of this machine cost each run about 40 %
+       more CPU time than four, so ``make test`` runs ``signoff run -j 4`` (or fewer
+       on a smaller machine)
+
+The threshold bench's ramp cannot be shortened without losing samples, because the
+trip points of the 60 mismatch samples span 22 to 39 uA of its 20 to 40 uA ramp, and a
+sample that does not trip ends the bench with an error.
+
 6-bit supply ratio over its limit with the cells
 ------------------------------------------------
 
