@@ -2036,3 +2036,43 @@ took 72.8 s of CPU against 48.5 s for the old bench and circuits, both run at th
 time on a loaded machine (ngspice alone, 2026-12-24), so it costs about 1.5 times the
 old one, about 0.7 CPU minutes on a free core.
 
+
+Ib source and comparator trips against the RSD redundancy
+---------------------------------------------------------
+
+The thresholds sit at fixed currents (25 and 35 uA), so a residue leaves its range when
+the comparator's trip error and the Ib source's absolute error together pass the 5 uA of
+RSD redundancy. Over the 30 seeds at ss_cold of run H the trip points have these means
+and sigmas (uA), and the Ib source has a mean error of -0.13 uA and a sigma of 0.64 uA
+(``calsrc`` over 30 seeds at ss_cold, ``signoff sim`` of commit 1dbb677, the same
+circuits):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trip
+     - -20 C
+     - 85 C
+     - Three sigma with the Ib source, -20 C
+   * - N 35 uA
+     - 34.72, 1.07
+     - 34.83, 0.74
+     - 3.7
+   * - N 25 uA
+     - 25.02, 0.80
+     - 25.02, 0.68
+     - 3.1
+   * - P 35 uA
+     - 35.12, 1.26
+     - 35.10, 1.01
+     - 4.2
+   * - P 25 uA
+     - 24.88, 1.09
+     - 24.96, 0.87
+     - 3.8
+
+The last column adds the two sigmas in quadrature, since the trip and the Ib source
+come from different devices. With the means (at most 0.28 uA of trip and 0.13 uA of Ib)
+the worst case, the P 35 uA trip at -20 C, reaches about 4.5 uA, inside the 5 uA of
+redundancy with 0.5 uA to spare, although the rows threshold_mismatch_* and
+calsrc_ib_abs, which hold each part to its own share (2.5 and 2 uA), miss.

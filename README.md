@@ -40,7 +40,7 @@ The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. O
 
 ## Results
 
-Run G is `.ci/run` in a clean clone of commit 1cdba32 on 2026-12-23, with ../shared beside it: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (41 of 56 spec items passed, every failure on the pending list, the planted faults caught). Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+Run H is `.ci/run` in a clean clone of commit 5180685 on 2026-12-24, with ../shared beside it: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (51 of 65 spec items passed, every failure on the pending list, the planted faults caught). Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,14 +50,14 @@ Run G is `.ci/run` in a clean clone of commit 1cdba32 on 2026-12-23, with ../sha
 | PMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.182 | %FS | ss_cold temp=85 sample 12 | 0.047475 | 0.182 | met on the schematic |
 | NMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 59.959 | deg | ss_cold | 59.959 | 73.807 | met on the schematic |
 | PMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 57.636 | deg | tt | 57.636 | 61.908 | met on the schematic |
-| reference source regulating loops, worst phase margin | at least 55 | 65.538 | deg | ff_hot | 65.538 | 72.532 | met on the schematic |
-| offset source regulating loops, worst phase margin | at least 55 | 63.729 | deg | ff_hot | 63.729 | 71.394 | met on the schematic |
-| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 1 | LSB | tt | 1 | 1 | met on the schematic |
-| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 7 | LSB | ff_hot | 1 | 7 | missed on the schematic |
+| reference source regulating loops, worst phase margin | at least 55 | 65.532 | deg | ff_hot | 65.532 | 72.597 | met on the schematic |
+| offset source regulating loops, worst phase margin | at least 55 | 62.855 | deg | ss_cold | 62.855 | 69.031 | met on the schematic |
+| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 2 | LSB | tt | 2 | 2 | met on the schematic |
+| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 2 | LSB | tt | 2 | 2 | met on the schematic |
 | five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 1 | LSB | ff_hot | 0 | 1 | met on the schematic |
-| average supply power in 10-bit mode (schematic) | at most 1.8 | 1.1084 | mW | tt | 1.1084 | 1.1084 | met on the schematic |
-| 6-bit average supply current over the 10-bit figure, same word rate (schematic) | at most 80 | 79.512 | % | tt | 79.512 | 79.512 | met on the schematic |
+| five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| average supply power in 10-bit mode (schematic) | at most 1.8 | 1.12 | mW | tt | 1.12 | 1.12 | met on the schematic |
+| 6-bit average supply current over the 10-bit figure, same word rate (schematic) | at most 80 | 75.913 | % | tt | 75.913 | 75.913 | met on the schematic |
 | model codes against transistor codes on the five DC inputs | at most 2 |  | LSB |  |  |  | not measured |
 | 10-bit SNDR, coherent sine near 10 kHz, corner parameters and estimated noise (model) | at least 46 |  | dB |  |  |  | not measured |
 | self-checking controller bench, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -66,44 +66,53 @@ Run G is `.ci/run` in a clean clone of commit 1cdba32 on 2026-12-23, with ../sha
 | controller worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | controller worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | 10-bit SNDR at the typical corner (model) | at least 52 |  | dB |  |  |  | not measured (stretch) |
-| five DC inputs, 10-bit mode at 400 kS/s with an 8 MHz clock (transistors) | at most 6 | 60 | LSB | ss_cold | 37 | 60 | missed on the schematic (stretch) |
+| five DC inputs, 10-bit mode at 400 kS/s with an 8 MHz clock (transistors) | at most 6 | 202 | LSB | tt | 9 | 202 | missed on the schematic (stretch) |
 | comparator trip points against 25 and 35 uA on both sides, half the RSD margin kept for mismatch (schematic) | at most 1 | 0.2761 | uA | ss_cold | 0.2591 | 0.2761 | met on the schematic |
-| memory gate switches open ahead of every other event on the same edge (phase drivers, schematic) | at least 2 | 2.742 | ns | ff_hot | 2.742 | 10.737 | met on the schematic |
-| break before make between the switches of one edge (phase drivers, schematic) | at least 3 | 4.265 | ns | ff_hot | 4.265 | 10.507 | met on the schematic |
+| memory gate switches open ahead of every other event on the same edge (phase drivers, schematic) | at least 2 | 2.743 | ns | ff_hot | 2.743 | 10.737 | met on the schematic |
+| break before make between the switches of one edge (phase drivers, schematic) | at least 3 | 4.266 | ns | ff_hot | 4.266 | 10.494 | met on the schematic |
 | pulses shorter than 2 ns on any switch control but the parking switches (phase drivers, schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | switch controls and registers against their equations in the middle of every period (phase drivers, schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| wrong decisions of one comparator on sense steps of 0.3 to 300 mV about its threshold, both sides (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| comparator output settled after the strobe, a sixth of the 375 ns before the decision registers take it (schematic) | at most 60 | 10.892 | ns | ss_cold | 1.859 | 10.892 | met on the schematic |
 | reference input pin voltage, which sets the loss into the bench source's 20 MOhm (schematic) | at most 0.3 | 0.21302 | V | ff_hot | 0.18436 | 0.21302 | met on the schematic |
-| input dump current, a mirror of the reference master, after a 100 us supply ramp from zero (schematic) | at least 9.5 | 9.998 | uA | ss_cold | 9.998 | 10.515 | met on the schematic |
+| input dump current, a mirror of the reference master, after a 100 us supply ramp from zero (schematic) | at least 9.5 | 10.003 | uA | ss_cold | 10.003 | 10.521 | met on the schematic |
 | reference pin voltage, which the master regulates, after a 100 us supply ramp from zero (schematic) | at most 0.3 | 0.21302 | V | ff_hot | 0.18436 | 0.21302 | met on the schematic |
-| Ib source back within 0.05% after power-down ends, before the next input sample (schematic) | at most 400 | 231.02 | ns | ff_hot | 197.32 | 231.02 | met on the schematic |
+| Ib source back within 0.05% after power-down ends, before the next input sample (schematic) | at most 400 | 240.52 | ns | ff_hot | 214.94 | 240.52 | met on the schematic |
 | 10-bit code of a 0 uA input, which drives the residue below range (schematic) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | 10-bit code of a 45 uA input, above full scale (schematic) | at least 1023 | 1023 |  | ss_cold | 1023 | 1023 | met on the schematic |
-| worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 24 | LSB | ss_cold | 7 | 24 | missed on the schematic |
+| worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 2 | LSB | ss_cold | 2 | 2 | met on the schematic |
+| first residue of a full-scale word (d = +1), each P copy of the sum of both N copies less the Ib source and the calibrated Iref source, read as the P pair drives the next N sample while the master holds for a refresh, against 2J - Ib - Iref from the currents the bench measured; the limit is the plan's loop offset and radix budgets together (30 and 20 nA), since a copy at the top of the range carries both (extracted) | at least -50, at most 50 | 159.6 | nA | ff_hot | -51.259 | 159.6 | missed on the schematic |
 | NMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 15.93 | nA | ff_hot | -6.625 | 15.93 | met on the schematic |
 | NMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -17.627 | nA | ss_cold | -17.627 | -10.909 | met on the schematic |
 | PMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | -9.405 | nA | tt | -9.405 | -2.055 | met on the schematic |
 | PMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -38.41 | nA | tt | -38.41 | -29.01 | missed on the schematic |
-| N side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 31.867 | uA | ss_cold temp=-20, 3sigma of 30 samples | 31.867 | 38.005 | missed on the schematic |
-| N side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 22.423 | uA | ss_cold temp=-20, 3sigma of 30 samples | 22.423 | 27.452 | missed on the schematic |
-| P side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 38.609 | uA | ss_cold temp=-20, 3sigma of 30 samples | 32.22 | 38.609 | missed on the schematic |
-| P side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 27.715 | uA | ss_cold temp=-20, 3sigma of 30 samples | 22.578 | 27.715 | missed on the schematic |
-| held Iref sink cell against the bench reference, pin loss included (schematic) | at least -0.1, at most 0.1 | -0.06405 | % | ff_hot | -0.06405 | -0.03935 | met on the schematic |
-| held Iref source cell against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | -0.03615 | % | ff_hot | -0.03615 | 0.013 | met on the schematic |
-| held Ib sink cell against the Ib source (schematic) | at least -10, at most 10 | 3.25 | nA | ff_hot | -3.2 | 3.25 | met on the schematic |
-| held Iref sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -0.1, at most 0.1 | -0.00875 | % | ff_hot | -0.00875 | -0.00205 | met on the schematic |
-| held Iref source cell on a bus at the sense node of a 10 uA P copier sample, against the same hold at vdd/2 (schematic) | at least -0.05, at most 0.05 | -0.04465 | % | ff_hot | -0.04465 | -0.0089 | met on the schematic |
-| held Ib sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -10, at most 10 | -0.95 | nA | ff_hot | -0.95 | -0.37 | met on the schematic |
-| reference pin voltage while it refreshes an Iref sink cell (schematic) | at most 0.3 | 0.22809 | V | ff_hot | 0.18934 | 0.22809 | met on the schematic |
-| held Iref cells' change over four periods, scaled to the longest hold of 37 periods (schematic) | at most 5 | 3.885 | nA | ff_hot | 2.1275 | 3.885 | met on the schematic |
-| Ib source at the end of period 7 against period 4, after the master's hold (schematic) | at least -0.4, at most 0.4 | -0.20802 | % | ff_hot | -0.20802 | -0.093778 | met on the schematic |
-| Ib source at the start of period 9 against period 4, after the master's hold (schematic) | at least -0.05, at most 0.05 | -0.0013684 | % | ss_cold | -0.0013684 | -0.00039793 | met on the schematic |
-| calibrated cells' sampling loops while they refresh, their regulating loops while they hold, and the reference master's loop through its stand-in while it holds, worst phase margin (schematic) | at least 55 | 57.696 | deg | tt | 57.696 | 62.717 | met on the schematic |
-| Ib source against 30 uA, three sigma about the mean over 30 mismatch samples (schematic) | at least -2, at most 2 | -2.987 | uA | ss_cold, 3sigma of 30 samples | -2.987 | 2.8305 | missed on the schematic |
-| held Iref sink cell against the bench reference in 30 mismatch samples (schematic) | at least -0.1, at most 0.1 | -0.0653 | % | ss_cold sample 13 | -0.0653 | -0.01805 | met on the schematic |
-| held Iref source cell against the Iref sink cell in 30 mismatch samples (schematic) | at least -0.05, at most 0.05 | 0.04715 | % | ss_cold sample 21 | -0.011 | 0.04715 | met on the schematic |
-| held Ib sink cell against the Ib source in 30 mismatch samples (schematic) | at least -10, at most 10 | -2.95 | nA | ss_cold sample 12 | -2.95 | 0.14 | met on the schematic |
+| N side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 31.523 | uA | ss_cold temp=-20, 3sigma of 30 samples | 31.523 | 37.923 | missed on the schematic |
+| N side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 27.414 | uA | ss_cold temp=-20, 3sigma of 30 samples | 22.62 | 27.414 | met on the schematic |
+| P side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 38.889 | uA | ss_cold temp=-20, 3sigma of 30 samples | 31.353 | 38.889 | missed on the schematic |
+| P side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 21.608 | uA | ss_cold temp=-20, 3sigma of 30 samples | 21.608 | 28.151 | missed on the schematic |
+| held Iref sink cell against the bench reference, pin loss included (schematic) | at least -0.1, at most 0.1 | -0.06265 | % | ff_hot | -0.06265 | 0.0141 | met on the schematic |
+| held Iref source cell against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | -0.0381 | % | ff_hot | -0.0381 | 0.01425 | met on the schematic |
+| held Ib sink cell against the Ib source on a bus at the P sample of 10 uA and of 48 uA, the worse (schematic) | at least -10, at most 10 | -3.94 | nA | ff_hot | -3.94 | -1.16 | met on the schematic |
+| Iref sink cell refreshed from its empty state after the supply ramp, against the bench reference (schematic) | at least -0.1, at most 0.1 | -0.06015 | % | ff_hot | -0.06015 | -0.0382 | met on the schematic |
+| Iref source cell refreshed from its empty state, against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | -0.0385 | % | ff_hot | -0.0385 | -0.00295 | met on the schematic |
+| Ib sink cell refreshed from its empty state, against the Ib source at the P samples of 10 and 48 uA, the worse (schematic) | at least -10, at most 10 | -3.83 | nA | ff_hot | -3.83 | -1.1 | met on the schematic |
+| held Iref sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -0.1, at most 0.1 | -0.0081 | % | ff_hot | -0.0081 | -0.00275 | met on the schematic |
+| held Iref source cell on a bus at the sense node of a 10 uA P copier sample, against the same hold at vdd/2 (schematic) | at least -0.05, at most 0.05 | -0.0443 | % | ff_hot | -0.0443 | -0.0087 | met on the schematic |
+| held Ib sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -10, at most 10 | -0.97 | nA | ff_hot | -0.97 | -0.4 | met on the schematic |
+| reference pin voltage while it refreshes an Iref sink cell (schematic) | at most 0.3 | 0.22828 | V | ff_hot | 0.18966 | 0.22828 | met on the schematic |
+| held Iref cells' change over four periods, scaled to the longest hold of 37 periods (schematic) | at most 5 | 1.295 | nA | ss_cold | 0.6475 | 1.295 | met on the schematic |
+| Ib source at the end of period 7 against period 4, after the master's hold (schematic) | at least -0.4, at most 0.4 | -0.17825 | % | ff_hot | -0.17825 | -0.07851 | met on the schematic |
+| Ib source at the start of period 9 against period 4, after the master's hold (schematic) | at least -0.05, at most 0.05 | -0.0011673 | % | ss_cold | -0.0011673 | -0.00026335 | met on the schematic |
+| calibrated cells' sampling loops while they refresh, their regulating loops while they hold, and the reference master's loop through its stand-in while it holds, worst phase margin (schematic) | at least 55 | 58.225 | deg | ff_hot | 58.225 | 63.266 | met on the schematic |
+| Ib source against 30 uA, three sigma about the mean over 30 mismatch samples (schematic) | at least -2, at most 2 | -2.0726 | uA | ss_cold, 3sigma of 30 samples | -2.0726 | 1.8052 | missed on the schematic |
+| held Iref sink cell against the bench reference in 30 mismatch samples (schematic) | at least -0.1, at most 0.1 | 0.03645 | % | ss_cold sample 19 | -0.0056 | 0.03645 | met on the schematic |
+| held Iref source cell against the Iref sink cell in 30 mismatch samples (schematic) | at least -0.05, at most 0.05 | 0.0564 | % | ss_cold sample 15 | -0.0072 | 0.0564 | missed on the schematic |
+| held Ib sink cell against the Ib source at the P samples of 10 and 48 uA in 30 mismatch samples (schematic) | at least -10, at most 10 | -2.73 | nA | ss_cold sample 17 | -2.73 | 0.81 | met on the schematic |
+| Iref sink cell refreshed from empty, against the bench reference in 30 mismatch samples (schematic) | at least -0.1, at most 0.1 | -0.07445 | % | ss_cold sample 7 | -0.07445 | -0.0249 | met on the schematic |
+| Iref source cell refreshed from empty, against the Iref sink cell in 30 mismatch samples (schematic) | at least -0.05, at most 0.05 | -0.0406 | % | ss_cold sample 6 | -0.0406 | 0.034 | met on the schematic |
+| Ib sink cell refreshed from empty, against the Ib source at the P samples of 10 and 48 uA in 30 mismatch samples (schematic) | at least -10, at most 10 | -2.65 | nA | ss_cold sample 17 | -2.65 | 0.78 | met on the schematic |
 
-The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses by far at 8 MHz (60 LSB at ss_cold). Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
+The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold, cycle and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses by far at 8 MHz (202 LSB, 60 in run G); it was not looked into. Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
 
 ### Drawn copier pairs
 
@@ -137,27 +146,27 @@ The pictures are made by scripts/layout_png.py (`make images`). Copier 1 and cop
 | ss_cold | 4 | 23, 262, 518, 773, 997, 997 | 2 |
 | ss_cold | 5 | 23, 261, 517, 773, 996, 996 | 3 |
 
-Every seed is within the 6 LSB of codes10. The worst, seed 2 at ss_cold, is at the limit: 0.95 uA converts to 18 instead of 24. `make mismatch` has not been run again on the circuits of run G, in which the calibrated cells, refsrc's mirror units and the copier_n dummies have changed.
+Every seed is within the 6 LSB of codes10. The worst, seed 2 at ss_cold, is at the limit: 0.95 uA converts to 18 instead of 24. `make mismatch` has not been run again since, so these codes are not those of run H, whose calibration word, calibrated cells, Ib source, refsrc power-down and master gate capacitor have all changed.
 
 ### Supply current of each block
 
-The table gives the average supply current of each block at tt in `adc_power` (`signoff sim signoff/cuscycleadc.toml adc_power --corner tt --samples 0` on commit 1de3980, copier pairs extracted, the other blocks on their schematics). The 10-bit figure is the average over the two 10-bit words (0.95 and 39.05 uA). The power-down figure is the average over the last 1.7 us of the power-down of each of the two 6-bit words, which leaves out the first 250 ns while the blocks switch off.
+The table gives the average supply current of each block at tt in `adc_power` of run H. The 10-bit figure is the average over the two 10-bit words (0.95 and 39.05 uA). The power-down figure is the average over the last 1.7 us of the power-down of each of the two 6-bit words, which leaves out the first 250 ns while the blocks switch off.
 
 | Block | 10-bit (uA) | Power-down (uA) |
 |---|---|---|
-| copier_n | 19.4 | 0.0 |
-| copier_p | 59.6 | 0.0 |
-| refsrc | 277.5 | 59.2 |
-| offsrc | 68.3 | 0.1 |
-| calsrc | 122.0 | 129.5 |
+| copier_n | 18.7 | 0.0 |
+| copier_p | 61.7 | 0.0 |
+| refsrc | 277.3 | 59.2 |
+| offsrc | 73.5 | 0.1 |
+| calsrc | 130.7 | 160.0 |
 | comparators (both) | 3.7 | 4.2 |
-| glue | 39.6 | 19.9 |
-| Sum of the blocks | 590.0 | 212.8 |
-| vdd source | 590.0 | 212.8 |
+| glue | 39.7 | 19.7 |
+| Sum of the blocks | 605.3 | 243.3 |
+| vdd source | 605.3 | 243.3 |
 
-In the same run power10 was 1.113 mW and supply_ratio6 75.7 %. In power-down, refsrc keeps the master and its amplifier, the transfer amplifier, the pin reference (vpin) and the always-on biases vbpa and vbna, which the calibrated cells need to hold their currents. calsrc draws more in power-down than in operation, because every cell is steered to its dump, so each held current flows from the supply.
+In the same run power10 was 1.120 mW and supply_ratio6 75.9 %. In power-down, refsrc keeps the master and its amplifier, the transfer amplifier, the pin reference (vpin) and the always-on biases vbpa and vbna, which the calibrated cells need to hold their currents. calsrc draws more in power-down than in operation, because every cell is on its dump there, so each held current flows from the supply.
 
-`adc_power` simulates benches/adc_power_top.sp, a copy of the top netlist that `make phases` generates from circuits/cuscycleadc.sp with a 0 V ammeter in the supply line of each block instance (scripts/metered_top.py). `make test` fails if the committed copy differs from its generator's output, so the copy always matches the top netlist. The deck prints one line for each block (for example `block_current_ua refsrc 10bit=277.478 pd=59.154`) and lines for the sum of the blocks and the vdd source, so you can rebuild the table from the log of any `adc_power` run. The ammeters and the eight saved currents leave the run's cost unchanged (153468 Newton iterations on commit be5cacb, 153524 on commit 1de3980).
+`adc_power` simulates benches/adc_power_top.sp, a copy of the top netlist that `make phases` generates from circuits/cuscycleadc.sp with a 0 V ammeter in the supply line of each block instance (scripts/metered_top.py). `make test` fails if the committed copy differs from its generator's output. The deck prints one line for each block (for example `block_current_ua refsrc 10bit=277.335 pd=59.1564`) and lines for the sum of the blocks and the vdd source, so you can rebuild the table from the log of any `adc_power` run.
 
 ### Crossings
 
@@ -182,31 +191,31 @@ make images     # layout pictures for the documents
 
 ## Bench CPU time
 
-`make test` in run G took 283 core-minutes (16861 s user and 111 s system time of `.ci/run` and its children, by /usr/bin/time) and 37 minutes of wall time on 8 cores. That is over the 200 core-minutes that a 2-core CI machine needs (design review finding V7) and is listed in signoff/pending as ci_cpu. Run F (commit 9613bc5, the same day) took 251 core-minutes. Between the two runs the copier benches moved to 1 ns steps with trtol=1, about a third less CPU a run, and the glue gained one delay stage for the register clock; the benches whose circuits barely changed (loop_copier_p, for example, 14 and 12 s in run F against 17 and 16 s in run G) also ran 20 to 30 % longer in run G, so part of the rise comes from the machine. The attempts on the budget are in the design notes (make test over its CPU budget).
+`make test` in run H took 327 core-minutes (19532 s user and 116 s system time of `.ci/run` and its children, by /usr/bin/time) and 83 minutes of wall time on 8 cores with four simulations at once. That is over the 200 core-minutes that a 2-core CI machine needs, and on such a machine the run would take well over CI's 120 minutes. It is listed in signoff/pending as ci_cpu. Run G (commit 1cdba32, eight simulations at once) took 283. Since run G, adc10 converts one more word, edges runs half a calibration word more, calsrc refreshes every cell twice, and the cycle, comparator and new calsrc rows were added; running four simulations instead of eight, which cut the CPU time of four threshold runs at tt by a quarter in a short trial, did not bring the whole run down. The attempts on the budget are in the design notes (make test over its CPU budget).
 
-Minutes of wall time of each run of signoff/cuscycleadc.toml in run G, from the run folders (run.log.cmd to run.log). The machine ran 8 simulations on its 8 cores, so each figure is above the run's CPU time on one free core. On a free core, adc10 takes about 8 CPU minutes, adc6 about 6.6, adc_range about 6.1, adc_power about 5.8, edges about 1.8, threshold about 0.65, calsrc about 0.45 and a copier bench about 0.3 (signoff sim, 2026-12-23). The configurations of the copier pairs took 1 to 2 minutes each.
+Minutes of wall time of the runs of signoff/cuscycleadc.toml in run H, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time. The configurations of the copier pairs took 1 to 2 minutes each.
 
-| Bench | tt | ss_cold | ff_hot | mismatch samples (ss_cold) | Sum |
-|---|---|---|---|---|---|
-| adc10 | 15.3 | 16.0 | 15.3 |  | 47 |
-| adc10_8mhz | 12.1 | 10.6 | 9.9 |  | 33 |
-| adc6 | 11.0 | 11.8 | 11.2 |  | 34 |
-| adc_power | 10.8 |  |  |  | 11 |
-| adc_range |  | 8.6 | 7.8 |  | 16 |
-| calsrc | 0.6 | 0.5 | 0.5 | 30 runs, 0.50 each | 16 |
-| copier_n | 0.4 | 0.5 | 0.4 | 60 runs, 0.37 each | 24 |
-| copier_p | 0.4 | 0.4 | 0.5 | 60 runs, 0.36 each | 23 |
-| edges | 2.6 | 2.6 | 2.8 |  | 8 |
-| loop_calsrc | 1.0 | 0.8 | 0.8 |  | 3 |
-| loop_copier_n | 0.3 | 0.3 | 0.3 |  | 1 |
-| loop_copier_p | 0.3 | 0.3 | 0.3 |  | 1 |
-| loop_offsrc | 0.4 | 0.5 | 0.3 |  | 1 |
-| loop_refsrc | 0.5 | 0.6 | 0.4 |  | 2 |
-| sources | 0.7 | 0.8 | 0.5 |  | 2 |
-| threshold | 0.9 | 1.0 | 0.9 | 60 runs, 0.90 each | 57 |
-| all runs of signoff/cuscycleadc.toml | | | | | 277 |
-
-The residue cycle bench (cycle), which came after run G, takes about 1.2 CPU minutes a run at each of the three corners (66 to 70 s of user time for `signoff sim`, extraction of both pairs included).
+| Bench | Runs | Shortest | Longest | Sum |
+|---|---|---|---|---|
+| adc10 | 3 | 14.7 | 15.8 | 46.3 |
+| adc10_8mhz | 3 | 11.8 | 13.1 | 37.1 |
+| adc6 | 3 | 9.6 | 10.2 | 29.9 |
+| adc_power | 1 | 9.3 | 9.3 | 9.3 |
+| adc_range | 2 | 10.5 | 11.7 | 22.2 |
+| calsrc | 33 | 0.6 | 1.1 | 25.7 |
+| comparator | 3 | 0.3 | 0.4 | 1.1 |
+| copier_n | 63 | 0.3 | 0.8 | 27.0 |
+| copier_p | 63 | 0.3 | 0.5 | 22.5 |
+| cycle | 3 | 0.9 | 1.4 | 3.5 |
+| edges | 3 | 4.4 | 5.0 | 13.8 |
+| loop_calsrc | 3 | 0.8 | 1.2 | 3.0 |
+| loop_copier_n | 3 | 0.2 | 0.2 | 0.7 |
+| loop_copier_p | 3 | 0.2 | 0.3 | 0.7 |
+| loop_offsrc | 3 | 0.3 | 0.4 | 1.1 |
+| loop_refsrc | 3 | 0.3 | 0.5 | 1.3 |
+| sources | 3 | 1.0 | 1.1 | 3.2 |
+| threshold | 63 | 0.7 | 1.8 | 72.4 |
+| all runs | 261 | | | 320.8 |
 
 ## Documents
 
