@@ -289,7 +289,8 @@ CI run of this release (run H, README).
        valid words.
      - ``adc_range`` at ss_cold gives 0, 24, 1023, 996 (3 LSB) and ``adc10`` at
        ss_cold 2 LSB with 10.30 and 0.95 uA as the first two valid words (commit
-       edf2141). ``calsrc`` refreshes each kind of cell from empty and judges it.
+       edf2141); range_recovery 2 LSB at both corners and codes10 2 LSB at every corner
+       in run H. ``calsrc`` refreshes each kind of cell from empty and judges it.
        ``edges`` runs the second half of the calibration word.
    * - X2
      - The Ib sink copies the Ib source at ibr (about 0.74 V) while the source is used
@@ -298,7 +299,10 @@ CI run of this release (run H, README).
      - serious
      - See the design notes on the Ib source's output resistance.
      - ``calsrc`` reads the Ib source and the Ib sink against it on buses at the P
-       sample voltages of 10 and 48 uA, row calsrc_offset.
+       sample voltages of 10 and 48 uA, row calsrc_offset (-3.9 to -1.2 nA in run H,
+       limit 10). The Ib source's output resistance reaches 1 GOhm only at ss_cold
+       (596 MOhm at tt, 20 MOhm at ff_hot at the 10 uA sample), listed as
+       ib_source_rout.
    * - X3
      - 39.05 uA converts 7 LSB high at ff_hot while every block row passes. No row
        sees two copies summed into one sample, the park-then-drive sequence, the cells
@@ -307,7 +311,9 @@ CI run of this release (run H, README).
      - A bench of one residue cycle as the converter runs it, and the split of
        copiers from cells with ideal Iref and Ib (design notes, code errors at
        ff_hot).
-     - ``cycle`` at every corner; codes10 at ff_hot.
+     - ``cycle`` at every corner (row residue_cycle, 159.6 nA at ff_hot in run H,
+       listed); codes10 2 LSB at every corner in run H after the 2 pF master gate
+       capacitor.
    * - X4
      - The 6-bit supply ratio was 79.5 % against 80 %, and refsrc drew 123 uA in
        power-down.
@@ -315,15 +321,16 @@ CI run of this release (run H, README).
      - refsrc's transfer mirror, dump feed and replica feeds are off in power-down,
        and the amplifier loads take the gated biases (design notes, refsrc biases
        left on through the 6-bit power-down).
-     - ``adc_power`` at tt, supply_ratio6 75.7 % (commit 1de3980); the supply current
-       of each block is in the README.
+     - ``adc_power`` at tt, supply_ratio6 75.9 % in run H; the supply current of
+       each block is in the README.
    * - X5
      - CI took 283 core-minutes in run G, which misses CI's 120 minutes on a 2-core
        machine.
      - serious
      - make test runs at most four simulations at once (design notes, make test over
        its CPU budget).
-     - CPU time of make test in run H, README.
+     - Run H took 327 core-minutes of make test (283 in run G); not met, listed in
+       signoff/pending as ci_cpu with the attempts in the design notes.
 
 Review of the calibration word
 ------------------------------
