@@ -129,24 +129,20 @@ The pictures are made by scripts/layout_png.py (`make images`). Copier 1 and cop
 
 ### Converter in mismatch
 
-`make -j2 mismatch MISMATCH_JOBS=3` on the circuits of commit 35a75b5 (those of run E) ran adc10 at tt and ss_cold over five fixed mismatch seeds each, outside CI. The ideal codes are 24, 263, 519, 775, 999 and 999. Release 1, whose steered currents were mirrors, gave 19, 78 and 14 LSB over three seeds at tt.
+`make -j2 mismatch MISMATCH_JOBS=4` was started on commit 71ac253 (the circuits of run H) at the end of the session, outside CI: adc10 at tt and ss_cold over five fixed mismatch seeds each. The ideal codes of 10.30, 0.95, 20.30, 30.30 and 39.05 uA, then 0.95 uA after a 6-bit word, are 263, 24, 519, 775, 999 and 24. Only the nominal run and seeds 1 to 3 of each corner had finished when these codes were taken; seeds 4 and 5 were still running and are not reported.
 
-| Corner | Seed | Codes for 0.95, 10.30, 20.30, 30.30, 39.05 uA, then 39.05 uA after a 6-bit word | Worst error (LSB) |
+| Corner | Seed | Codes | Worst error (LSB) |
 |---|---|---|---|
-| tt | nominal | 23, 262, 518, 774, 998, 998 | 1 |
-| tt | 1 | 23, 262, 518, 774, 998, 998 | 1 |
-| tt | 2 | 23, 262, 518, 774, 998, 998 | 1 |
-| tt | 3 | 23, 262, 518, 774, 998, 998 | 1 |
-| tt | 4 | 23, 262, 518, 774, 998, 998 | 1 |
-| tt | 5 | 23, 262, 517, 773, 997, 997 | 2 |
-| ss_cold | nominal | 20, 261, 517, 773, 996, 996 | 4 |
-| ss_cold | 1 | 20, 261, 518, 773, 997, 997 | 4 |
-| ss_cold | 2 | 18, 261, 518, 773, 997, 997 | 6 |
-| ss_cold | 3 | 20, 262, 517, 773, 996, 996 | 4 |
-| ss_cold | 4 | 23, 262, 518, 773, 997, 997 | 2 |
-| ss_cold | 5 | 23, 261, 517, 773, 996, 996 | 3 |
+| tt | nominal | 263, 23, 518, 774, 997, 23 | 2 |
+| tt | 1 | 262, 23, 518, 774, 995, 23 | 4 |
+| tt | 2 | 263, 24, 519, 773, 996, 23 | 3 |
+| tt | 3 | 262, 23, 518, 774, 997, 23 | 2 |
+| ss_cold | nominal | 262, 24, 517, 774, 997, 24 | 2 |
+| ss_cold | 1 | 262, 23, 517, 773, 996, 23 | 3 |
+| ss_cold | 2 | 263, 24, 517, 775, 997, 24 | 2 |
+| ss_cold | 3 | 262, 23, 517, 774, 995, 23 | 4 |
 
-Every seed is within the 6 LSB of codes10. The worst, seed 2 at ss_cold, is at the limit: 0.95 uA converts to 18 instead of 24. `make mismatch` has not been run again since, so these codes are not those of run H, whose calibration word, calibrated cells, Ib source, refsrc power-down and master gate capacitor have all changed.
+Every finished seed is within the 6 LSB of codes10, the worst at 4 LSB (39.05 uA at 995).
 
 ### Supply current of each block
 
