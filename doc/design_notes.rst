@@ -2076,3 +2076,16 @@ come from different devices. With the means (at most 0.28 uA of trip and 0.13 uA
 the worst case, the P 35 uA trip at -20 C, reaches about 4.5 uA, inside the 5 uA of
 redundancy with 0.5 uA to spare, although the rows threshold_mismatch_* and
 calsrc_ib_abs, which hold each part to its own share (2.5 and 2 uA), miss.
+
+Iref source cell in one mismatch seed after the merges
+------------------------------------------------------
+
+In run H (clean CI of commit 5180685) calsrc_source_mismatch missed: one of the 30 seeds at
+ss_cold held the Iref source cell 0.0564 % off the Iref sink cell against 0.05 % (sample
+15), where run G gave 0.047 % at worst. The same seed set on commit a3bb9c5, with two
+devices fewer in offsrc, gave 0.061 % in sample 28.
+
+Cause: not found. The memory gate of the failing seed has settled, so it is the cell's own
+copy error, and the new Ib source devices redraw which seed lands at the edge.
+
+Status: no repair tried; listed in signoff/pending.
