@@ -34,7 +34,7 @@ images: layout
 phases:
 	$(PYTHON) scripts/phases.py copier_n --start-ns 250 --output benches/phases/copier_n.inc
 	$(PYTHON) scripts/phases.py copier_p --start-ns 250 --output benches/phases/copier_p.inc
-	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10,6,10,6,10 --inputs 20.30,10.30,0.95,20.30,30.30,20.30,39.05,20.30,0.95 --output benches/phases/adc10.inc
+	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10,10,6,10,6,10 --inputs 20.30,39.05,0.95,10.30,20.30,30.30,20.30,39.05,20.30,0.95 --start-ns 2500 --output benches/phases/adc10.inc
 	$(PYTHON) scripts/phases.py words --modes 10,6,6,6,6,6 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --output benches/phases/adc6.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,10,10,10 --inputs 20.30,0.95,10.30,20.30,30.30,39.05 --period-ns 125 --start-ns 2000 --output benches/phases/adc10_8mhz.inc
 	$(PYTHON) scripts/phases.py words --modes 10,10,10,6,6 --inputs 20.30,0.95,39.05,0.95,39.05 --output benches/phases/adc_power.inc

@@ -2089,3 +2089,36 @@ Cause: not found. The memory gate of the failing seed has settled, so it is the 
 copy error, and the new Ib source devices redraw which seed lands at the edge.
 
 Status: no repair tried; listed in signoff/pending.
+
+Iref source cells short after the calibration word
+--------------------------------------------------
+
+With its supply ramped from zero over 1 us, the calibration word at 2.5 us, the
+reference at 20 MOhm and 1 pF and the input at 20 MOhm and 2 pF, ``adc10`` at ss_cold
+converted 39.05 uA in the first valid word to 1023 (ideal 999), 24 LSB high. Both Iref source
+cells held about 12 % too little, so every odd cycle with d = +1 left the P sample 2.4 uA
+high until the residue left the redundancy range. The same word read 997 with the old
+bench conditions (200 ns ramp, calibration word at 2 us, 0.5 pF and 1 pF), and every
+earlier first valid word was 10.30 uA or less, whose early odd cycles never steer the Iref
+source onto bus_p.
+
+Cause: the calibration word refreshes the Iref source cells from empty, and power-up
+leaves their memory gates near 1.93 V, above vdd. In the two periods of rf2 the gate
+slews down by about 1 V while the cascode stays off, because the regulating amplifier,
+whose input sits low, holds the cascode gate at 1.46 V. The loop takes over only about
+250 ns into the refresh, swings the gate down to 0.836 V and is still ringing when the
+gate switch opens. Both cells then held 0.9158 and 0.9161 V, where an ordinary refresh
+gives 0.9100 V. The bench conditions only move the start state: after the 200 ns ramp the
+cascode gate started at 1.3 V and the loop settled with 40 ns to spare. Runs: ngspice on
+the ``adc10`` deck cut to the calibration word and one word of 39.05 uA, at ss_cold, on the
+tree of commit 2669b6a.
+
+Fix: in the calibration word rf2 is high for four periods, 7 to 10 for cells b and 15 to
+18 for cells a, beside the Ib sink refresh. Ordinary words keep rf2 in periods 7 and 8,
+where each cell starts from its own held current. In the cut deck the first word then
+read 1000 and both cells held 0.9102 V. ``adc10`` keeps the new bench conditions and
+converts 39.05 uA as its first valid word, so codes10 judges this case at every corner.
+Whole ``adc10`` at ss_cold (``signoff sim``, nominal, copier pairs extracted): with the
+schedule of commit 2669b6a the first valid word read 1023 and codes10 gave 24 LSB; with
+the four-period rf2 the judged words read 999, 24, 262, 518, 773, 996 and 24 (ideal 999,
+24, 263, 519, 775, 999 and 24), 3 LSB at worst.

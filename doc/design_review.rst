@@ -364,7 +364,7 @@ removed. No simulation was part of the review.
      - No gating bench judged a 10-bit first valid word, which after the change is
        the word served by the cells refreshed from empty in the calibration word.
      - serious
-     - ``adc10`` converts 10.30 and 0.95 uA as its first two valid words, and 0.95
+     - ``adc10`` converts 39.05 and 0.95 uA as its first two valid words, and 0.95
        and 39.05 uA after 6-bit words.
      - ``adc10`` at every corner.
    * - Y3
@@ -398,3 +398,64 @@ removed. No simulation was part of the review.
      - minor
      - The measures moved to cycle 0 of the first 0.95 uA word.
      - ``adc10`` prints input_pin_step_mv at 0.95 uA.
+
+Review of the longer Iref source refresh
+----------------------------------------
+
+The four-period rf2 of the calibration word was reviewed after it was drafted and before
+it was committed, against the specification, the plan, the glue, calsrc and the phase schedule. The review
+read the circuits, ran the unit tests on a copy with three wrong schedules planted, and
+ran ``calsrc`` at ss_cold (nominal only) with its times shifted and its reference at
+0.5 and 1 pF. It ran no ``adc10``, ``edges``, tt, ff_hot, mismatch or 8 MHz case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Z1
+     - After power-up both Iref source cells held 12 % low: refreshed from a gate above
+       vdd, they still rang when rf2 ended, so at ss_cold the first valid word read
+       39.05 uA as 1023.
+     - serious
+     - rf2 takes four periods in the calibration word.
+     - ``adc10`` at every corner, 39.05 uA first, with a 1 us ramp and 1 and 2 pF sources.
+   * - Z2
+     - With the reference at 1 pF, ``calsrc`` shifted to the converter's timing gives
+       calsrc_empty_gain -0.1016 % (limit 0.1 %), 0.5 pF gives -0.045 %: the pin still
+       moves when the empty Iref sink cell's two-period refresh ends.
+     - moderate
+     - None yet. rf1 keeps two periods; ``calsrc`` keeps the 0.5 pF of the plan, so no
+       gating row sees it. A longer rf1 in the calibration word moves the toggle.
+     - Listed in signoff/pending as calsrc_pin_1pf.
+   * - Z3
+     - ``calsrc`` starts its empty P cell at vdd, not from the gate above vdd that the
+       converter leaves, so its empty-source rows pass with two periods or four.
+     - moderate
+     - None yet; ``adc10`` at every corner is the only gate on this case.
+     - Listed in signoff/pending as calsrc_empty_state.
+   * - Z4
+     - Wrong ordinary schedules (rf2 in periods 6 to 8, rf1 in 5 to 7, rf2 in 8 and 9)
+       passed every unit test.
+     - minor
+     - Unit tests: rf1 never with rf2 or rf3, ordinary words at two periods a step, and
+       calibration refreshes that end together before each toggle.
+     - ``tests/test_phases.py``. The edge checker still takes its expected levels from
+       the rf inputs it sees.
+   * - Z5
+     - At 8 MHz four periods last 500 ns, the time that failed at 4 MHz.
+     - minor
+     - None; the stretch row gates nothing, and ``adc10_8mhz`` keeps its 0.95 uA first
+       word and 200 ns ramp.
+     - Not run.
+   * - Z6
+     - The plan says a refresh settles from empty within its two periods, and gives
+       0.5 and 1 pF for the reference and input, where ``adc10`` now uses 1 and 2 pF.
+     - minor
+     - The project's documents give the exception; the plan is not the project's to
+       change.
+     - Documentation.

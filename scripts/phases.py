@@ -68,10 +68,15 @@ def calibration_periods():
     runs away without the cells, until the N preset of period 20. Both cell sets are
     refreshed in even cycles, where the Ib source is free: cells b in periods 5 to 10 and
     cells a in periods 13 to 18, with the word toggle between them in period 12.
+
+    Each Iref source cell takes four periods here, overlapping the Ib sink refresh. From
+    empty its memory gate slews from above vdd before its loop takes over, and in two
+    periods it was still ringing when its gate switch opened at ss_cold.
     """
     pattern = word_periods(10)
     levels = {name: [0] * 19 + [pattern[name][19]] for name in pattern}
-    for name, periods in (("rf1", {5, 6, 13, 14}), ("rf2", {7, 8, 15, 16}), ("rf3", {9, 10, 17, 18})):
+    for name, periods in (("rf1", {5, 6, 13, 14}), ("rf2", {7, 8, 9, 10, 15, 16, 17, 18}),
+                          ("rf3", {9, 10, 17, 18})):
         levels[name] = [1 if period in periods else 0 for period in range(1, 21)]
     levels["cal"] = [1] * 20
     return levels

@@ -34,10 +34,10 @@ class CalibrationWordTest(unittest.TestCase):
         self.assertEqual(words([10, 10])[1]["word"][:19], [1] * 19)
 
     def test_steps_in_order(self):
-        print("phases: each refresh set runs rf1, rf2, rf3 in consecutive pairs of periods")
+        print("phases: each refresh set runs rf1, then rf2 for four periods with rf3 in its second half")
         calibration = words([10])[0]
         high = {name: [p + 1 for p in range(20) if calibration[name][p]] for name in ("rf1", "rf2", "rf3")}
-        self.assertEqual(high, {"rf1": [5, 6, 13, 14], "rf2": [7, 8, 15, 16], "rf3": [9, 10, 17, 18]})
+        self.assertEqual(high, {"rf1": [5, 6, 13, 14], "rf2": [7, 8, 9, 10, 15, 16, 17, 18], "rf3": [9, 10, 17, 18]})
 
     def test_copiers_parked(self):
         print("phases: no sample, output or input switch in the calibration word but the N preset")
@@ -47,6 +47,33 @@ class CalibrationWordTest(unittest.TestCase):
         for name in ("smp_n1", "smp_n2", "pre_n"):
             self.assertEqual(calibration[name], [0] * 19 + [1], name)
         self.assertEqual(calibration["cal"], [1] * 20)
+
+
+class RefreshStepsTest(unittest.TestCase):
+    def test_pin_refresh_alone(self):
+        print("phases: rf1 never overlaps rf2 or rf3, in any word")
+        for modes in ([10, 10, 6, 10], [10, 6, 6]):
+            for number, levels in enumerate(words(modes)):
+                for period in range(20):
+                    if levels["rf1"][period]:
+                        self.assertFalse(levels["rf2"][period] or levels["rf3"][period],
+                                         f"word {number + 1} period {period + 1}")
+
+    def test_ordinary_words_keep_two_periods(self):
+        print("phases: ordinary words refresh in periods 5 to 10, two periods a step")
+        for levels in words([10, 10, 6])[1:]:
+            high = {name: [p + 1 for p in range(20) if levels[name][p]] for name in ("rf1", "rf2", "rf3")}
+            self.assertEqual(high, {"rf1": [5, 6], "rf2": [7, 8], "rf3": [9, 10]})
+
+    def test_calibration_refreshes_end_before_the_toggles(self):
+        print("phases: in the calibration word rf2 and rf3 end together, before each word toggle")
+        calibration = words([10])[0]
+        for first, last in ((1, 11), (12, 19)):
+            span = range(first - 1, last)
+            ends = [max(p + 1 for p in span if calibration[name][p]) for name in ("rf2", "rf3")]
+            self.assertEqual(ends[0], ends[1])
+            self.assertLess(ends[0], last, "a refresh step runs into the word toggle")
+            self.assertEqual(len({calibration["word"][p] for p in span}), 1, "word moves inside a refresh set")
 
 
 class IbSourceTest(unittest.TestCase):

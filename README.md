@@ -25,7 +25,7 @@ cuscycleadc is a current-input cyclic analog-to-digital converter for SKY130 (sk
 
 A word takes 20 clock periods: the input sample (cycle 0) and nine residue cycles of two periods each. The pair that samples alternates every cycle, copier 1 in the first period and copier 2 in the second, while the other pair holds the residue and drives twice its current onto the sampling bus. The offset source (Ib, 30 uA) and the reference source (Iref, 20 uA) are steered onto the sampling bus by the registered decision of the previous cycle.
 
-The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. One cell of each pair serves a whole word while the other is refreshed: the idle Iref sink from the iref pin in periods 5 and 6 (rf1, while the master holds its gate), the idle Iref source from that sink in periods 7 and 8 (rf2), and the idle Ib sink from the Ib source in periods 9 and 10 (rf3). The coarse input word toggles at the start of period 20 and swaps the cells; cells a serve while it is high. No cell holds a current after power-up, so the first word is a calibration word whose code is not valid, and the converter benches skip it. The coarse input cal is high from power-up to the end of that word. In it the copiers stay parked, the input and the Ib source stay on their dumps, every cell sits on its dump, and both cell sets are refreshed: cells b in periods 5 to 10 and cells a in periods 13 to 18, with a word toggle in period 12. Cells a then serve the first valid word and cells b the second. The glue also keeps every cell on its dump while pd is high, so no cell is ever steered onto a bus that no copier holds.
+The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. One cell of each pair serves a whole word while the other is refreshed: the idle Iref sink from the iref pin in periods 5 and 6 (rf1, while the master holds its gate), the idle Iref source from that sink in periods 7 and 8 (rf2), and the idle Ib sink from the Ib source in periods 9 and 10 (rf3). The coarse input word toggles at the start of period 20 and swaps the cells; cells a serve while it is high. No cell holds a current after power-up, so the first word is a calibration word whose code is not valid, and the converter benches skip it. The coarse input cal is high from power-up to the end of that word. In it the copiers stay parked, the input and the Ib source stay on their dumps, every cell sits on its dump, and both cell sets are refreshed: cells b in periods 5 to 10 and cells a in periods 13 to 18, with a word toggle in period 12. There the Iref source cells take four periods (rf2 in periods 7 to 10 and 15 to 18, beside the Ib sink refresh), because their memory gates start from above vdd after power-up and two periods do not settle them at ss_cold. Cells a then serve the first valid word and cells b the second. The glue also keeps every cell on its dump while pd is high, so no cell is ever steered onto a bus that no copier holds.
 
 | Block | File | Function |
 |---|---|---|
