@@ -20,6 +20,14 @@ def words(modes):
     return sequence
 
 
+def every_period():
+    """(label, levels, period index) of every period of two word sequences."""
+    for modes in ([10, 10, 6, 10], [10, 6, 6]):
+        for number, levels in enumerate(words(modes)):
+            for period in range(20):
+                yield f"word {number + 1} period {period + 1}", levels, period
+
+
 class CalibrationWordTest(unittest.TestCase):
     def test_both_sets_refreshed(self):
         print("phases: the calibration word refreshes cells b, then cells a")
@@ -52,12 +60,9 @@ class CalibrationWordTest(unittest.TestCase):
 class RefreshStepsTest(unittest.TestCase):
     def test_pin_refresh_alone(self):
         print("phases: rf1 never overlaps rf2 or rf3, in any word")
-        for modes in ([10, 10, 6, 10], [10, 6, 6]):
-            for number, levels in enumerate(words(modes)):
-                for period in range(20):
-                    if levels["rf1"][period]:
-                        self.assertFalse(levels["rf2"][period] or levels["rf3"][period],
-                                         f"word {number + 1} period {period + 1}")
+        for label, levels, period in every_period():
+            if levels["rf1"][period]:
+                self.assertFalse(levels["rf2"][period] or levels["rf3"][period], label)
 
     def test_ordinary_words_keep_two_periods(self):
         print("phases: ordinary words refresh in periods 5 to 10, two periods a step")
@@ -79,12 +84,10 @@ class RefreshStepsTest(unittest.TestCase):
 class IbSourceTest(unittest.TestCase):
     def test_refresh_only_while_the_source_is_free(self):
         print("phases: rf3 never overlaps first, pre_n or odd, in any word")
-        for modes in ([10, 10, 6, 10], [10, 6, 6]):
-            for number, levels in enumerate(words(modes)):
-                for period in range(20):
-                    if levels["rf3"][period]:
-                        busy = [name for name in ("first", "pre_n", "odd") if levels[name][period]]
-                        self.assertEqual(busy, [], f"word {number + 1} period {period + 1}")
+        for label, levels, period in every_period():
+            if levels["rf3"][period]:
+                busy = [name for name in ("first", "pre_n", "odd") if levels[name][period]]
+                self.assertEqual(busy, [], label)
 
 
 if __name__ == "__main__":
