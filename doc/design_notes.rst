@@ -2122,3 +2122,5 @@ Whole ``adc10`` at ss_cold (``signoff sim``, nominal, copier pairs extracted): w
 schedule of commit 2669b6a the first valid word read 1023 and codes10 gave 24 LSB; with
 the four-period rf2 the judged words read 999, 24, 262, 518, 773, 996 and 24 (ideal 999,
 24, 263, 519, 775, 999 and 24), 3 LSB at worst.
+In run I (``.ci/run`` of commit a36d24d) the first valid word read 1001, 999 and 998 at tt,
+ss_cold and ff_hot, and codes10 gave 2, 3 and 2 LSB.

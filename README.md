@@ -40,7 +40,7 @@ The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. O
 
 ## Results
 
-Run H is `.ci/run` in a clean clone of commit 5180685 on 2026-12-24, with ../shared beside it: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (51 of 65 spec items passed, every failure on the pending list, the planted faults caught). Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+Run I is `.ci/run` in a clean clone of commit a36d24d on 2026-12-24, with ../shared beside it and SIGNOFF_JOBS=8 in its environment: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (51 of 65 spec items passed, every failure on the pending list, the planted faults caught). Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,11 +53,11 @@ Run H is `.ci/run` in a clean clone of commit 5180685 on 2026-12-24, with ../sha
 | reference source regulating loops, worst phase margin | at least 55 | 65.532 | deg | ff_hot | 65.532 | 72.597 | met on the schematic |
 | offset source regulating loops, worst phase margin | at least 55 | 62.855 | deg | ss_cold | 62.855 | 69.031 | met on the schematic |
 | five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 2 | LSB | tt | 2 | 2 | met on the schematic |
-| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 2 | LSB | tt | 2 | 2 | met on the schematic |
+| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 3 | LSB | ss_cold | 2 | 3 | met on the schematic |
 | five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| average supply power in 10-bit mode (schematic) | at most 1.8 | 1.12 | mW | tt | 1.12 | 1.12 | met on the schematic |
-| 6-bit average supply current over the 10-bit figure, same word rate (schematic) | at most 80 | 75.913 | % | tt | 75.913 | 75.913 | met on the schematic |
+| average supply power in 10-bit mode (schematic) | at most 1.8 | 1.1219 | mW | tt | 1.1219 | 1.1219 | met on the schematic |
+| 6-bit average supply current over the 10-bit figure, same word rate (schematic) | at most 80 | 75.832 | % | tt | 75.832 | 75.832 | met on the schematic |
 | model codes against transistor codes on the five DC inputs | at most 2 |  | LSB |  |  |  | not measured |
 | 10-bit SNDR, coherent sine near 10 kHz, corner parameters and estimated noise (model) | at least 46 |  | dB |  |  |  | not measured |
 | self-checking controller bench, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -66,10 +66,10 @@ Run H is `.ci/run` in a clean clone of commit 5180685 on 2026-12-24, with ../sha
 | controller worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | controller worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | 10-bit SNDR at the typical corner (model) | at least 52 |  | dB |  |  |  | not measured (stretch) |
-| five DC inputs, 10-bit mode at 400 kS/s with an 8 MHz clock (transistors) | at most 6 | 202 | LSB | tt | 9 | 202 | missed on the schematic (stretch) |
+| five DC inputs, 10-bit mode at 400 kS/s with an 8 MHz clock (transistors) | at most 6 | 12 | LSB | ss_cold | 4 | 12 | missed on the schematic (stretch) |
 | comparator trip points against 25 and 35 uA on both sides, half the RSD margin kept for mismatch (schematic) | at most 1 | 0.2761 | uA | ss_cold | 0.2591 | 0.2761 | met on the schematic |
-| memory gate switches open ahead of every other event on the same edge (phase drivers, schematic) | at least 2 | 2.743 | ns | ff_hot | 2.743 | 10.737 | met on the schematic |
-| break before make between the switches of one edge (phase drivers, schematic) | at least 3 | 4.266 | ns | ff_hot | 4.266 | 10.494 | met on the schematic |
+| memory gate switches open ahead of every other event on the same edge (phase drivers, schematic) | at least 2 | 2.742 | ns | ff_hot | 2.742 | 10.737 | met on the schematic |
+| break before make between the switches of one edge (phase drivers, schematic) | at least 3 | 4.264 | ns | ff_hot | 4.264 | 10.483 | met on the schematic |
 | pulses shorter than 2 ns on any switch control but the parking switches (phase drivers, schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | switch controls and registers against their equations in the middle of every period (phase drivers, schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | wrong decisions of one comparator on sense steps of 0.3 to 300 mV about its threshold, both sides (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -80,7 +80,7 @@ Run H is `.ci/run` in a clean clone of commit 5180685 on 2026-12-24, with ../sha
 | Ib source back within 0.05% after power-down ends, before the next input sample (schematic) | at most 400 | 240.52 | ns | ff_hot | 214.94 | 240.52 | met on the schematic |
 | 10-bit code of a 0 uA input, which drives the residue below range (schematic) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | 10-bit code of a 45 uA input, above full scale (schematic) | at least 1023 | 1023 |  | ss_cold | 1023 | 1023 | met on the schematic |
-| worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 2 | LSB | ss_cold | 2 | 2 | met on the schematic |
+| worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 3 | LSB | ss_cold | 3 | 3 | met on the schematic |
 | first residue of a full-scale word (d = +1), each P copy of the sum of both N copies less the Ib source and the calibrated Iref source, read as the P pair drives the next N sample while the master holds for a refresh, against 2J - Ib - Iref from the currents the bench measured; the limit is the plan's loop offset and radix budgets together (30 and 20 nA), since a copy at the top of the range carries both (extracted) | at least -50, at most 50 | 159.6 | nA | ff_hot | -51.259 | 159.6 | missed on the schematic |
 | NMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 15.93 | nA | ff_hot | -6.625 | 15.93 | met on the schematic |
 | NMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -17.627 | nA | ss_cold | -17.627 | -10.909 | met on the schematic |
@@ -112,7 +112,7 @@ Run H is `.ci/run` in a clean clone of commit 5180685 on 2026-12-24, with ../sha
 | Iref source cell refreshed from empty, against the Iref sink cell in 30 mismatch samples (schematic) | at least -0.05, at most 0.05 | -0.0406 | % | ss_cold sample 6 | -0.0406 | 0.034 | met on the schematic |
 | Ib sink cell refreshed from empty, against the Ib source at the P samples of 10 and 48 uA in 30 mismatch samples (schematic) | at least -10, at most 10 | -2.65 | nA | ss_cold sample 17 | -2.65 | 0.78 | met on the schematic |
 
-The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold, cycle and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses by far at 8 MHz (202 LSB, 60 in run G); it was not looked into. Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
+The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold, cycle and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses at 8 MHz with 12 LSB at ss_cold (202 in run H, before the calibration word gave the Iref source cells four periods); it was not looked into further. Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
 
 ### Drawn copier pairs
 
@@ -187,31 +187,31 @@ make images     # layout pictures for the documents
 
 ## Bench CPU time
 
-`make test` in run H took 327 core-minutes (19532 s user and 116 s system time of `.ci/run` and its children, by /usr/bin/time) and 83 minutes of wall time on 8 cores with four simulations at once. That is over the 200 core-minutes that a 2-core CI machine needs, and on such a machine the run would take well over CI's 120 minutes. It is listed in signoff/pending as ci_cpu. Run G (commit 1cdba32, eight simulations at once) took 283. Since run G, adc10 converts one more word, edges runs half a calibration word more, calsrc refreshes every cell twice, and the cycle, comparator and new calsrc rows were added; running four simulations instead of eight, which cut the CPU time of four threshold runs at tt by a quarter in a short trial, did not bring the whole run down. The attempts on the budget are in the design notes (make test over its CPU budget).
+`make test` in run I took 959 core-minutes (57290 s user and 234 s system time of `.ci/run` and its children, by /usr/bin/time) and 126 minutes of wall time on 8 cores with eight simulations at once. Run H (commit 5180685, four at once) took 327 core-minutes and 83 minutes. The runs of run I each took about three times as long (adc10 50.1 to 53.3 minutes a corner against 14.7 to 15.8); one more adc10 word and eight simulations at once do not explain that, and the cause was not looked into. Either figure is over the 200 core-minutes that a 2-core CI machine needs, and on such a machine the run would take well over CI's 120 minutes. It is listed in signoff/pending as ci_cpu, and the attempts on the budget are in the design notes (make test over its CPU budget).
 
-Minutes of wall time of the runs of signoff/cuscycleadc.toml in run H, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time. The configurations of the copier pairs took 1 to 2 minutes each.
+Minutes of wall time of the runs of signoff/cuscycleadc.toml in run I, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time. The configurations of the copier pairs took 1 to 2 minutes each.
 
 | Bench | Runs | Shortest | Longest | Sum |
 |---|---|---|---|---|
-| adc10 | 3 | 14.7 | 15.8 | 46.3 |
-| adc10_8mhz | 3 | 11.8 | 13.1 | 37.1 |
-| adc6 | 3 | 9.6 | 10.2 | 29.9 |
-| adc_power | 1 | 9.3 | 9.3 | 9.3 |
-| adc_range | 2 | 10.5 | 11.7 | 22.2 |
-| calsrc | 33 | 0.6 | 1.1 | 25.7 |
-| comparator | 3 | 0.3 | 0.4 | 1.1 |
-| copier_n | 63 | 0.3 | 0.8 | 27.0 |
-| copier_p | 63 | 0.3 | 0.5 | 22.5 |
-| cycle | 3 | 0.9 | 1.4 | 3.5 |
-| edges | 3 | 4.4 | 5.0 | 13.8 |
-| loop_calsrc | 3 | 0.8 | 1.2 | 3.0 |
-| loop_copier_n | 3 | 0.2 | 0.2 | 0.7 |
-| loop_copier_p | 3 | 0.2 | 0.3 | 0.7 |
-| loop_offsrc | 3 | 0.3 | 0.4 | 1.1 |
-| loop_refsrc | 3 | 0.3 | 0.5 | 1.3 |
-| sources | 3 | 1.0 | 1.1 | 3.2 |
-| threshold | 63 | 0.7 | 1.8 | 72.4 |
-| all runs | 261 | | | 320.8 |
+| adc10 | 3 | 50.1 | 53.3 | 155.8 |
+| adc10_8mhz | 3 | 29.7 | 33.0 | 92.9 |
+| adc6 | 3 | 26.7 | 29.0 | 83.9 |
+| adc_power | 1 | 25.0 | 25.0 | 25.0 |
+| adc_range | 2 | 24.0 | 26.6 | 50.6 |
+| calsrc | 33 | 2.0 | 3.5 | 85.9 |
+| comparator | 3 | 0.9 | 1.1 | 2.9 |
+| copier_n | 63 | 0.9 | 1.4 | 71.0 |
+| copier_p | 63 | 0.8 | 1.6 | 76.8 |
+| cycle | 3 | 2.7 | 2.7 | 8.2 |
+| edges | 3 | 17.1 | 18.0 | 52.5 |
+| loop_calsrc | 3 | 3.0 | 4.4 | 11.7 |
+| loop_copier_n | 3 | 0.5 | 0.8 | 2.0 |
+| loop_copier_p | 3 | 0.7 | 1.0 | 2.4 |
+| loop_offsrc | 3 | 0.7 | 1.2 | 3.0 |
+| loop_refsrc | 3 | 1.1 | 1.3 | 3.7 |
+| sources | 3 | 2.5 | 3.6 | 9.4 |
+| threshold | 63 | 2.2 | 4.2 | 208.4 |
+| all runs | 261 | | | 945.9 |
 
 ## Documents
 
