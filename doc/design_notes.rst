@@ -2111,7 +2111,7 @@ gate switch opens. Both cells then held 0.9158 and 0.9161 V, where an ordinary r
 gives 0.9100 V. The bench conditions only move the start state: after the 200 ns ramp the
 cascode gate started at 1.3 V and the loop settled with 40 ns to spare. Runs: ngspice on
 the ``adc10`` deck cut to the calibration word and one word of 39.05 uA, at ss_cold, on the
-tree of commit 2669b6a.
+tree of commit 2669b6a, copier pairs extracted and the other blocks from their schematics.
 
 Fix: in the calibration word rf2 is high for four periods, 7 to 10 for cells b and 15 to
 18 for cells a, beside the Ib sink refresh. Ordinary words keep rf2 in periods 7 and 8,

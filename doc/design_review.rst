@@ -405,8 +405,8 @@ Review of the longer Iref source refresh
 The four-period rf2 of the calibration word was reviewed after it was drafted and before
 it was committed, against the specification, the plan, the glue, calsrc and the phase schedule. The review
 read the circuits, ran the unit tests on a copy with three wrong schedules planted, and
-ran ``calsrc`` at ss_cold (nominal only) with its times shifted and its reference at
-0.5 and 1 pF. It ran no ``adc10``, ``edges``, tt, ff_hot, mismatch or 8 MHz case.
+ran ``calsrc`` (schematic) at ss_cold, nominal only, with its times shifted by 800 ns
+and its reference at 0.5 and 1 pF, on the working tree of the change. It ran no ``adc10``, ``edges``, tt, ff_hot, mismatch or 8 MHz case.
 
 .. list-table::
    :header-rows: 1

@@ -20,6 +20,11 @@ def words(modes):
     return sequence
 
 
+def refresh_periods(levels):
+    """Periods (from 1) in which each refresh step is high."""
+    return {name: [p + 1 for p in range(20) if levels[name][p]] for name in ("rf1", "rf2", "rf3")}
+
+
 def every_period():
     """(label, levels, period index) of every period of two word sequences."""
     for modes in ([10, 10, 6, 10], [10, 6, 6]):
@@ -44,8 +49,7 @@ class CalibrationWordTest(unittest.TestCase):
     def test_steps_in_order(self):
         print("phases: each refresh set runs rf1, then rf2 for four periods with rf3 in its second half")
         calibration = words([10])[0]
-        high = {name: [p + 1 for p in range(20) if calibration[name][p]] for name in ("rf1", "rf2", "rf3")}
-        self.assertEqual(high, {"rf1": [5, 6, 13, 14], "rf2": [7, 8, 9, 10, 15, 16, 17, 18], "rf3": [9, 10, 17, 18]})
+        self.assertEqual(refresh_periods(calibration), {"rf1": [5, 6, 13, 14], "rf2": [7, 8, 9, 10, 15, 16, 17, 18], "rf3": [9, 10, 17, 18]})
 
     def test_copiers_parked(self):
         print("phases: no sample, output or input switch in the calibration word but the N preset")
@@ -67,8 +71,7 @@ class RefreshStepsTest(unittest.TestCase):
     def test_ordinary_words_keep_two_periods(self):
         print("phases: ordinary words refresh in periods 5 to 10, two periods a step")
         for levels in words([10, 10, 6])[1:]:
-            high = {name: [p + 1 for p in range(20) if levels[name][p]] for name in ("rf1", "rf2", "rf3")}
-            self.assertEqual(high, {"rf1": [5, 6], "rf2": [7, 8], "rf3": [9, 10]})
+            self.assertEqual(refresh_periods(levels), {"rf1": [5, 6], "rf2": [7, 8], "rf3": [9, 10]})
 
     def test_calibration_refreshes_end_before_the_toggles(self):
         print("phases: in the calibration word rf2 and rf3 end together, before each word toggle")
