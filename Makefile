@@ -12,7 +12,7 @@ PHASE_FILES := benches/phases/copier_n.inc benches/phases/copier_p.inc \
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all phases check-phases unit layout images convert mismatch crossings test clean
+.PHONY: all phases check-phases unit layout images convert mismatch crossings sweeps test clean
 
 all: phases layout
 
@@ -75,18 +75,26 @@ mismatch-%: layout
 crossings: layout
 	$(PYTHON) scripts/crossings.py --signoff $(SIGNOFF) --output doc/crossings.rst
 
-# Simulations at once. With eight on this machine's eight cores each run takes about 40 %
-# more CPU time than with four (threshold bench at tt: 52, 54 and 74 s at one, four and
-# eight at once), so make test runs at most four.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -gt 4 ]; then n=4; fi; echo $$n)
+# Simulations at once: one a core. Eight at once on this machine's eight cores cost each
+# run about 40 % more CPU time than four (threshold bench at tt: 52, 54 and 74 s at one,
+# four and eight at once), but CI's 120 minutes are wall time.
+SIGNOFF_JOBS ?= $(shell nproc)
 
+# the list of all that is not met or not built, then every configuration in signoff/
 test: check-phases unit layout
 	@mkdir -p build
+	@echo "test: signoff/pending, every figure not met and every part not built"
+	@cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 		echo "test: signoff run $$config -j $(SIGNOFF_JOBS)"; \
 		$(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) | tee build/signoff-$$(basename $$config .toml).log; \
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	done
+
+# the mismatch sweeps of the threshold and calsrc benches, outside CI for its time budget
+sweeps: layout
+	$(SIGNOFF) run sweeps/mismatch.toml -j $(SIGNOFF_JOBS) | tee build/signoff-mismatch.log
+	@tail -n 1 build/signoff-mismatch.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 clean:
 	rm -rf build

@@ -2124,3 +2124,50 @@ the four-period rf2 the judged words read 999, 24, 262, 518, 773, 996 and 24 (id
 24, 263, 519, 775, 999 and 24), 3 LSB at worst.
 In run I (``.ci/run`` of commit a36d24d) the first valid word read 1001, 999 and 998 at tt,
 ss_cold and ff_hot, and codes10 gave 2, 3 and 2 LSB.
+
+CI stopped at its 120 minutes
+-----------------------------
+
+The CI run of the landing after run I was stopped at 7200 s while ``signoff run`` of
+signoff/cuscycleadc.toml was still simulating; the copier pair configurations had passed.
+It printed ``-j 4``, so the machine had at least four cores and ran four simulations at
+once.
+
+Cause: ``make test`` needed 959 core-minutes in run I. Every bench ran about three times as
+long as in run H, and this machine still does: ``threshold`` at tt alone took 141 s of CPU
+time on 2026-12-25 against 52 s when the four-at-once limit was set. The copier_p
+configuration's three runs took 78 s on the CI machine and 72 s in run I, so that machine
+is no faster. Of the 946 simulation minutes of run I, 198 went into the 60 mismatch runs
+of ``threshold`` and 78 into the 30 of ``calsrc``, sweeps of the project's own rows.
+
+Fix: those eleven rows (four three-sigma trip points, calsrc_ib_abs and six calsrc rows)
+run in ``make sweeps`` from sweeps/mismatch.toml, outside CI, as the specification has
+longer sweeps run; CI keeps the copier pairs' mismatch rows and both benches at the signed
+corners. ``make test`` runs one simulation a core instead of at most four, and prints
+signoff/pending before it signs off. The CPU time that remains is still over the 200
+core-minutes that a 2-core machine needs; the figure is in the README and in
+signoff/pending (ci_cpu).
+
+Step options tried on a 10 us cut of ``adc6`` at tt (calibration word and the first 6-bit
+word; ngspice on the run deck of run I, CPU seconds on one core, 2026-12-25), against 406 s
+with the bench's own options:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added option
+     - CPU
+     - Registered decisions against the bench's own options
+   * - abstol=1e-10, vntol=1e-5
+     - 392 s
+     - all equal
+   * - reltol=2e-3
+     - 309 s
+     - all equal in the cut; not tried on whole runs, not kept
+   * - chgtol=1e-13
+     - 253 s
+     - four decisions of the calibration and 6-bit words changed, not kept
+
+In the copier benches the held-noise analysis costs nothing measurable (48 s of CPU with
+and without it, ``copier_n`` at ss_cold, -20 C, seed 1); the 1 ns step limit over the
+4.8 us transient sets their time.
