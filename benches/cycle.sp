@@ -1,4 +1,4 @@
-* Residue cycle of a full-scale word
+* Residue cycle of a full-scale word, and the P copy error while the master holds
 .include ../circuits/copier_n.sp
 .include ../circuits/copier_p.sp
 .include ../circuits/refsrc.sp
@@ -82,7 +82,7 @@ tran 0.1n 4500n 0 1n
 * Read each current once, 1 ns before the edge that ends its period; a failed
 * measure keeps its sentinel
 let ok = 1
-set currents = ( in1 busn1 in2 busn2 ib1 iref1 ib2 iref2 pdrive1 sinks1 pdrive2 sinks2 ndrive )
+set currents = ( in1 busn1 in2 busn2 ib1 iref1 ib2 iref2 pdrive1 sinks1 pdrive2 sinks2 ndrive jp1 jp2 pout60 )
 foreach name $currents
   let $name = -1
 end
@@ -99,6 +99,9 @@ meas tran sinks1 find i(vmcn) at=3999n
 meas tran pdrive2 find i(vmpn) at=4249n
 meas tran sinks2 find i(vmcn) at=4249n
 meas tran ndrive find i(vmnp) at=4499n
+meas tran jp1 find i(vmpp) at=3499n
+meas tran jp2 find i(vmpp) at=3749n
+meas tran pout60 find i(vmpn) at=3811n
 foreach name $currents
   if $name = -1
     echo "measure $name failed"
@@ -119,6 +122,13 @@ if ok = 1
   let ideal_n2 = pdrive2 + sinks2
   let error_n = (ndrive - ideal_n1 - ideal_n2)/2*1e9
 
+  * The same P copies as the copier benches read them: each copier's current 1 ns before
+  * its gate switch opens, and the pair's output 60 ns after copier 2's gate opens, which
+  * falls while the master holds
+  let copy_hold = (pout60 - jp1 - jp2)/2
+  let copy_hold_na = copy_hold*1e9
+  let copy_hold_pct = abs(copy_hold)/40u*100
+
   let residue_ua = (ideal_p1 + ideal_p2)/2*1e6
   let next_ua = (ideal_n1 + ideal_n2)/2*1e6
   let ib_ua = ib1*1e6
@@ -126,6 +136,8 @@ if ok = 1
   let sinks_ua = -sinks1*1e6
   echo "residue_error_na = $&error_p"
   echo "next_residue_error_na = $&error_n"
+  echo "copy_hold_error_na = $&copy_hold_na"
+  echo "copy_hold_error_pct = $&copy_hold_pct"
   echo "residue_ua = $&residue_ua"
   echo "next_residue_ua = $&next_ua"
   echo "ib_ua = $&ib_ua"

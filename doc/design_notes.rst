@@ -1380,6 +1380,16 @@ with switches whose charge is cancelled and which are closed in power-down, and 
 offsrc and the start-up path on the live vbp and vbn. Lowering the master gate's jump
 (first attempt) helps as well. None of this has been run.
 
+The same drift breaks the specification's copy error row. ``cycle`` also reads each P
+copy as the copier benches read it, each copier's current 1 ns before its gate switch
+opens and the pair's output 60 ns after copier 2's gate opens, which falls in the
+master's hold (copy_hold_p, 0.4 %FS). It gives -169.8 nA (0.424 %FS) at tt, -24.5 nA at
+ss_cold and -304.6 nA (0.762 %FS) at ff_hot, and at the crossings -237.8 nA at ss 85 C
+1.62 V, -535.1 nA at ff 85 C 1.62 V and -165.1 nA at ff -20 C 1.98 V (``signoff sim`` of
+``cycle`` on the working tree of 2026-12-25, copier pairs extracted, the other blocks on
+their schematics). copier_p alone, biased from bench units and never held, gives at most
+0.075 %FS.
+
 Lost word after a 0 uA input at ss_cold with the wider source cell
 ------------------------------------------------------------------
 
