@@ -1372,23 +1372,65 @@ sim``):
 corners, and loop_pm_refsrc gives 65.5 to 72.6 degrees. The P copies still drift while the master holds, so residue_cycle misses at
 ff_hot (162 nA) and by 0.9 nA at ss_cold.
 
-Status: residue_cycle stays in signoff/pending. The third attempt shows that the
-copier biases must not follow the master while it holds, and that they must still
-return within the recovery time after power-down. A repair along these lines feeds the
-copiers' amplifier loads from bias ports of their own, held while the master holds,
-with switches whose charge is cancelled and which are closed in power-down, and leaves
-offsrc and the start-up path on the live vbp and vbn. Lowering the master gate's jump
-(first attempt) helps as well. None of this has been run.
-
-The same drift breaks the specification's copy error row. ``cycle`` also reads each P
-copy as the copier benches read it, each copier's current 1 ns before its gate switch
-opens and the pair's output 60 ns after copier 2's gate opens, which falls in the
-master's hold (copy_hold_p, 0.4 %FS). It gives -169.8 nA (0.424 %FS) at tt, -24.5 nA at
+The same drift broke the specification's copy error row, which only the copier
+benches judged, with bench bias units and no hold. ``cycle`` now also reads each P copy
+as the copier benches read it: each copier's current 1 ns before its gate switch opens,
+and the pair's output 60 ns after copier 2's gate opens, which falls in the master's hold
+(copy_hold_p, 0.4 %FS). Before the fix it gave -169.8 nA (0.424 %FS) at tt, -24.5 nA at
 ss_cold and -304.6 nA (0.762 %FS) at ff_hot, and at the crossings -237.8 nA at ss 85 C
 1.62 V, -535.1 nA at ff 85 C 1.62 V and -165.1 nA at ff -20 C 1.98 V (``signoff sim`` of
-``cycle`` on the working tree of 2026-12-25, copier pairs extracted, the other blocks on
-their schematics). copier_p alone, biased from bench units and never held, gives at most
-0.075 %FS.
+``cycle`` on commit 2e3052c).
+
+Fix: the copiers' amplifier loads take bias ports of their own, vbpc and vbnc. Each comes
+from a small branch of its own, mirrored from the master like vbpa and vbna (two master
+units into five vbp devices, and two vbpa units into two vbn devices, 14 uA together),
+through a small transmission gate with half-size dummies that hold opens, onto 1 pF, and
+then through a power-down gate as on vbp and vbn. offsrc, the mirror feeds and the
+threshold replicas stay on the live vbp and vbn. A first version took the held nodes
+straight from vbpa and vbna. It met copy_hold_p, but the held nodes' charge, when they
+reconnected after the hold and after power-down, reached vbpa and vbna and through them
+the Ib source: calsrc_master_p7 at ff_hot went from -0.178 to -0.263 %, source_recovery
+from 215 to 241 ns to 300 to 319 ns, and residue_cycle at ss_cold from -51.3 to -53.8 nA.
+The branches of their own keep that charge away from vbpa and vbna.
+
+Figures of the fix (``signoff sim`` on the tree of the fix, copier pairs extracted, the
+other blocks on their schematics, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - copy_hold_error_na (limit 160)
+     - -6.5
+     - 23.6
+     - 19.8
+   * - residue_error_na (limit 50)
+     - -27.1
+     - -48.6
+     - 40.2
+   * - next_residue_error_na
+     - -17.5
+     - -11.7
+     - 17.7
+   * - source_recovery (ns, limit 400)
+     - 201.7
+     - 219.6
+     - 228.5
+   * - calsrc_master_p7 (%, limit 0.4)
+     - -0.082
+     - -0.110
+     - -0.188
+
+At the crossings copy_hold_error_na is -9.6 nA at ss 85 C 1.62 V, -22.5 nA at ff 85 C
+1.62 V and -25.2 nA at ff -20 C 1.98 V. residue_error_na is -50.1 nA at ss 85 C 1.62 V
+(-37.2 nA before the fix), -30.4 nA at ff 85 C 1.62 V and -14.2 nA at ff -20 C 1.98 V, and
+``calsrc`` at ff 85 C 1.98 V with high res and cap gives calsrc_master_p7 -0.458 %.
+Against run I, the other calsrc figures move by at most 0.0016 % and 0.1 nA, the
+threshold trip points by less than 1 nA, and loop_pm_refsrc by at most 0.4 degrees. refsrc
+draws 14 uA more, in power-down too (291.3 uA at tt, 73.1 uA in power-down).
 
 Lost word after a 0 uA input at ss_cold with the wider source cell
 ------------------------------------------------------------------

@@ -311,9 +311,9 @@ CI run of this release (run H, README).
      - A bench of one residue cycle as the converter runs it, and the split of
        copiers from cells with ideal Iref and Ib (design notes, code errors at
        ff_hot).
-     - ``cycle`` at every corner (row residue_cycle, 159.6 nA at ff_hot in run H,
-       listed); codes10 2 LSB at every corner in run H after the 2 pF master gate
-       capacitor.
+     - ``cycle`` at every corner (row residue_cycle, 159.6 nA at ff_hot in run H, 40.2 nA
+       with the copier bias ports of W1); codes10 2 LSB at every corner in run H after
+       the 2 pF master gate capacitor.
    * - X4
      - The 6-bit supply ratio was 79.5 % against 80 %, and refsrc drew 123 uA in
        power-down.
@@ -459,3 +459,59 @@ and its reference at 0.5 and 1 pF, on the working tree of the change. It ran no 
      - The project's documents give the exception; the plan is not the project's to
        change.
      - Documentation.
+
+Review of the copier bias hold
+------------------------------
+
+The copier bias ports vbpc and vbnc were reviewed in their first version, with the held
+nodes taken straight from vbpa and vbna, against the specification, the plan, refsrc,
+the glue and the top netlist. The review ran ``cycle`` at ff_hot (also in the glue's
+hold order), at ss 85 C 1.62 V and at ff 85 C 1.62 V, ``cycle`` at ss_cold with a
+power-down before the word, ``sources`` at ss_cold and ``calsrc`` at ff_hot, each
+nominal and against the design before the change. It ran no converter bench and no
+power-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The held nodes reconnect into vbpa after the hold, when vbpa has drifted by
+       -5.9 mV, so calsrc_master_p7 at ff_hot goes from -0.178 to -0.271 % and the
+       listed ff 85 C high-RC crossing (0.450 %) would grow.
+     - moderate
+     - The held nodes reconnect into branches of their own, mirrored from the master:
+       -0.188 % at ff_hot and -0.458 % at that crossing.
+     - ``calsrc`` at every corner; ``make crossings``.
+   * - W2
+     - With the bench's copier loads on the new ports, source_recovery at ss_cold goes
+       from 225.8 to 291.0 ns (limit 400).
+     - moderate
+     - The same branches: 219.6 ns at ss_cold. ``sources`` puts its copier load
+       estimate on vbpc and vbnc.
+     - ``sources`` at every corner.
+   * - W3
+     - residue_cycle still missed at ss_cold (-53.8 nA) and ff_hot (51.5 nA); at
+       ss_cold most of it is not the hold.
+     - moderate
+     - With the branches of their own it gives -48.6 and 40.2 nA. At ss 85 C 1.62 V it
+       gives -50.1 nA.
+     - ``cycle`` at every corner; ``make crossings``.
+   * - W4
+     - The first version changed only refsrc and ``cycle``, and signoff refuses a bench
+       whose refsrc has other ports than its schematic.
+     - minor
+     - Every refsrc instance takes the two ports.
+     - Every bench.
+   * - W5
+     - The copy error row was judged only on the copier benches, biased from bench
+       units and never held, so P copies driven while the master holds erred by up to
+       0.762 %FS unseen.
+     - serious
+     - ``cycle`` reads those copies 60 ns after sampling ends (copy_hold_p).
+     - ``cycle`` at every corner.
