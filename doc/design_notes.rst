@@ -1381,7 +1381,8 @@ ss_cold and -304.6 nA (0.762 %FS) at ff_hot, and at the crossings -237.8 nA at s
 1.62 V, -535.1 nA at ff 85 C 1.62 V and -165.1 nA at ff -20 C 1.98 V (``signoff sim`` of
 ``cycle`` on commit 2e3052c).
 
-Fix: the copiers' amplifier loads take bias ports of their own, vbpc and vbnc. Each comes
+Fifth attempt, reverted (commit 331a1ef): the copiers'
+amplifier loads take bias ports of their own, vbpc and vbnc. Each comes
 from a small branch of its own, mirrored from the master like vbpa and vbna (two master
 units into five vbp devices, and two vbpa units into two vbn devices, 14 uA together),
 through a small transmission gate with half-size dummies that hold opens, onto 1 pF, and
@@ -1393,7 +1394,7 @@ the Ib source: calsrc_master_p7 at ff_hot went from -0.178 to -0.263 %, source_r
 from 215 to 241 ns to 300 to 319 ns, and residue_cycle at ss_cold from -51.3 to -53.8 nA.
 The branches of their own keep that charge away from vbpa and vbna.
 
-Figures of the fix (``signoff sim`` on the tree of the fix, copier pairs extracted, the
+Figures of the attempt (``signoff sim`` of commit 331a1ef, copier pairs extracted, the
 other blocks on their schematics, 2026-12-25):
 
 .. list-table::
@@ -1426,11 +1427,21 @@ other blocks on their schematics, 2026-12-25):
 
 At the crossings copy_hold_error_na is -9.6 nA at ss 85 C 1.62 V, -22.5 nA at ff 85 C
 1.62 V and -25.2 nA at ff -20 C 1.98 V. residue_error_na is -50.1 nA at ss 85 C 1.62 V
-(-37.2 nA before the fix), -30.4 nA at ff 85 C 1.62 V and -14.2 nA at ff -20 C 1.98 V, and
+(-37.2 nA without the attempt), -30.4 nA at ff 85 C 1.62 V and -14.2 nA at ff -20 C 1.98 V, and
 ``calsrc`` at ff 85 C 1.98 V with high res and cap gives calsrc_master_p7 -0.458 %.
 Against run I, the other calsrc figures move by at most 0.0016 % and 0.1 nA, the
 threshold trip points by less than 1 nA, and loop_pm_refsrc by at most 0.4 degrees. refsrc
 draws 14 uA more, in power-down too (291.3 uA at tt, 73.1 uA in power-down).
+
+The attempt failed in its whole-converter runs. In run K (``.ci/run`` of commit 331a1ef,
+2026-12-25) ``adc10`` gave codes10 3, 2 and 1 LSB at tt, ss_cold and ff_hot in 47 to
+50 minutes, and ``adc6`` 0 LSB at every corner, but ``adc_power`` at tt did not finish
+within its 60 minutes, where it took 25 minutes in run I. Its deck cut to the first 6 us
+took 224 s of CPU time on the circuits of run I and over 400 s on those of the attempt.
+The cause has not been found; ``adc10`` and ``adc6`` on the same top netlist were not
+slower. Commit 331a1ef, reverted on main, holds the attempt for a later session.
+
+Status: residue_cycle and copy_hold_p stay in signoff/pending.
 
 Lost word after a 0 uA input at ss_cold with the wider source cell
 ------------------------------------------------------------------
