@@ -2211,6 +2211,15 @@ signoff/pending before it signs off. The CPU time that remains is still over the
 core-minutes that a 2-core machine needs; the figure is in the README and in
 signoff/pending (ci_cpu).
 
+Run J (``.ci/run`` of commit 2e3052c) then ended with SIGNOFF FAIL, because its three
+``adc10`` runs were stopped at their 60-minute limit: for most of the run the machine
+also ran run K and single-bench runs, 10 to 18 simulations on 8 cores. Alone with eight at
+once ``adc10`` took 50.1 to 53.3 minutes in run I and 47 to 50 in run K, so the limit left
+little room. The converter benches now have 110 minutes. signoff starts runs in the order
+of the rows, and in run K the two ``adc_range`` runs (about 25 minutes each) started
+80 minutes into the spec check, after every short bench; the range rows now come first
+among the project's own rows.
+
 Step options tried on a 10 us cut of ``adc6`` at tt (calibration word and the first 6-bit
 word; ngspice on the run deck of run I, CPU seconds on one core, 2026-12-25), against 406 s
 with the bench's own options:

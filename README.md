@@ -42,6 +42,8 @@ The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. O
 
 Run I is `.ci/run` in a clean clone of commit a36d24d on 2026-12-24, with ../shared beside it and SIGNOFF_JOBS=8 in its environment: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (51 of 65 spec items passed, every failure on the pending list, the planted faults caught). Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
+Run J is `.ci/run` of commit 2e3052c on 2026-12-25, whose circuits are those of run I, with the mismatch rows of the threshold and calsrc benches moved out of CI and the row copy_hold_p added. Every row that it finished gave the figure of run I, and copy_hold_p gave 0.4245, 0.0613 and 0.7615 %FS at tt, ss_cold and ff_hot (listed in signoff/pending). Its three adc10 runs hit their 60-minute limit while the machine also ran other simulations, so it ended with SIGNOFF FAIL. Run K, `.ci/run` of the reverted commit 331a1ef, is described in the design notes (copier biases move while the master holds). The figures below are those of run I, with copy_hold_p from run J.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | NMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.081225 | %FS | ff_hot | 0.032997 | 0.081225 | met on the schematic |
@@ -82,6 +84,7 @@ Run I is `.ci/run` in a clean clone of commit a36d24d on 2026-12-24, with ../sha
 | 10-bit code of a 45 uA input, above full scale (schematic) | at least 1023 | 1023 |  | ss_cold | 1023 | 1023 | met on the schematic |
 | worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 3 | LSB | ss_cold | 3 | 3 | met on the schematic |
 | first residue of a full-scale word (d = +1), each P copy of the sum of both N copies less the Ib source and the calibrated Iref source, read as the P pair drives the next N sample while the master holds for a refresh, against 2J - Ib - Iref from the currents the bench measured; the limit is the plan's loop offset and radix budgets together (30 and 20 nA), since a copy at the top of the range carries both (extracted) | at least -50, at most 50 | 159.6 | nA | ff_hot | -51.259 | 159.6 | missed on the schematic |
+| PMOS copier pair, copy error 60 ns after sampling ends, of the first residue of a full-scale word (48 uA), driven while the master holds for a refresh, the pairs biased from refsrc (extracted) | at most 0.4 | 0.76153 | %FS | ff_hot | 0.061275 | 0.76153 | missed on the schematic (run J) |
 | NMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 15.93 | nA | ff_hot | -6.625 | 15.93 | met on the schematic |
 | NMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -17.627 | nA | ss_cold | -17.627 | -10.909 | met on the schematic |
 | PMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | -9.405 | nA | tt | -9.405 | -2.055 | met on the schematic |
@@ -190,31 +193,30 @@ make images     # layout pictures for the documents
 
 ## Bench CPU time
 
-`make test` in run I took 959 core-minutes (57290 s user and 234 s system time of `.ci/run` and its children, by /usr/bin/time) and 126 minutes of wall time on 8 cores with eight simulations at once. Run H (commit 5180685, four at once) took 327 core-minutes and 83 minutes. The runs of run I each took about three times as long (adc10 50.1 to 53.3 minutes a corner against 14.7 to 15.8); one more adc10 word and eight simulations at once do not explain that, and the cause was not looked into. Either figure is over the 200 core-minutes that a 2-core CI machine needs, and on such a machine the run would take well over CI's 120 minutes. It is listed in signoff/pending as ci_cpu, and the attempts on the budget are in the design notes (make test over its CPU budget).
+`make test` has not been timed alone since run I. Run I (commit a36d24d, eight simulations at once on 8 cores) took 959 core-minutes (57290 s user and 234 s system time of `.ci/run` and its children, by /usr/bin/time) and 126 minutes of wall time; about 280 of its 946 simulation minutes went into the 90 mismatch runs of the threshold and calsrc benches, which now run in `make sweeps`. Run J (commit 2e3052c, eight at once) took 644 core-minutes (38484 s user, 148 s system) and 134 minutes, but for most of that time the machine also ran run K and single-bench runs, so every run took longer than it would alone, and its three adc10 runs were stopped at their 60-minute limit after 60 minutes each. Run I's figure less those sweeps is about 680 core-minutes. That is over the 200 core-minutes that a 2-core CI machine needs, and it is listed in signoff/pending as ci_cpu; the attempts on the budget are in the design notes (make test over its CPU budget, and CI stopped at its 120 minutes).
 
-Minutes of wall time of the runs of signoff/cuscycleadc.toml in run I, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time. The configurations of the copier pairs took 1 to 2 minutes each.
+Minutes of wall time of the runs of signoff/cuscycleadc.toml in run J, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time; in run J the machine ran 10 to 18 simulations at once on its 8 cores for most of the run. adc10 is not in the table: in run J it was stopped at 60 minutes, and alone with eight at once it took 50.1 to 53.3 minutes in run I and 47 to 50 minutes in run K. The configurations of the copier pairs took 1 to 2 minutes each.
 
 | Bench | Runs | Shortest | Longest | Sum |
 |---|---|---|---|---|
-| adc10 | 3 | 50.1 | 53.3 | 155.8 |
-| adc10_8mhz | 3 | 29.7 | 33.0 | 92.9 |
-| adc6 | 3 | 26.7 | 29.0 | 83.9 |
-| adc_power | 1 | 25.0 | 25.0 | 25.0 |
-| adc_range | 2 | 24.0 | 26.6 | 50.6 |
-| calsrc | 33 | 2.0 | 3.5 | 85.9 |
-| comparator | 3 | 0.9 | 1.1 | 2.9 |
-| copier_n | 63 | 0.9 | 1.4 | 71.0 |
-| copier_p | 63 | 0.8 | 1.6 | 76.8 |
-| cycle | 3 | 2.7 | 2.7 | 8.2 |
-| edges | 3 | 17.1 | 18.0 | 52.5 |
-| loop_calsrc | 3 | 3.0 | 4.4 | 11.7 |
-| loop_copier_n | 3 | 0.5 | 0.8 | 2.0 |
-| loop_copier_p | 3 | 0.7 | 1.0 | 2.4 |
-| loop_offsrc | 3 | 0.7 | 1.2 | 3.0 |
-| loop_refsrc | 3 | 1.1 | 1.3 | 3.7 |
-| sources | 3 | 2.5 | 3.6 | 9.4 |
-| threshold | 63 | 2.2 | 4.2 | 208.4 |
-| all runs | 261 | | | 945.9 |
+| adc10_8mhz | 3 | 41.0 | 45.1 | 128.2 |
+| adc6 | 3 | 36.5 | 39.0 | 112.6 |
+| adc_power | 1 | 33.9 | 33.9 | 33.9 |
+| adc_range | 2 | 33.7 | 36.0 | 69.6 |
+| calsrc | 3 | 4.4 | 5.3 | 14.5 |
+| comparator | 3 | 1.3 | 1.8 | 4.6 |
+| copier_n | 63 | 0.8 | 2.6 | 86.9 |
+| copier_p | 63 | 0.8 | 3.0 | 104.5 |
+| cycle | 3 | 5.5 | 5.8 | 16.9 |
+| edges | 3 | 22.4 | 23.2 | 68.6 |
+| loop_calsrc | 3 | 5.0 | 8.7 | 22.2 |
+| loop_copier_n | 3 | 0.5 | 0.6 | 1.7 |
+| loop_copier_p | 3 | 0.6 | 0.7 | 2.0 |
+| loop_offsrc | 3 | 1.0 | 1.2 | 3.4 |
+| loop_refsrc | 3 | 1.1 | 1.4 | 3.6 |
+| sources | 3 | 4.2 | 4.9 | 13.5 |
+| threshold | 3 | 3.0 | 4.9 | 12.3 |
+| all runs but adc10 | 168 | | | 699.0 |
 
 ## Documents
 
