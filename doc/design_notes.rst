@@ -1434,10 +1434,13 @@ threshold trip points by less than 1 nA, and loop_pm_refsrc by at most 0.4 degre
 draws 14 uA more, in power-down too (291.3 uA at tt, 73.1 uA in power-down).
 
 The attempt failed in its whole-converter runs. In run K (``.ci/run`` of commit 331a1ef,
-2026-12-25) ``adc10`` gave codes10 3, 2 and 1 LSB at tt, ss_cold and ff_hot in 47 to
-50 minutes, and ``adc6`` 0 LSB at every corner, but ``adc_power`` at tt did not finish
-within its 60 minutes, where it took 25 minutes in run I. Its deck cut to the first 6 us
-took 224 s of CPU time on the circuits of run I and over 400 s on those of the attempt.
+2026-12-25, 111 minutes) every row of cuscycleadc that it measured was met or listed, and
+residue_cycle and copy_hold_p were met at every corner. ``adc10`` gave codes10 3, 2 and
+1 LSB at tt, ss_cold and ff_hot in 47 to 50 minutes, ``adc6`` 0 LSB at every corner and
+range_recovery 2 LSB, but ``adc_power`` at tt did not finish within its 60 minutes, where
+it took 25 minutes in run I, so power10 and supply_ratio6 had no value. Its deck cut to the first 6 us
+took 224 s of CPU time on the circuits of run I, and on those of the attempt it was still
+running after 819 s when it was stopped.
 The cause has not been found; ``adc10`` and ``adc6`` on the same top netlist were not
 slower. Commit 331a1ef, reverted on main, holds the attempt for a later session.
 
