@@ -1439,8 +1439,10 @@ residue_cycle and copy_hold_p were met at every corner. ``adc10`` gave codes10 3
 1 LSB at tt, ss_cold and ff_hot in 47 to 50 minutes, ``adc6`` 0 LSB at every corner and
 range_recovery 2 LSB, but ``adc_power`` at tt did not finish within its 60 minutes, where
 it took 25 minutes in run I, so power10 and supply_ratio6 had no value. Its deck cut to the first 6 us
-took 224 s of CPU time on the circuits of run I, and on those of the attempt it was still
-running after 819 s when it was stopped.
+took 224 s of CPU time on the circuits of run I (about 6 Newton iterations a time point),
+and on those of the attempt it was still running after 819 s when it was stopped. Cut to
+the first 2 us, the attempt's deck took 459 s with 42 iterations a time point, so the
+simulator struggles to converge during the supply ramp and the first periods.
 The cause has not been found; ``adc10`` and ``adc6`` on the same top netlist were not
 slower. Commit 331a1ef, reverted on main, holds the attempt for a later session.
 
