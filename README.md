@@ -42,7 +42,7 @@ The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. O
 
 Run I is `.ci/run` in a clean clone of commit a36d24d on 2026-12-24, with ../shared beside it and SIGNOFF_JOBS=8 in its environment: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (51 of 65 spec items passed, every failure on the pending list, the planted faults caught). Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
 
-Run J is `.ci/run` of commit 2e3052c on 2026-12-25, whose circuits are those of run I, with the mismatch rows of the threshold and calsrc benches moved out of CI and the row copy_hold_p added. Every row that it finished gave the figure of run I, and copy_hold_p gave 0.4245, 0.0613 and 0.7615 %FS at tt, ss_cold and ff_hot (listed in signoff/pending). Its three adc10 runs hit their 60-minute limit while the machine also ran other simulations, so it ended with SIGNOFF FAIL. Run K, `.ci/run` of the reverted commit 331a1ef, is described in the design notes (copier biases move while the master holds). The figures below are those of run I, with copy_hold_p from run J.
+Run J is `.ci/run` of commit 2e3052c on 2026-12-25, whose circuits are those of run I, with the mismatch rows of the threshold and calsrc benches moved out of CI and the row copy_hold_p added. Every row that it finished gave the figure of run I, and copy_hold_p gave 0.4245, 0.0613 and 0.7615 %FS at tt, ss_cold and ff_hot (listed in signoff/pending). Its three adc10 runs hit their 60-minute limit while the machine also ran other simulations, so it ended with SIGNOFF FAIL. `signoff sim` of adc10 on a clean clone of commit 85cd844, which has the circuits and benches of run J, then gave codes10 2, 3 and 2 LSB at tt, ss_cold and ff_hot, the codes of run I, in about 41 minutes a run with three at once. Run K, `.ci/run` of the reverted commit 331a1ef, is described in the design notes (copier biases move while the master holds). The figures below are those of run I, with copy_hold_p from run J.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
