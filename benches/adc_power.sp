@@ -23,11 +23,12 @@ xadc vdd vss iin iref smp_n1 smp_n2 smp_p1 smp_p2 out_n out_p pre_n pre_p first 
 cdp dp vss 5f
 cdq dq vss 5f
 
-* KLU cuts the matrix factor time of these large transients; no noise analysis runs here.
+* The default solver is kept here. With KLU, the ammeters of this netlist and the copier
+* bias branches of refsrc, Newton took over 40 iterations a time point after power-up.
 * trtol=1 keeps the registers of the glue from taking a clock edge inside one long step.
 * Device bypass skips the idle logic for a third of the CPU time. Against full evaluation it
 * moved single codes of adc10 by at most 2 LSB and no worst error by more than 1 LSB.
-.option klu trtol=1 bypass=1
+.option trtol=1 bypass=1
 
 .control
 set num_threads=1

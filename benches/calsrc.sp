@@ -63,7 +63,7 @@ robn obns obus_n 10
 xidump idump idump 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Blocks under test
-xref vdd 0 iref 0 vdd vbn vbp vbpa vbna vrefpin idump vth_n25 vth_n35 vth_p25 vth_p35
+xref vdd 0 iref 0 vdd vbn vbp vbpa vbna vbpc vbnc vrefpin idump vth_n25 vth_n35 vth_p25 vth_p35
 + hold holdb rf1 rf1b refsrc
 * The Ib source never goes to bus_n here, so that switch is held open.
 xoff vdd 0 vbn vbp 0 vdd obus_n obus_p ibr 0 vdd iso_p iso_pb iso_d iso_db

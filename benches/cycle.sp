@@ -23,18 +23,18 @@ cin iin_node 0 1p
 vmi iin_node iin 0
 
 * reference master and biases
-xref vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
+xref vdd vss iref pd pdb vbn vbp vbpa vbna vbpc vbnc vpin idump vth_n25 vth_n35 vth_p25 vth_p35
 + hold holdb rf1 rf1b refsrc
 
 * Copier pairs
 * Every block reaches each bus through an ammeter of its own, so that the bench knows
 * what each copier sampled and what each source put on the bus.
-xcopier_n vdd vss iin bus_n_cn bus_p_cn sns_n vbp idump
+xcopier_n vdd vss iin bus_n_cn bus_p_cn sns_n vbpc idump
 + n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b n_o2 n_o2b n_d2 n_d2b
 + n_in n_inb n_id n_idb pd copier_n
 vmnn bus_n bus_n_cn 0
 vmnp bus_p bus_p_cn 0
-xcopier_p vdd vss bus_n_cp bus_p_cp sns_p vbn
+xcopier_p vdd vss bus_n_cp bus_p_cp sns_p vbnc
 + p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2 p_o2b p_d2 p_d2b
 + pdb copier_p
 vmpn bus_n_cp bus_n 0

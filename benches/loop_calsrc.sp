@@ -59,7 +59,7 @@ vn_iso_p iso_pb 0 0
 vc_iso_r iso_r 0 0
 vn_iso_r iso_rb 0 {vdd}
 
-xref vdd vss iref vss vdd vbn vbp vbpa vbna vrefpin idump vth_n25 vth_n35 vth_p25 vth_p35
+xref vdd vss iref vss vdd vbn vbp vbpa vbna vbpc vbnc vrefpin idump vth_n25 vth_n35 vth_p25 vth_p35
 + hold holdb rf1 rf1b refsrc
 xoff vdd vss vbn vbp vss vdd obus_n obus_p ibr vss vdd iso_p iso_pb vss vdd
 + iso_r iso_rb offsrc

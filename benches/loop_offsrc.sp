@@ -36,7 +36,7 @@ vdumpb dumpbc 0 {vdd}
 rdumpb dumpbc rdumpb 100
 
 * Bias from refsrc, with its sources parked on the dumps
-xbias vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump th_n25 th_n35 th_p25 th_p35
+xbias vdd vss iref pd pdb vbn vbp vbpa vbna vbpc vbnc vpin idump th_n25 th_n35 th_p25 th_p35
 + vss vdd vss vdd refsrc
 xidump idump idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

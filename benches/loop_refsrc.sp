@@ -28,7 +28,7 @@ rrf1b rf1bc rf1b 100
 * input dump diode of copier_n; the comparator inputs on the thresholds are left open
 xidump idump idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-xdut vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump th_n25 th_n35 th_p25 th_p35
+xdut vdd vss iref pd pdb vbn vbp vbpa vbna vbpc vbnc vpin idump th_n25 th_n35 th_p25 th_p35
 + hold holdb rf1 rf1b refsrc
 
 * Loop probes, each across the 1 Ohm probe resistor of its loop, from the gate side

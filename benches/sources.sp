@@ -56,7 +56,7 @@ robr obrs obus_r 10
 * Sources under test, each on a supply ammeter
 vddref vdd vddref 0
 vddoff vdd vddoff 0
-xref vddref 0 iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
+xref vddref 0 iref pd pdb vbn vbp vbpa vbna vbpc vbnc vpin idump vth_n25 vth_n35 vth_p25 vth_p35
 + hold holdb rf1 rf1b refsrc
 xoff vddoff 0 vbn vbp pd pdb obus_n obus_p obus_r iso_n iso_nb iso_p iso_pb iso_d iso_db
 + iso_r iso_rb offsrc
@@ -64,16 +64,16 @@ xoff vddoff 0 vbn vbp pd pdb obus_n obus_p obus_r iso_n iso_nb iso_p iso_pb iso_
 * Input dump diode of copier_n
 xidump idump idump 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Other bias consumers, four units on each of vbp and vbn as a load estimate
-xlp1 lpd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp2 lpd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp3 lpd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlp4 lpd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Copier amplifier loads, four units on each of vbpc and vbnc as a load estimate
+xlp1 lpd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlp2 lpd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlp3 lpd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlp4 lpd vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlpd lpd lpd 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xln1 lnd vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln2 lnd vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln3 lnd vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln4 lnd vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln1 lnd vbnc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln2 lnd vbnc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln3 lnd vbnc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln4 lnd vbnc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlnd lnd lnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * P copier core at 10 uA, whose output voltage sets the compliance point
@@ -88,7 +88,7 @@ iref_r 0 irefrs dc 20u
 riref_r irefrs 0 20meg
 ciref_r irefrs 0 0.5p
 vpin_r irefrs irefr 0
-xref_r vddr 0 irefr 0 vddr vbnr vbpr vbpar vbnar vpinr idumpr thn25r thn35r thp25r thp35r
+xref_r vddr 0 irefr 0 vddr vbnr vbpr vbpar vbnar vbpcr vbncr vpinr idumpr thn25r thn35r thp25r thp35r
 + 0 vddr 0 vddr refsrc
 xoff_r vddr 0 vbnr vbpr 0 vddr busnr buspr busrr 0 vddr 0 vddr vddr 0 0 vddr offsrc
 vidump_r idumpr idumprd 0

@@ -36,12 +36,12 @@ rtrk trk_src trk_in 100
 xtrk trk_in vss vss vdd vdd trk sky130_fd_sc_hd__buf_2
 xtrkb trk_in vss vss vdd vdd trkb sky130_fd_sc_hd__inv_2
 
-xref vdd vss iref low high vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
+xref vdd vss iref low high vbn vbp vbpa vbna vbpc vbnc vpin idump vth_n25 vth_n35 vth_p25 vth_p35
 + low high low high refsrc
-xcopier_n vdd vss iin bus_n bus_p_n sns_n vbp idump
+xcopier_n vdd vss iin bus_n bus_p_n sns_n vbpc idump
 + high low high low low high low high low high low high low high high low
 + high low low high low copier_n
-xcopier_p vdd vss bus_n_p bus_p sns_p vbn
+xcopier_p vdd vss bus_n_p bus_p sns_p vbnc
 + high low high low low high low high low high low high low high high low
 + high copier_p
 

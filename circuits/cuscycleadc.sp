@@ -11,15 +11,15 @@
 + pre_n pre_p first odd cmp pd rf1 rf2 rf3 word cal dp dq
 
 * copier pairs
-xcopier_n vdd vss iin bus_n bus_p sns_n vbp idump
+xcopier_n vdd vss iin bus_n bus_p sns_n vbpc idump
 + n_g1 n_g1b n_s1 n_s1b n_o1 n_o1b n_d1 n_d1b n_g2 n_g2b n_s2 n_s2b n_o2 n_o2b n_d2 n_d2b
 + n_in n_inb n_id n_idb pdq copier_n
-xcopier_p vdd vss bus_n bus_p sns_p vbn
+xcopier_p vdd vss bus_n bus_p sns_p vbnc
 + p_g1 p_g1b p_s1 p_s1b p_o1 p_o1b p_d1 p_d1b p_g2 p_g2b p_s2 p_s2b p_o2 p_o2b p_d2 p_d2b
 + pdqb copier_p
 
 * reference, bias and offset sources
-xrefsrc vdd vss iref pdq pdqb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
+xrefsrc vdd vss iref pdq pdqb vbn vbp vbpa vbna vbpc vbnc vpin idump vth_n25 vth_n35 vth_p25 vth_p35
 + hold holdb c_rf1 c_rf1b refsrc
 xoffsrc vdd vss vbn vbp pdq pdqb bus_n bus_p ibr
 + iso_n iso_nb iso_p iso_pb iso_d iso_db iso_r iso_rb offsrc

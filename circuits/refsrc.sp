@@ -101,7 +101,16 @@ xreg vdd vss out x xa cg vbn pdb refsrc_preg_drawn
 xcap g vdd sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF memory
 .ends refsrc_pcore
 
-.subckt refsrc vdd vss iref pd pdb vbn vbp vbpa vbna vpin idump vth_n25 vth_n35 vth_p25 vth_p35
+* Copier bias hold switch with half-size dummies
+.subckt refsrc_hold a b hold holdb vdd vss rail
+xn a holdb b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, so its charge is a fraction of a mV on 1 pF
+xp a hold b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xdn b hold b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp b holdb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xc b rail sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, returned to the rail that the bias device sits on
+.ends refsrc_hold
+
+.subckt refsrc vdd vss iref pd pdb vbn vbp vbpa vbna vbpc vbnc vpin idump vth_n25 vth_n35 vth_p25 vth_p35
 + hold holdb rf1 rf1b
 
 * Pin clamp
@@ -234,6 +243,34 @@ xgp vbpa vbp pdb pd vdd vss refsrc_tg
 xup vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgn vbna vbn pdb pd vdd vss refsrc_tg
 xdn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Copier bias branches
+* The copier amplifier loads take branches of their own, mirrored from the master like
+* vbpa and vbna. The held nodes below reconnect into these branches after the hold and
+* after power-down, so their charge never reaches vbpa and vbna, which offsrc and the
+* calibrated cells share.
+xcm1 cbd mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ master unit
+xcm2 cbd mg vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcc1 vbpl cg cbd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA cascode unit
+xcc2 vbpl cg cbd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcp1 vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbp device, 10 uA into five
+xcp2 vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp3 vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp4 vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp5 vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcf1 vbnl vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA feed
+xcf2 vbnl vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcn1 vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn device
+xcn2 vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Copier bias ports, held while the master holds for an Iref sink refresh
+* The held copies then keep their biases while the master's gate and drain move.
+xhp vbpl vbph hold holdb vdd vss vdd refsrc_hold
+xgpc vbph vbpc pdb pd vdd vss refsrc_tg
+xupc vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhn vbnl vbnh hold holdb vdd vss vss refsrc_hold
+xgnc vbnh vbnc pdb pd vdd vss refsrc_tg
+xdnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P mirror input, a regulated cascode in its sampling state
 * Its cascode gate also drives the input dump source, so both stop in power-down.

@@ -1381,8 +1381,7 @@ ss_cold and -304.6 nA (0.762 %FS) at ff_hot, and at the crossings -237.8 nA at s
 1.62 V, -535.1 nA at ff 85 C 1.62 V and -165.1 nA at ff -20 C 1.98 V (``signoff sim`` of
 ``cycle`` on commit 2e3052c).
 
-Fifth attempt, reverted (commit 331a1ef): the copiers'
-amplifier loads take bias ports of their own, vbpc and vbnc. Each comes
+Fix: the copiers' amplifier loads take bias ports of their own, vbpc and vbnc. Each comes
 from a small branch of its own, mirrored from the master like vbpa and vbna (two master
 units into five vbp devices, and two vbpa units into two vbn devices, 14 uA together),
 through a small transmission gate with half-size dummies that hold opens, onto 1 pF, and
@@ -1394,7 +1393,7 @@ the Ib source: calsrc_master_p7 at ff_hot went from -0.178 to -0.263 %, source_r
 from 215 to 241 ns to 300 to 319 ns, and residue_cycle at ss_cold from -51.3 to -53.8 nA.
 The branches of their own keep that charge away from vbpa and vbna.
 
-Figures of the attempt (``signoff sim`` of commit 331a1ef, copier pairs extracted, the
+Figures of the fix (``signoff sim`` on the tree of the fix, copier pairs extracted, the
 other blocks on their schematics, 2026-12-25):
 
 .. list-table::
@@ -1427,26 +1426,33 @@ other blocks on their schematics, 2026-12-25):
 
 At the crossings copy_hold_error_na is -9.6 nA at ss 85 C 1.62 V, -22.5 nA at ff 85 C
 1.62 V and -25.2 nA at ff -20 C 1.98 V. residue_error_na is -50.1 nA at ss 85 C 1.62 V
-(-37.2 nA without the attempt), -30.4 nA at ff 85 C 1.62 V and -14.2 nA at ff -20 C 1.98 V, and
+(-37.2 nA before the fix), -30.4 nA at ff 85 C 1.62 V and -14.2 nA at ff -20 C 1.98 V, and
 ``calsrc`` at ff 85 C 1.98 V with high res and cap gives calsrc_master_p7 -0.458 %.
 Against run I, the other calsrc figures move by at most 0.0016 % and 0.1 nA, the
 threshold trip points by less than 1 nA, and loop_pm_refsrc by at most 0.4 degrees. refsrc
 draws 14 uA more, in power-down too (291.3 uA at tt, 73.1 uA in power-down).
 
-The attempt failed in its whole-converter runs. In run K (``.ci/run`` of commit 331a1ef,
-2026-12-25, 111 minutes) every row of cuscycleadc that it measured was met or listed, and
-residue_cycle and copy_hold_p were met at every corner. ``adc10`` gave codes10 3, 2 and
-1 LSB at tt, ss_cold and ff_hot in 47 to 50 minutes, ``adc6`` 0 LSB at every corner and
-range_recovery 2 LSB, but ``adc_power`` at tt did not finish within its 60 minutes, where
-it took 25 minutes in run I, so power10 and supply_ratio6 had no value. Its deck cut to the first 6 us
-took 224 s of CPU time on the circuits of run I (about 6 Newton iterations a time point),
-and on those of the attempt it was still running after 819 s when it was stopped. Cut to
-the first 2 us, the attempt's deck took 459 s with 42 iterations a time point, so the
-simulator struggles to converge during the supply ramp and the first periods.
-The cause has not been found; ``adc10`` and ``adc6`` on the same top netlist were not
-slower. Commit 331a1ef, reverted on main, holds the attempt for a later session.
+In run K (``.ci/run`` of the fix as commit 331a1ef, 2026-12-25, 111 minutes) every row
+of cuscycleadc that it measured was met or listed, and residue_cycle and copy_hold_p
+were met at every corner. ``adc10`` gave codes10 3, 2 and 1 LSB at tt, ss_cold and
+ff_hot, ``adc6`` 0 LSB at every corner and range_recovery 2 LSB. ``adc_power`` at tt did
+not finish within its 60 minutes, where it took 25 minutes in run I, so the fix was
+reverted.
 
-Status: residue_cycle and copy_hold_p stay in signoff/pending.
+Cause: ngspice's KLU solver on the metered netlist of ``adc_power``. Cut to its first
+2 us, the deck took 63 636 Newton iterations for about 1500 time points (42 a point) on
+the fix, against 2614 on the circuits of run I. The same cut of ``adc6``, whose
+stimulus is the same up to 2 us and whose top netlist differs only by the block
+ammeters, took 2508, and the cut ``adc_power`` with the default solver 2626, or 4582
+when run to 2.5 us (2026-12-25, tt, ``signoff sim`` folders of the cut decks, which are
+not kept). Merging the nodes of the 27 loop probe resistors of refsrc, offsrc and
+calsrc did not help. After power-up the time step fell to about 0.1 ns, and hundreds of
+nodes across the glue, the comparators, offsrc and calsrc alternated by a few tenths of
+a mV from one point to the next, so the iterations did not converge cleanly rather than
+any circuit moving.
+
+Fix: ``adc_power`` keeps the default solver. The other converter benches keep KLU, which
+runs them about a quarter faster and converged in run K at every corner.
 
 Lost word after a 0 uA input at ss_cold with the wider source cell
 ------------------------------------------------------------------

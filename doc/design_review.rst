@@ -311,9 +311,9 @@ CI run of this release (run H, README).
      - A bench of one residue cycle as the converter runs it, and the split of
        copiers from cells with ideal Iref and Ib (design notes, code errors at
        ff_hot).
-     - ``cycle`` at every corner (row residue_cycle, 159.6 nA at ff_hot in run H,
-       listed); codes10 2 LSB at every corner in run H after the 2 pF master gate
-       capacitor.
+     - ``cycle`` at every corner (row residue_cycle, 159.6 nA at ff_hot in run H, 40.2 nA
+       with the copier bias ports of W1); codes10 2 LSB at every corner in run H after
+       the 2 pF master gate capacitor.
    * - X4
      - The 6-bit supply ratio was 79.5 % against 80 %, and refsrc drew 123 uA in
        power-down.
@@ -469,10 +469,7 @@ the glue and the top netlist. The review ran ``cycle`` at ff_hot (also in the gl
 hold order), at ss 85 C 1.62 V and at ff 85 C 1.62 V, ``cycle`` at ss_cold with a
 power-down before the word, ``sources`` at ss_cold and ``calsrc`` at ff_hot, each
 nominal and against the design before the change. It ran no converter bench and no
-power-up. The change with the branches of W1 was then built (commit 331a1ef) and
-reverted, because ``adc_power`` at tt no longer finished within its 60 minutes (design
-notes, copier biases move while the master holds). The fixes below are those of that
-commit.
+power-up.
 
 .. list-table::
    :header-rows: 1
@@ -516,5 +513,5 @@ commit.
        units and never held, so P copies driven while the master holds erred by up to
        0.762 %FS unseen.
      - serious
-     - ``cycle`` reads those copies 60 ns after sampling ends (copy_hold_p, listed).
+     - ``cycle`` reads those copies 60 ns after sampling ends (copy_hold_p).
      - ``cycle`` at every corner.

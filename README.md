@@ -31,7 +31,7 @@ The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. O
 |---|---|---|
 | copier_n | circuits/copier_n.sp | two NMOS regulated-cascode copiers, gate switches with dummies, bus, output and parking switches, input switch and input dump diode |
 | copier_p | circuits/copier_p.sp | two PMOS regulated-cascode copiers with the same switches |
-| refsrc | circuits/refsrc.sp | reference master with its hold switch, amplifier biases, input dump current, threshold replicas |
+| refsrc | circuits/refsrc.sp | reference master with its hold switch, amplifier biases, copier bias ports held while the master holds, input dump current, threshold replicas |
 | offsrc | circuits/offsrc.sp | Ib source, steered onto a bus, its dump or the refresh route ibr |
 | calsrc | circuits/calsrc.sp | calibrated Iref sink, Iref source and Ib sink cells, two of each, with their steering |
 | comparator | circuits/comparator.sp | strobed cross-coupled latch with transmission-gate inputs, two instances |
