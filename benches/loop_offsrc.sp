@@ -60,7 +60,7 @@ xibsink vdd vss cell vbpa vdd vss calsrc_nsink
 xdut vdd vss vbn vbp pd pdb bus_n bus_p ibr iso_n iso_nb iso_p iso_pb rdump rdumpb
 + iso_r iso_rb offsrc
 
-* Loop probes, each across the 1 Ohm probe resistor of its loop, from the gate side
+* Loop probes, each across the metal probe resistor of its loop, from the gate side
 * (load) to the driving side. The probe branch is switched between 1 mOhm (in use)
 * and 1 TOhm (out), so that one loop is broken at a time and the others stay closed.
 vprobe_ndreg xdut.ndxa probe_ndreg dc 0 ac 0

@@ -31,7 +31,7 @@ xidump idump idump vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 p
 xdut vdd vss iref pd pdb vbn vbp vbpa vbna vbpc vbnc vpin idump th_n25 th_n35 th_p25 th_p35
 + hold holdb rf1 rf1b refsrc
 
-* Loop probes, each across the 1 Ohm probe resistor of its loop, from the gate side
+* Loop probes, each across the metal probe resistor of its loop, from the gate side
 * (load) to the driving side. The probe branch is switched between 1 mOhm (in use)
 * and 1 TOhm (out), so that one loop is broken at a time and the others stay closed.
 vprobe_master xdut.ia probe_master dc 0 ac 0

@@ -54,7 +54,7 @@ xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 p
 xmem x mg vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ near weak inversion, saturated at 0.13 V
 xcas out cg x vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ weak inversion at 20 uA, carries it with 70 mV across
 xhold vdd vss xref xa cg vbpa calsrc_amp
-rp_hold x xa 1 $ loop probe point, carries no DC current
+rp_hold x xa sky130_fd_pr__res_generic_m1 w=0.14 l=1 $ loop probe point, carries no DC current
 xcg cg vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, dominant pole of the regulating loop
 xcm mg vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF memory, plus 0.8 pF of gate
 
@@ -62,7 +62,7 @@ xcm mg vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 4 pF memory, plus 0.8 pF of ga
 * It holds the cascode drain at the pin reference through the gate switch. Idle, it is
 * switched off and parked on the memory drain, so that it puts no current into that node.
 xsample vdd vss out vpin sa sb pathb selb calsrc_fastamp
-rp_sample sa so 1 $ loop probe point, carries no DC current
+rp_sample sa so sky130_fd_pr__res_generic_m1 w=0.14 l=1 $ loop probe point, carries no DC current
 xsbp vbpa path sbm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbs sbm sel sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsbup sb path vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

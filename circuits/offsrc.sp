@@ -87,11 +87,12 @@ xsodd sod sod vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.
 
 * Loop probe points
 * Each loop runs through one of these resistors in a gate line, where loop_offsrc
-* breaks it. They carry no DC current, and 1 Ohm is a thousand times the probe's own.
-rp_ndreg ndx ndxa 1
-rp_nddiode ndo ng 1
-rp_copy cpx cpxa 1
-rp_pdreg pdx pdxa 1
-rp_pddiode pdo pg 1
-rp_source sox soxa 1
+* breaks it. They carry no DC current. Each is a metal-1 strap of about 1.2 Ohm, a
+* thousand times the probe's own.
+rp_ndreg ndx ndxa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_nddiode ndo ng sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_copy cpx cpxa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_pdreg pdx pdxa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_pddiode pdo pg sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_source sox soxa sky130_fd_pr__res_generic_m1 w=0.14 l=1
 .ends offsrc

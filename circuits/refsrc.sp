@@ -325,24 +325,25 @@ xrp35 vdd vss vth_p35 rp35x rp35xa rp35c rp35g vbn pdb refsrc_pcore
 
 * Loop probe points
 * Each loop runs through one of these resistors in a gate line, where loop_refsrc
-* breaks it. They carry no DC current, and 1 Ohm is a thousand times the probe's own.
-rp_master md ia 1
-rp_transfer co cg 1
-rp_pdreg pdx pdxa 1
-rp_pddiode pdo pg 1
-rp_ndfeed nfx nfxa 1
-rp_ndreg ndx ndxa 1
-rp_nddiode ndo ng 1
-rp_feedn25 fn25x fn25xa 1
-rp_feedn35 fn35x fn35xa 1
-rp_feedp25 fp25x fp25xa 1
-rp_feedp35 fp35x fp35xa 1
-rp_rn25r rn25x rn25xa 1
-rp_rn25d vth_n25 rn25g 1
-rp_rn35r rn35x rn35xa 1
-rp_rn35d vth_n35 rn35g 1
-rp_rp25r rp25x rp25xa 1
-rp_rp25d vth_p25 rp25g 1
-rp_rp35r rp35x rp35xa 1
-rp_rp35d vth_p35 rp35g 1
+* breaks it. They carry no DC current. Each is a metal-1 strap of about 1.2 Ohm, a
+* thousand times the probe's own.
+rp_master md ia sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_transfer co cg sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_pdreg pdx pdxa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_pddiode pdo pg sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_ndfeed nfx nfxa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_ndreg ndx ndxa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_nddiode ndo ng sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_feedn25 fn25x fn25xa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_feedn35 fn35x fn35xa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_feedp25 fp25x fp25xa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_feedp35 fp35x fp35xa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_rn25r rn25x rn25xa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_rn25d vth_n25 rn25g sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_rn35r rn35x rn35xa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_rn35d vth_n35 rn35g sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_rp25r rp25x rp25xa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_rp25d vth_p25 rp25g sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_rp35r rp35x rp35xa sky130_fd_pr__res_generic_m1 w=0.14 l=1
+rp_rp35d vth_p35 rp35g sky130_fd_pr__res_generic_m1 w=0.14 l=1
 .ends refsrc

@@ -2254,3 +2254,22 @@ with the bench's own options:
 In the copier benches the held-noise analysis costs nothing measurable (48 s of CPU with
 and without it, ``copier_n`` at ss_cold, -20 C, seed 1); the 1 ns step limit over the
 4.8 us transient sets their time.
+
+Ideal resistors at the loop probe points
+----------------------------------------
+
+refsrc (19), offsrc (6) and calsrc's Iref sink cell (2) each had their loop probe points
+drawn as ideal 1 Ohm resistors, in the gate lines where ``loop_refsrc``, ``loop_offsrc``
+and ``loop_calsrc`` break the loops. A product netlist takes its resistors from the kit.
+
+Cause: the probe points were written as bench elements inside the circuits.
+
+Fix: each probe point is a kit metal-1 resistor, w=0.14 and l=1 (about 1.2 Ohm at tt),
+a short strap in the gate line, and the loop benches still break each loop across it.
+``make unit`` fails on any R element in circuits/ that names no resistor model of the
+kit (tests/test_circuit_elements.py); on the netlists before the fix it lists the 27.
+The three loop benches at tt moved by at most 0.01 degree against the 1 Ohm resistors:
+loop_pm_refsrc 66.2988 against 66.2989, loop_pm_offsrc 66.5448 and loop_pm_calsrc
+62.4254 against 62.4255 (``signoff sim`` on commit 98ad9c1 and on this change,
+2026-12-25). The kit's model line of the metal resistor carries a parameter (tref)
+that ngspice ignores with a warning in every run that holds refsrc, offsrc or calsrc.
