@@ -25,6 +25,29 @@ cuscycleadc is a current-input cyclic analog-to-digital converter for SKY130 (sk
 
 A word takes 20 clock periods: the input sample (cycle 0) and nine residue cycles of two periods each. The pair that samples alternates every cycle, copier 1 in the first period and copier 2 in the second, while the other pair holds the residue and drives twice its current onto the sampling bus. The offset source (Ib, 30 uA) and the reference source (Iref, 20 uA) are steered onto the sampling bus by the registered decision of the previous cycle.
 
+The top netlist takes every coarse phase as a pin, and the controller that makes them is not built yet, so you must drive them yourself. The converter meets its rows only with the schedule below, which scripts/phases.py generates for the benches. Periods are numbered 1 to 20 within a word and are 250 ns long at 4 MHz. Every coarse input changes at the start of a period, except cmp, which is high in the first half of every odd-numbered period (1, 3, 5 and so on to 19) in every word.
+
+| Input | 10-bit word | 6-bit word | Calibration word |
+|---|---|---|---|
+| smp_n1 | 1, 5, 9, 13, 17, 20 | 1, 5, 9, 20 | 20 |
+| smp_n2 | 2, 6, 10, 14, 18, 20 | 2, 6, 10, 20 | 20 |
+| smp_p1 | 1, 2, 3, 7, 11, 15, 19 | 1, 2, 3, 7, 11 | none |
+| smp_p2 | 1, 2, 4, 8, 12, 16 | 1, 2, 4, 8 | none |
+| out_n | 3, 4, 7, 8, 11, 12, 15, 16, 19 | 3, 4, 7, 8, 11 | none |
+| out_p | 5, 6, 9, 10, 13, 14, 17, 18 | 5, 6, 9, 10 | none |
+| pre_n | 20 | 20 | 20 |
+| pre_p | 1, 2 | 1, 2 | none |
+| first | 1, 2 | 1, 2 | none |
+| odd | 3, 4, 7, 8, 11, 12, 15, 16, 19, 20 | 3, 4, 7, 8, 11, 12, 15, 16, 19, 20 | 20 |
+| pd | none | 12 to 19 | none |
+| rf1 | 5, 6 | 5, 6 | 5, 6, 13, 14 |
+| rf2 | 7, 8 | 7, 8 | 7 to 10, 15 to 18 |
+| rf3 | 9, 10 | 9, 10 | 9, 10, 17, 18 |
+| word | toggles at the start of 20 | toggles at the start of 20 | high in 1 to 11, low in 12 to 19, high from 20 |
+| cal | none | none | 1 to 20 |
+
+In a 6-bit word pd is high in periods 12 to 19 and falls at the start of period 20, so the biases have one period to recover before the next word's input sample, and no copier phase is high while pd is. In period 20 N1 and N2 take the Ib source together (pre_n). The input is sampled in periods 1 and 2 and sits on its dump diode in every other period. It may change only while it is on its dump, and the benches change it at the start of period 19 of the word before.
+
 The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. One cell of each pair serves a whole word while the other is refreshed: the idle Iref sink from the iref pin in periods 5 and 6 (rf1, while the master holds its gate), the idle Iref source from that sink in periods 7 and 8 (rf2), and the idle Ib sink from the Ib source in periods 9 and 10 (rf3). The coarse input word toggles at the start of period 20 and swaps the cells; cells a serve while it is high. No cell holds a current after power-up, so the first word is a calibration word whose code is not valid, and the converter benches skip it. The coarse input cal is high from power-up to the end of that word. In it the copiers stay parked, the input and the Ib source stay on their dumps, every cell sits on its dump, and both cell sets are refreshed: cells b in periods 5 to 10 and cells a in periods 13 to 18, with a word toggle in period 12. There the Iref source cells take four periods (rf2 in periods 7 to 10 and 15 to 18, beside the Ib sink refresh), because their memory gates start from above vdd after power-up and two periods do not settle them at ss_cold. Cells a then serve the first valid word and cells b the second. The glue also keeps every cell on its dump while pd is high, so no cell is ever steered onto a bus that no copier holds.
 
 | Block | File | Function |
