@@ -1452,7 +1452,31 @@ a mV from one point to the next, so the iterations did not converge cleanly rath
 any circuit moving.
 
 Fix: ``adc_power`` keeps the default solver. The other converter benches keep KLU, which
-runs them about a quarter faster and converged in run K at every corner.
+runs them about a quarter faster and converged in run K at every corner. ``signoff sim``
+of ``adc_power`` at tt with the default solver (2026-12-25, two runs at once) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuits
+     - power10 (mW, limit 1.8)
+     - supply_ratio6 (%, limit 80)
+     - refsrc, 10-bit and power-down (uA)
+     - Wall time
+   * - before the fix (commit 1631409)
+     - 1.12634
+     - 75.5329
+     - 277.3, 59.2
+     - 20.2 min
+   * - with the fix (commit 98ad9c1)
+     - 1.14515
+     - 76.5257
+     - 291.3, 73.2
+     - 22.0 min
+
+On the circuits before the fix, run I gave 1.1219 mW and 75.832 % with KLU, so the solver
+moves power10 by 0.004 mW and supply_ratio6 by 0.3 %. The fix adds the 14 uA of the copier
+bias branches, which stay on in power-down.
 
 Lost word after a 0 uA input at ss_cold with the wider source cell
 ------------------------------------------------------------------
