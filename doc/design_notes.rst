@@ -2297,3 +2297,91 @@ loop_pm_refsrc 66.2988 against 66.2989, loop_pm_offsrc 66.5448 and loop_pm_calsr
 62.4254 against 62.4255 (``signoff sim`` on commit 98ad9c1 and on this change,
 2026-12-25). The kit's model line of the metal resistor carries a parameter (tref)
 that ngspice ignores with a warning in every run that holds refsrc, offsrc or calsrc.
+
+P regulating loops under 55 degrees at 85 C
+-------------------------------------------
+
+``loop_copier_p`` biases the drawn P pair from bench units of 2 uA and loads its bus with
+copier_n alone, and it runs at the three signed corners. ``loop_copier_p_top`` measures
+the same loops (sampling and regulating, 10 and 50 uA, both copiers) with the pair
+biased from refsrc and with every block of the top netlist on both buses: copier_n,
+offsrc, calsrc, both comparators and the wire loads, with the glue's outputs as DC
+sources. The states are those of a full-scale word's first residue cycle with d = +1:
+P1 samples in period 3 with N1 and N2 driving bus_p, the Ib source and an Iref source
+cell steered onto it, P2 samples in period 4, the pair drives bus_n in period 13, and P1
+samples again in period 11. Each held gate is tied through 1 MOhm to the voltage that its
+own sampling or refresh state left, and a small bench current on bus_p trims what the
+P copier samples to the level. Loops 3 and 4 (driving, and on the dump) see no bus_p
+load, and loop 3 is taken in period 13, not while the master holds in period 5.
+Rows loop_pm_copier_p_top (signed corners) and loop_pm_copier_p_hot (tt and ss with res
+and cap high, 85 C, 1.62 and 1.98 V) hold it to 55 degrees.
+
+With the P amplifier loads at 2 uA from refsrc, the worst loop at every corner was the
+regulating loop on the dump at 10 uA (``signoff sim`` on commit 9768bde with the bench,
+2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - P amplifier load
+     - tt
+     - ss_cold
+     - ff_hot
+     - tt 85 C 1.62 V
+     - tt 85 C 1.98 V
+     - ss 85 C 1.62 V
+     - ss 85 C 1.98 V
+   * - 2 uA
+     - 57.36
+     - 61.77
+     - 57.63
+     - 55.49
+     - 54.85
+     - 55.29
+     - 54.59
+   * - 1.9 uA (kept)
+     - 58.27
+     - 62.66
+     - 58.65
+     - 56.43
+     - 55.79
+     - 56.22
+     - 55.53
+
+Cause: the unity-gain frequency of the regulating loop is the amplifier's
+transconductance over the cascode gate's capacitance, and the amplifier, starved in weak
+inversion, has a transconductance in proportion to its load current. The second pole is
+the cascode's source at the memory drain, which is lowest at 10 uA. At 85 C and 1.98 V
+the loads' drains sit highest and carry the most current.
+
+Fix: refsrc's copier bias branch feeds its 4 uA into two vbn devices of 2.1 um against
+the loads' 2 um, so each P amplifier load carries 1.9 uA. The copier benches' bench units
+give 1.9 uA too. Attempts, each judged at ss 85 C 1.98 V for the margin and with
+``copier_p`` for the listed copy slope (copy_slope_p, -38.41 nA worst, -37.6 nA at
+ss_cold before):
+
+.. list-table::
+   :header-rows: 1
+
+   * - P amplifier load
+     - Margin at ss 85 C 1.98 V
+     - copy_slope_p at tt, ss_cold, ff_hot (nA)
+     - Result
+   * - 1.6 uA (four feeds into five devices)
+     - 58.64
+     - -38.38, -45.12, -18.32
+     - ss_cold slope 20 % worse, left out
+   * - 1.8 uA (nine feeds into ten devices)
+     - 56.52
+     - -38.82, -42.18, -24.25
+     - ss_cold slope 12 % worse, left out
+   * - 1.85 uA (devices of 2.16 um)
+     - 56.08
+     - -39.04, -41.21, not run
+     - ss_cold slope 9.6 % worse, not kept
+   * - 1.9 uA (devices of 2.1 um)
+     - 55.53
+     - -38.03, -39.96, -26.9
+     - kept; ss_cold slope 6.3 % worse, the row's worst 4.0 %
+
+The runs are ``signoff sim`` of 2026-12-25 on the working trees of each attempt.

@@ -515,3 +515,27 @@ power-up.
      - serious
      - ``cycle`` reads those copies 60 ns after sampling ends (copy_hold_p).
      - ``cycle`` at every corner.
+
+Findings filed against the converter
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - P regulating loops under 55 degrees at 85 C with refsrc bias and the top netlist's
+       bus load; 27 ideal resistors in refsrc, offsrc and calsrc.
+     - minor
+     - P amplifier loads at 1.9 uA; kit metal-1 probe resistors.
+     - ``loop_copier_p_top``; ``make unit``.
+   * - F2
+     - The README gave no coarse phase schedule, so a schedule it allowed misconverted.
+     - moderate
+     - Phase table per word type; input source and pin voltage stated.
+     - Documentation.
