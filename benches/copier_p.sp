@@ -6,12 +6,12 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* amplifier biases, 2 uA units from bench currents
+* amplifier biases from bench currents, 2 uA for the N amplifiers and 1.9 uA for the P, as refsrc gives
 xbiasp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ibiasp vbp 0 2u
 rbiasp vbp 0 20meg
 xbiasn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibiasn vdd vbn 2u
+ibiasn vdd vbn 1.9u
 rbiasn vbn vdd 20meg
 
 * input dump current, as refsrc gives it

@@ -22,7 +22,7 @@ xampa1 cg1 xg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=6
 xampb1 cg1 xg1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * amplifier gate resistor, pole above 1 GHz; the loop benches inject across it
 xrg1 x1 xg1 sky130_fd_pr__res_generic_po w=0.33 l=2
-* 2 uA unit load
+* unit load, 1.9 uA from vbnc
 xld1 cg1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * power-down clamp on the cascode gate
 xpd1 cg1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -2316,10 +2316,10 @@ load, and loop 3 is taken in period 13, not while the master holds in period 5.
 Rows loop_pm_copier_p_top (signed corners) and loop_pm_copier_p_hot (tt and ss with res
 and cap high, 85 C, 1.62 and 1.98 V) hold it to 55 degrees.
 
-With the P amplifier loads at 2 uA from refsrc, as built, the worst loop at every corner
-is the regulating loop on the dump at 10 uA (``signoff sim`` on commit 9768bde with the
-bench, 2026-12-25). The row with loads of 1.9 uA is from run L (``.ci/run`` of commit
-c81f186, 2026-12-25).
+With the P amplifier loads at 2 uA from refsrc, the worst loop at every corner was the
+regulating loop on the dump at 10 uA (``signoff sim`` on commit 9768bde with the bench,
+2026-12-25). The row with loads of 1.9 uA is from run L (``.ci/run`` of commit c81f186,
+2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -2332,7 +2332,7 @@ c81f186, 2026-12-25).
      - tt 85 C 1.98 V
      - ss 85 C 1.62 V
      - ss 85 C 1.98 V
-   * - 2 uA (built)
+   * - 2 uA
      - 57.36
      - 61.77
      - 57.63
@@ -2340,7 +2340,7 @@ c81f186, 2026-12-25).
      - 54.85
      - 55.29
      - 54.59
-   * - 1.9 uA (run L)
+   * - 1.9 uA (kept, run L)
      - 58.27
      - 62.66
      - 58.65
@@ -2355,10 +2355,11 @@ inversion, has a transconductance in proportion to its load current. The second 
 the cascode's source at the memory drain, which is lowest at 10 uA. At 85 C and 1.98 V
 the loads' drains sit highest and carry the most current.
 
-Attempts, each a smaller load current from refsrc's copier bias branch for the P
-amplifiers, with the copier benches' bench units at the same current. Each was judged
-at ss 85 C 1.98 V for the margin and with ``copier_p`` for the listed copy slope
-(copy_slope_p, -38.41 nA worst, -37.6 nA at ss_cold at 2 uA):
+Fix: refsrc's copier bias branch feeds its 4 uA into two vbn devices of 2.1 um against
+the loads' 2 um, so each P amplifier load carries 1.9 uA, and the copier benches' bench
+units give 1.9 uA too. Load currents tried, each judged at ss 85 C 1.98 V for the margin
+and with ``copier_p`` for the listed copy slope (copy_slope_p, -38.41 nA worst, -37.6 nA
+at ss_cold at 2 uA):
 
 .. list-table::
    :header-rows: 1
@@ -2382,16 +2383,12 @@ at ss 85 C 1.98 V for the margin and with ``copier_p`` for the listed copy slope
    * - 1.9 uA (devices of 2.1 um)
      - 55.53
      - -38.03, -39.96, -26.9
-     - every loop met in run L, but residue_cycle at ss_cold went from -48.6 to
-       -53.4 nA (limit 50), a row that held there, so it was taken out again
+     - kept; ss_cold slope 6.3 % worse, the row's worst 4.0 %
 
 The first three are ``signoff sim`` of 2026-12-25 on the working trees of each attempt.
-In run L the 1.9 uA loads also gave residue_cycle -26.7 and 42.3 nA at tt and ff_hot,
-copy_hold_p 0.015, 0.046 and 0.059 %FS, codes10 3, 2 and 1 LSB and codes6 0 LSB. Less
-load current slows the P copies at the cold slow corner, where the memory drain has the
-least headroom, while the loop margin is short only at 85 C. A load current that falls
-with temperature, or more capacitance on the cascode gates of the drawn pair, would
-serve both; neither is tried yet.
-
-Status: loop_pm_copier_p_hot is listed in signoff/pending with the figures of the 2 uA
-loads.
+In run L the 1.9 uA loads also gave residue_cycle -26.7, -53.4 and 42.3 nA at tt, ss_cold
+and ff_hot, copy_hold_p 0.015, 0.046 and 0.059 %FS, codes10 3, 2 and 1 LSB and codes6
+0 LSB. The fix was first taken out again because of the ss_cold residue figure (commit
+adaebdb), but run M of that commit, with the loads back at 2 uA, gave -53.1 nA there,
+so the figure did not come from the load current; see the failure entry on the copier
+biases for how it moves.

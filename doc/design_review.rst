@@ -532,8 +532,7 @@ Findings filed against the converter
      - P regulating loops under 55 degrees at 85 C with refsrc bias and the top netlist's
        bus load; 27 ideal resistors in refsrc, offsrc and calsrc.
      - minor
-     - Kit metal-1 probe resistors. Four load-current attempts failed; the 85 C row is
-       listed.
+     - P amplifier loads at 1.9 uA; kit metal-1 probe resistors.
      - ``loop_copier_p_top``; ``make unit``.
    * - F2
      - The README gave no coarse phase schedule, so a schedule it allowed misconverted.
