@@ -174,23 +174,23 @@ Every finished seed is within the 6 LSB of codes10, the worst at 4 LSB (39.05 uA
 
 ### Supply current of each block
 
-The table gives the average supply current of each block at tt in `adc_power` of run H. The 10-bit figure is the average over the two 10-bit words (0.95 and 39.05 uA). The power-down figure is the average over the last 1.7 us of the power-down of each of the two 6-bit words, which leaves out the first 250 ns while the blocks switch off.
+The table gives the average supply current of each block at tt in `adc_power` of run L (`.ci/run` of commit c81f186, whose circuits are those of this release). The 10-bit figure is the average over the two 10-bit words (0.95 and 39.05 uA). The power-down figure is the average over the last 1.7 us of the power-down of each of the two 6-bit words, which leaves out the first 250 ns while the blocks switch off.
 
 | Block | 10-bit (uA) | Power-down (uA) |
 |---|---|---|
 | copier_n | 18.7 | 0.0 |
 | copier_p | 61.7 | 0.0 |
-| refsrc | 277.3 | 59.2 |
+| refsrc | 291.4 | 73.2 |
 | offsrc | 73.5 | 0.1 |
 | calsrc | 130.7 | 160.0 |
 | comparators (both) | 3.7 | 4.2 |
 | glue | 39.7 | 19.7 |
-| Sum of the blocks | 605.3 | 243.3 |
-| vdd source | 605.3 | 243.3 |
+| Sum of the blocks | 619.4 | 257.3 |
+| vdd source | 619.4 | 257.3 |
 
-In the same run power10 was 1.120 mW and supply_ratio6 75.9 %. In power-down, refsrc keeps the master and its amplifier, the transfer amplifier, the pin reference (vpin) and the always-on biases vbpa and vbna, which the calibrated cells need to hold their currents. calsrc draws more in power-down than in operation, because every cell is on its dump there, so each held current flows from the supply.
+In the same run power10 was 1.147 mW and supply_ratio6 76.4 %. In power-down, refsrc keeps the master and its amplifier, the transfer amplifier, the pin reference (vpin), the always-on biases vbpa and vbna, which the calibrated cells need to hold their currents, and the copier bias branches. calsrc draws more in power-down than in operation, because every cell is on its dump there, so each held current flows from the supply.
 
-`adc_power` simulates benches/adc_power_top.sp, a copy of the top netlist that `make phases` generates from circuits/cuscycleadc.sp with a 0 V ammeter in the supply line of each block instance (scripts/metered_top.py). `make test` fails if the committed copy differs from its generator's output. The deck prints one line for each block (for example `block_current_ua refsrc 10bit=277.335 pd=59.1564`) and lines for the sum of the blocks and the vdd source, so you can rebuild the table from the log of any `adc_power` run.
+`adc_power` simulates benches/adc_power_top.sp, a copy of the top netlist that `make phases` generates from circuits/cuscycleadc.sp with a 0 V ammeter in the supply line of each block instance (scripts/metered_top.py). `make test` fails if the committed copy differs from its generator's output. The deck prints one line for each block (for example `block_current_ua refsrc 10bit=277.335 pd=59.1564`) and lines for the sum of the blocks and the vdd source, so you can rebuild the table from the log of any `adc_power` run. It runs on ngspice's default solver, because with KLU its Newton iterations failed to converge after power-up (design notes, copier biases move while the master holds).
 
 ### Crossings
 
@@ -216,30 +216,32 @@ make images     # layout pictures for the documents
 
 ## Bench CPU time
 
-`make test` has not been timed alone since run I. Run I (commit a36d24d, eight simulations at once on 8 cores) took 959 core-minutes (57290 s user and 234 s system time of `.ci/run` and its children, by /usr/bin/time) and 126 minutes of wall time; about 280 of its 946 simulation minutes went into the 90 mismatch runs of the threshold and calsrc benches, which now run in `make sweeps`. Run J (commit 2e3052c, eight at once) took 644 core-minutes (38484 s user, 148 s system) and 134 minutes, but for most of that time the machine also ran run K and single-bench runs, so every run took longer than it would alone, and its three adc10 runs were stopped at their 60-minute limit after 60 minutes each. Run I's figure less those sweeps is about 680 core-minutes. That is over the 200 core-minutes that a 2-core CI machine needs, and it is listed in signoff/pending as ci_cpu; the attempts on the budget are in the design notes (make test over its CPU budget, and CI stopped at its 120 minutes).
+`make test` took 325.5 core-minutes in run L (19426 s user and 105 s system time of `.ci/run` and its children, by /usr/bin/time) and 43.6 minutes of wall time, and 364.7 core-minutes (21770 s user, 112 s system) and 48.2 minutes in run M, each with eight simulations at once on 8 cores and nothing else on the machine. Each bench ran about half as long as in runs I to K (adc10 23 to 27 minutes against 47 to 53). That is over the 200 core-minutes that a 2-core CI machine needs, and it is listed in signoff/pending as ci_cpu; the attempts on the budget are in the design notes (make test over its CPU budget, and CI stopped at its 120 minutes).
 
-Minutes of wall time of the runs of signoff/cuscycleadc.toml in run J, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time; in run J the machine ran 10 to 18 simulations at once on its 8 cores for most of the run. adc10 is not in the table: in run J it was stopped at 60 minutes, and alone with eight at once it took 50.1 to 53.3 minutes in run I and 47 to 50 minutes in run K. The configurations of the copier pairs took 1 to 2 minutes each.
+Minutes of wall time of the runs of signoff/cuscycleadc.toml in run M, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time. The configurations of the copier pairs took 1 to 2 minutes each.
 
 | Bench | Runs | Shortest | Longest | Sum |
 |---|---|---|---|---|
-| adc10_8mhz | 3 | 41.0 | 45.1 | 128.2 |
-| adc6 | 3 | 36.5 | 39.0 | 112.6 |
-| adc_power | 1 | 33.9 | 33.9 | 33.9 |
-| adc_range | 2 | 33.7 | 36.0 | 69.6 |
-| calsrc | 3 | 4.4 | 5.3 | 14.5 |
-| comparator | 3 | 1.3 | 1.8 | 4.6 |
-| copier_n | 63 | 0.8 | 2.6 | 86.9 |
-| copier_p | 63 | 0.8 | 3.0 | 104.5 |
-| cycle | 3 | 5.5 | 5.8 | 16.9 |
-| edges | 3 | 22.4 | 23.2 | 68.6 |
-| loop_calsrc | 3 | 5.0 | 8.7 | 22.2 |
-| loop_copier_n | 3 | 0.5 | 0.6 | 1.7 |
-| loop_copier_p | 3 | 0.6 | 0.7 | 2.0 |
-| loop_offsrc | 3 | 1.0 | 1.2 | 3.4 |
-| loop_refsrc | 3 | 1.1 | 1.4 | 3.6 |
-| sources | 3 | 4.2 | 4.9 | 13.5 |
-| threshold | 3 | 3.0 | 4.9 | 12.3 |
-| all runs but adc10 | 168 | | | 699.0 |
+| adc10 | 3 | 24.7 | 27.2 | 78.4 |
+| adc10_8mhz | 3 | 15.1 | 16.9 | 48.8 |
+| adc6 | 3 | 15.2 | 16.3 | 47.1 |
+| adc_power | 1 | 27.5 | 27.5 | 27.5 |
+| adc_range | 2 | 12.7 | 14.6 | 27.3 |
+| calsrc | 3 | 0.8 | 1.2 | 3.1 |
+| comparator | 3 | 0.4 | 0.4 | 1.2 |
+| copier_n | 63 | 0.3 | 0.6 | 26.8 |
+| copier_p | 63 | 0.4 | 0.7 | 30.3 |
+| cycle | 3 | 1.5 | 1.8 | 5.0 |
+| edges | 3 | 5.3 | 5.8 | 16.6 |
+| loop_calsrc | 3 | 1.2 | 1.5 | 4.1 |
+| loop_copier_n | 3 | 0.3 | 0.3 | 0.9 |
+| loop_copier_p | 3 | 0.3 | 0.4 | 0.9 |
+| loop_copier_p_top | 7 | 3.7 | 4.5 | 27.8 |
+| loop_offsrc | 3 | 0.3 | 0.5 | 1.3 |
+| loop_refsrc | 3 | 0.4 | 0.6 | 1.5 |
+| sources | 3 | 1.2 | 1.3 | 3.9 |
+| threshold | 3 | 1.5 | 2.0 | 5.3 |
+| all runs | 178 | | | 357.7 |
 
 ## Documents
 
