@@ -63,26 +63,29 @@ The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. O
 
 ## Results
 
-Run I is `.ci/run` in a clean clone of commit a36d24d on 2026-12-24, with ../shared beside it and SIGNOFF_JOBS=8 in its environment: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (51 of 65 spec items passed, every failure on the pending list, the planted faults caught). Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+Run N is `.ci/run` in a clean clone of commit b99e790 on 2026-12-25, with ../shared beside it: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (48 of 57 spec items passed, every failure on the pending list, the planted faults caught), and `make test` took 317.7 core-minutes (18958 s user and 101 s system time, by /usr/bin/time) and 41.9 minutes on 8 cores. Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and the row loop_pm_copier_p_hot adds tt and ss_cold at 85 C and at 1.62 and 1.98 V. Runs L (commit c81f186) and M (commit adaebdb), which ended with SIGNOFF FAIL on residue_cycle before it was listed again, are described in the design notes (copier biases move while the master holds, and P regulating loops under 55 degrees at 85 C).
 
-Run J is `.ci/run` of commit 2e3052c on 2026-12-25, whose circuits are those of run I, with the mismatch rows of the threshold and calsrc benches moved out of CI and the row copy_hold_p added. Every row that it finished gave the figure of run I, and copy_hold_p gave 0.4245, 0.0613 and 0.7615 %FS at tt, ss_cold and ff_hot (listed in signoff/pending). Its three adc10 runs hit their 60-minute limit while the machine also ran other simulations, so it ended with SIGNOFF FAIL. `signoff sim` of adc10 on a clean clone of commit 85cd844, which has the circuits and benches of run J, then gave codes10 2, 3 and 2 LSB at tt, ss_cold and ff_hot, the codes of run I, in about 41 minutes a run with three at once. Run K, `.ci/run` of the reverted commit 331a1ef, is described in the design notes (copier biases move while the master holds). The figures below are those of run I, with copy_hold_p from run J.
+The figures are for an input source of 20 MOhm in parallel with 1 pF (2 pF in adc10) and a reference source of 20 MOhm with 0.5 pF (1 pF in adc10), as in the benches. The input pin sits on the input dump diode, which carries the input and refsrc's 10 uA dump current at about the N memory's gate voltage, so a source of finite resistance loses that voltage divided by its resistance. In run M the pin sat at 0.583 V (ff_hot) to 0.670 V (ss_cold) while a 0.95 uA input was on its dump, and near full scale it reaches about the N memory's gate voltage at 50 uA, 0.819 to 0.846 V (copier_n in run M). A 20 MOhm source therefore loses 29 to 42 nA (about one LSB of 10 bits at full scale), and a 2 MOhm source ten times as much.
+
+The figures below are those of run N.
+
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| NMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.081225 | %FS | ff_hot | 0.032997 | 0.081225 | met on the schematic |
-| PMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.074575 | %FS | ss_cold | 0.041225 | 0.074575 | met on the schematic |
-| NMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.08625 | %FS | ss_cold temp=-20 sample 14 | 0.025175 | 0.08625 | met on the schematic |
-| PMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.182 | %FS | ss_cold temp=85 sample 12 | 0.047475 | 0.182 | met on the schematic |
+| NMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.0818 | %FS | ff_hot | 0.033113 | 0.0818 | met on the schematic |
+| PMOS copier pair, copy error 60 ns after sampling ends (extracted) | at most 0.4 | 0.080075 | %FS | ss_cold | 0.043625 | 0.080075 | met on the schematic |
+| NMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.0869 | %FS | ss_cold temp=-20 sample 14 | 0.0246 | 0.0869 | met on the schematic |
+| PMOS copier pair, copy error in 30 mismatch samples | at most 0.6 | 0.18188 | %FS | ss_cold temp=85 sample 12 | 0.049825 | 0.18188 | met on the schematic |
 | NMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 59.959 | deg | ss_cold | 59.959 | 73.807 | met on the schematic |
-| PMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 57.636 | deg | tt | 57.636 | 61.908 | met on the schematic |
-| reference source regulating loops, worst phase margin | at least 55 | 65.532 | deg | ff_hot | 65.532 | 72.597 | met on the schematic |
+| PMOS copier regulating loops, worst phase margin (extracted) | at least 55 | 58.524 | deg | tt | 58.524 | 62.705 | met on the schematic |
+| reference source regulating loops, worst phase margin | at least 55 | 65.532 | deg | ff_hot | 65.532 | 72.593 | met on the schematic |
 | offset source regulating loops, worst phase margin | at least 55 | 62.855 | deg | ss_cold | 62.855 | 69.031 | met on the schematic |
-| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 2 | LSB | tt | 2 | 2 | met on the schematic |
-| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 3 | LSB | ss_cold | 2 | 3 | met on the schematic |
+| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 3 | LSB | tt | 3 | 3 | met on the schematic |
+| five DC inputs, 10-bit mode, worst code error, untrimmed (transistors) | at most 6 | 3 | LSB | tt | 1 | 3 | met on the schematic |
 | five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | five DC inputs, 6-bit mode, worst code error, untrimmed (transistors) | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| average supply power in 10-bit mode (schematic) | at most 1.8 | 1.1219 | mW | tt | 1.1219 | 1.1219 | met on the schematic |
-| 6-bit average supply current over the 10-bit figure, same word rate (schematic) | at most 80 | 75.832 | % | tt | 75.832 | 75.832 | met on the schematic |
+| average supply power in 10-bit mode (schematic) | at most 1.8 | 1.1471 | mW | tt | 1.1471 | 1.1471 | met on the schematic |
+| 6-bit average supply current over the 10-bit figure, same word rate (schematic) | at most 80 | 76.41 | % | tt | 76.41 | 76.41 | met on the schematic |
 | model codes against transistor codes on the five DC inputs | at most 2 |  | LSB |  |  |  | not measured |
 | 10-bit SNDR, coherent sine near 10 kHz, corner parameters and estimated noise (model) | at least 46 |  | dB |  |  |  | not measured |
 | self-checking controller bench, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -91,8 +94,11 @@ Run J is `.ci/run` of commit 2e3052c on 2026-12-25, whose circuits are those of 
 | controller worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | controller worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | 10-bit SNDR at the typical corner (model) | at least 52 |  | dB |  |  |  | not measured (stretch) |
-| five DC inputs, 10-bit mode at 400 kS/s with an 8 MHz clock (transistors) | at most 6 | 12 | LSB | ss_cold | 4 | 12 | missed on the schematic (stretch) |
-| comparator trip points against 25 and 35 uA on both sides, half the RSD margin kept for mismatch (schematic) | at most 1 | 0.2761 | uA | ss_cold | 0.2591 | 0.2761 | met on the schematic |
+| five DC inputs, 10-bit mode at 400 kS/s with an 8 MHz clock (transistors) | at most 6 | 13 | LSB | ss_cold | 3 | 13 | missed on the schematic (stretch) |
+| 10-bit code of a 0 uA input, which drives the residue below range (schematic) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+| 10-bit code of a 45 uA input, above full scale (schematic) | at least 1023 | 1023 |  | ss_cold | 1023 | 1023 | met on the schematic |
+| worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic |
+| comparator trip points against 25 and 35 uA on both sides, half the RSD margin kept for mismatch (schematic) | at most 1 | 0.5448 | uA | ff_hot | 0.2602 | 0.5448 | met on the schematic |
 | memory gate switches open ahead of every other event on the same edge (phase drivers, schematic) | at least 2 | 2.742 | ns | ff_hot | 2.742 | 10.737 | met on the schematic |
 | break before make between the switches of one edge (phase drivers, schematic) | at least 3 | 4.264 | ns | ff_hot | 4.264 | 10.483 | met on the schematic |
 | pulses shorter than 2 ns on any switch control but the parking switches (phase drivers, schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -102,34 +108,33 @@ Run J is `.ci/run` of commit 2e3052c on 2026-12-25, whose circuits are those of 
 | reference input pin voltage, which sets the loss into the bench source's 20 MOhm (schematic) | at most 0.3 | 0.21302 | V | ff_hot | 0.18436 | 0.21302 | met on the schematic |
 | input dump current, a mirror of the reference master, after a 100 us supply ramp from zero (schematic) | at least 9.5 | 10.003 | uA | ss_cold | 10.003 | 10.521 | met on the schematic |
 | reference pin voltage, which the master regulates, after a 100 us supply ramp from zero (schematic) | at most 0.3 | 0.21302 | V | ff_hot | 0.18436 | 0.21302 | met on the schematic |
-| Ib source back within 0.05% after power-down ends, before the next input sample (schematic) | at most 400 | 240.52 | ns | ff_hot | 214.94 | 240.52 | met on the schematic |
-| 10-bit code of a 0 uA input, which drives the residue below range (schematic) | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
-| 10-bit code of a 45 uA input, above full scale (schematic) | at least 1023 | 1023 |  | ss_cold | 1023 | 1023 | met on the schematic |
-| worst code error of the words at 0, 0.95, 45 and 39.05 uA, each 0.95 and 39.05 uA word right after an out-of-range word (schematic) | at most 6 | 3 | LSB | ss_cold | 3 | 3 | met on the schematic |
-| first residue of a full-scale word (d = +1), each P copy of the sum of both N copies less the Ib source and the calibrated Iref source, read as the P pair drives the next N sample while the master holds for a refresh, against 2J - Ib - Iref from the currents the bench measured; the limit is the plan's loop offset and radix budgets together (30 and 20 nA), since a copy at the top of the range carries both (extracted) | at least -50, at most 50 | 159.6 | nA | ff_hot | -51.259 | 159.6 | missed on the schematic |
-| PMOS copier pair, copy error 60 ns after sampling ends, of the first residue of a full-scale word (48 uA), driven while the master holds for a refresh, the pairs biased from refsrc (extracted) | at most 0.4 | 0.76153 | %FS | ff_hot | 0.061275 | 0.76153 | missed on the schematic (run J) |
-| NMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 15.93 | nA | ff_hot | -6.625 | 15.93 | met on the schematic |
-| NMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -17.627 | nA | ss_cold | -17.627 | -10.909 | met on the schematic |
-| PMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | -9.405 | nA | tt | -9.405 | -2.055 | met on the schematic |
-| PMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -38.41 | nA | tt | -38.41 | -29.01 | missed on the schematic |
+| Ib source back within 0.05% after power-down ends, before the next input sample (schematic) | at most 400 | 228.52 | ns | ff_hot | 201.65 | 228.52 | met on the schematic |
+| first residue of a full-scale word (d = +1), each P copy of the sum of both N copies less the Ib source and the calibrated Iref source, read as the P pair drives the next N sample while the master holds for a refresh, against 2J - Ib - Iref from the currents the bench measured; the limit is the plan's loop offset and radix budgets together (30 and 20 nA), since a copy at the top of the range carries both (extracted) | at least -50, at most 50 | -53.386 | nA | ss_cold | -53.386 | 42.25 | missed on the schematic |
+| PMOS copier pair, copy error 60 ns after sampling ends, of the first residue of a full-scale word (48 uA), driven while the master holds for a refresh, the pairs biased from refsrc (extracted) | at most 0.4 | 0.059025 | %FS | ff_hot | 0.015425 | 0.059025 | met on the schematic |
+| PMOS copier regulating and sampling loops, worst phase margin, biased from refsrc, with the top netlist's blocks on both buses (extracted) | at least 55 | 58.266 | deg | tt | 58.266 | 62.664 | met on the schematic |
+| the same loops at tt and at ss (res and cap high), 85 C, 1.62 and 1.98 V (extracted) | at least 55 | 55.535 | deg | ss_cold temp=85 vdd=1.98 | 55.535 | 56.428 | met on the schematic |
+| NMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 15.705 | nA | ff_hot | -6.38 | 15.705 | met on the schematic |
+| NMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -18.773 | nA | ss_cold | -18.773 | -10.955 | met on the schematic |
+| PMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | -9.32 | nA | tt | -9.32 | 0.425 | met on the schematic |
+| PMOS copier pair, copy error at 50 uA less that at 10 uA, the worse copier (extracted) | at least -20, at most 20 | -39.96 | nA | ss_cold | -39.96 | -26.9 | missed on the schematic |
+| held Iref sink cell against the bench reference, pin loss included (schematic) | at least -0.1, at most 0.1 | -0.06235 | % | ff_hot | -0.06235 | 0.0127 | met on the schematic |
+| held Iref source cell against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | -0.03875 | % | ff_hot | -0.03875 | 0.01405 | met on the schematic |
+| held Ib sink cell against the Ib source on a bus at the P sample of 10 uA and of 48 uA, the worse (schematic) | at least -10, at most 10 | -3.94 | nA | ff_hot | -3.94 | -1.15 | met on the schematic |
+| Iref sink cell refreshed from its empty state after the supply ramp, against the bench reference (schematic) | at least -0.1, at most 0.1 | -0.06015 | % | ff_hot | -0.06015 | -0.03825 | met on the schematic |
+| Iref source cell refreshed from its empty state, against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | -0.03865 | % | ff_hot | -0.03865 | -0.0037 | met on the schematic |
+| Ib sink cell refreshed from its empty state, against the Ib source at the P samples of 10 and 48 uA, the worse (schematic) | at least -10, at most 10 | -3.82 | nA | ff_hot | -3.82 | -1.18 | met on the schematic |
+| held Iref sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -0.1, at most 0.1 | -0.00815 | % | ff_hot | -0.00815 | -0.00275 | met on the schematic |
+| held Iref source cell on a bus at the sense node of a 10 uA P copier sample, against the same hold at vdd/2 (schematic) | at least -0.05, at most 0.05 | -0.0443 | % | ff_hot | -0.0443 | -0.0087 | met on the schematic |
+| held Ib sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -10, at most 10 | -0.97 | nA | ff_hot | -0.97 | -0.4 | met on the schematic |
+| reference pin voltage while it refreshes an Iref sink cell (schematic) | at most 0.3 | 0.22827 | V | ff_hot | 0.18966 | 0.22827 | met on the schematic |
+| held Iref cells' change over four periods, scaled to the longest hold of 37 periods (schematic) | at most 5 | 1.3875 | nA | ss_cold | 0.74 | 1.3875 | met on the schematic |
+| Ib source at the end of period 7 against period 4, after the master's hold (schematic) | at least -0.4, at most 0.4 | -0.18807 | % | ff_hot | -0.18807 | -0.081791 | met on the schematic |
+| Ib source at the start of period 9 against period 4, after the master's hold (schematic) | at least -0.05, at most 0.05 | -0.0012007 | % | ss_cold | -0.0012007 | -0.00026335 | met on the schematic |
+| calibrated cells' sampling loops while they refresh, their regulating loops while they hold, and the reference master's loop through its stand-in while it holds, worst phase margin (schematic) | at least 55 | 58.225 | deg | ff_hot | 58.225 | 63.266 | met on the schematic |
 | N side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 31.523 | uA | ss_cold temp=-20, 3sigma of 30 samples | 31.523 | 37.923 | missed on the schematic |
 | N side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 27.414 | uA | ss_cold temp=-20, 3sigma of 30 samples | 22.62 | 27.414 | met on the schematic |
 | P side trip point of 35 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 32.5, at most 37.5 | 38.889 | uA | ss_cold temp=-20, 3sigma of 30 samples | 31.353 | 38.889 | missed on the schematic |
 | P side trip point of 25 uA, three sigma about the mean over 30 mismatch samples, half the RSD margin (extracted copiers) | at least 22.5, at most 27.5 | 21.608 | uA | ss_cold temp=-20, 3sigma of 30 samples | 21.608 | 28.151 | missed on the schematic |
-| held Iref sink cell against the bench reference, pin loss included (schematic) | at least -0.1, at most 0.1 | -0.06265 | % | ff_hot | -0.06265 | 0.0141 | met on the schematic |
-| held Iref source cell against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | -0.0381 | % | ff_hot | -0.0381 | 0.01425 | met on the schematic |
-| held Ib sink cell against the Ib source on a bus at the P sample of 10 uA and of 48 uA, the worse (schematic) | at least -10, at most 10 | -3.94 | nA | ff_hot | -3.94 | -1.16 | met on the schematic |
-| Iref sink cell refreshed from its empty state after the supply ramp, against the bench reference (schematic) | at least -0.1, at most 0.1 | -0.06015 | % | ff_hot | -0.06015 | -0.0382 | met on the schematic |
-| Iref source cell refreshed from its empty state, against the Iref sink cell it copied (schematic) | at least -0.05, at most 0.05 | -0.0385 | % | ff_hot | -0.0385 | -0.00295 | met on the schematic |
-| Ib sink cell refreshed from its empty state, against the Ib source at the P samples of 10 and 48 uA, the worse (schematic) | at least -10, at most 10 | -3.83 | nA | ff_hot | -3.83 | -1.1 | met on the schematic |
-| held Iref sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -0.1, at most 0.1 | -0.0081 | % | ff_hot | -0.0081 | -0.00275 | met on the schematic |
-| held Iref source cell on a bus at the sense node of a 10 uA P copier sample, against the same hold at vdd/2 (schematic) | at least -0.05, at most 0.05 | -0.0443 | % | ff_hot | -0.0443 | -0.0087 | met on the schematic |
-| held Ib sink cell on a bus at the sense node of a 10 uA N copier sample, against the same hold at vdd/2 (schematic) | at least -10, at most 10 | -0.97 | nA | ff_hot | -0.97 | -0.4 | met on the schematic |
-| reference pin voltage while it refreshes an Iref sink cell (schematic) | at most 0.3 | 0.22828 | V | ff_hot | 0.18966 | 0.22828 | met on the schematic |
-| held Iref cells' change over four periods, scaled to the longest hold of 37 periods (schematic) | at most 5 | 1.295 | nA | ss_cold | 0.6475 | 1.295 | met on the schematic |
-| Ib source at the end of period 7 against period 4, after the master's hold (schematic) | at least -0.4, at most 0.4 | -0.17825 | % | ff_hot | -0.17825 | -0.07851 | met on the schematic |
-| Ib source at the start of period 9 against period 4, after the master's hold (schematic) | at least -0.05, at most 0.05 | -0.0011673 | % | ss_cold | -0.0011673 | -0.00026335 | met on the schematic |
-| calibrated cells' sampling loops while they refresh, their regulating loops while they hold, and the reference master's loop through its stand-in while it holds, worst phase margin (schematic) | at least 55 | 58.225 | deg | ff_hot | 58.225 | 63.266 | met on the schematic |
 | Ib source against 30 uA, three sigma about the mean over 30 mismatch samples (schematic) | at least -2, at most 2 | -2.0726 | uA | ss_cold, 3sigma of 30 samples | -2.0726 | 1.8052 | missed on the schematic |
 | held Iref sink cell against the bench reference in 30 mismatch samples (schematic) | at least -0.1, at most 0.1 | 0.03645 | % | ss_cold sample 19 | -0.0056 | 0.03645 | met on the schematic |
 | held Iref source cell against the Iref sink cell in 30 mismatch samples (schematic) | at least -0.05, at most 0.05 | 0.0564 | % | ss_cold sample 15 | -0.0072 | 0.0564 | missed on the schematic |
@@ -140,7 +145,7 @@ Run J is `.ci/run` of commit 2e3052c on 2026-12-25, whose circuits are those of 
 
 The eleven mismatch rows of the threshold and calsrc benches (the four three-sigma trip points, calsrc_ib_abs and the six calsrc rows over 30 seeds) no longer run in CI: together they took about 280 of the 946 simulation minutes of run I, and they now run in `make sweeps` (sweeps/mismatch.toml, configuration mismatch), which has not been run since the move. Their figures in the table are from run I, when they were still rows of signoff/cuscycleadc.toml, and the five that miss stay in signoff/pending under three mismatch:spec keys. The specification's own mismatch rows, of the copier pairs, stay in CI, as do the rows of both benches at the signed corners.
 
-The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold, cycle and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses at 8 MHz with 12 LSB at ss_cold (202 in run H, before the calibration word gave the Iref source cells four periods); it was not looked into further. Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
+The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold, cycle and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses at 8 MHz with 13 LSB at ss_cold in run N (202 in run H, before the calibration word gave the Iref source cells four periods); it was not looked into further. Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
 
 ### Drawn copier pairs
 
@@ -216,7 +221,7 @@ make images     # layout pictures for the documents
 
 ## Bench CPU time
 
-`make test` took 325.5 core-minutes in run L (19426 s user and 105 s system time of `.ci/run` and its children, by /usr/bin/time) and 43.6 minutes of wall time, and 364.7 core-minutes (21770 s user, 112 s system) and 48.2 minutes in run M, each with eight simulations at once on 8 cores and nothing else on the machine. Each bench ran about half as long as in runs I to K (adc10 23 to 27 minutes against 47 to 53). That is over the 200 core-minutes that a 2-core CI machine needs, and it is listed in signoff/pending as ci_cpu; the attempts on the budget are in the design notes (make test over its CPU budget, and CI stopped at its 120 minutes).
+`make test` took 317.7 core-minutes in run N (18958 s user, 101 s system) and 41.9 minutes of wall time, 325.5 core-minutes in run L (19426 s user and 105 s system time of `.ci/run` and its children, by /usr/bin/time) and 43.6 minutes of wall time, and 364.7 core-minutes (21770 s user, 112 s system) and 48.2 minutes in run M, each with eight simulations at once on 8 cores and nothing else on the machine. Each bench ran about half as long as in runs I to K (adc10 23 to 27 minutes against 47 to 53). That is over the 200 core-minutes that a 2-core CI machine needs, and it is listed in signoff/pending as ci_cpu; the attempts on the budget are in the design notes (make test over its CPU budget, and CI stopped at its 120 minutes).
 
 Minutes of wall time of the runs of signoff/cuscycleadc.toml in run M, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time. The configurations of the copier pairs took 1 to 2 minutes each.
 
