@@ -259,7 +259,7 @@ xcp3 vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.
 xcp4 vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcp5 vbpl vbpl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The P amplifier loads run at 1.9 uA, so that the P regulating loops keep 55 degrees at
-* 85 C and 1.98 V. At 1.8 uA the drawn pair's listed copy slope grew by 12 % at ss_cold.
+* 85 C and 1.98 V. Less current slows the P copies at ss_cold.
 xcf1 vbnl vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA feed
 xcf2 vbnl vbpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn1 vbnl vbnl vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ vbn device, 2.1 against the loads' 2

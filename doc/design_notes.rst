@@ -2355,7 +2355,8 @@ and cap high, 85 C, 1.62 and 1.98 V) hold it to 55 degrees.
 
 With the P amplifier loads at 2 uA from refsrc, the worst loop at every corner was the
 regulating loop on the dump at 10 uA (``signoff sim`` on commit 9768bde with the bench,
-2026-12-25). The row with loads of 1.9 uA is from run L (``.ci/run`` of commit c81f186,
+2026-12-25, copier pairs extracted and the other blocks on their schematics, as in every
+figure of this entry). The row with loads of 1.9 uA is from run L (``.ci/run`` of commit c81f186,
 2026-12-25).
 
 .. list-table::
