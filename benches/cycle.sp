@@ -74,10 +74,11 @@ cthreshold_p35 vth_p35 vss 20f
 .control
 set num_threads=1
 
-* Gear steps of at most 1 ns with trtol=1, as the copier benches
+* Gear steps of at most 0.5 ns with trtol=1. With the copier benches' 1 ns steps the
+* residue error at ss_cold moved by 5 nA with a probe resistor's value.
 option method=gear trtol=1
 save i(vmi) i(vmnn) i(vmnp) i(vmpn) i(vmpp) i(vmop) i(vmcp) i(vmcn) v(bus_n) v(bus_p)
-tran 0.1n 4500n 0 1n
+tran 0.1n 4500n 0 0.5n
 
 * Read each current once, 1 ns before the edge that ends its period; a failed
 * measure keeps its sentinel

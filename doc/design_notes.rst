@@ -1480,38 +1480,10 @@ bias branches, which stay on in power-down.
 
 After the loop probe points of refsrc, offsrc and calsrc became kit metal-1 straps (issue
 of the ideal resistors below), residue_cycle at ss_cold read -53.386 nA in run L and
--53.125 nA in run M against 50, where the fix alone had given -48.6 nA. ``signoff sim`` of
-``cycle`` at ss_cold on the circuits of run M with only the probe points changed
-(2026-12-25):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Loop probe points
-     - residue_error_na
-     - copy_hold_error_pct
-   * - ideal, 1 Ohm
-     - -48.638
-     - 0.0590
-   * - ideal, 1.01 Ohm
-     - -49.045
-     - 0.0583
-   * - ideal, 1.6 Ohm
-     - -53.485
-     - 0.0482
-   * - metal-1, l=0.6
-     - -53.433
-     - 0.0471
-   * - metal-1, l=1 (built)
-     - -53.125
-     - 0.0478
-
-The probe points carry no DC current and a few ohms more in a gate line do not change the
-circuit, so the ss_cold figure sits at the limit to within what the simulation resolves.
-ff_hot, where the fix was needed, stays met (42.25 nA in run L, 39.845 nA in run M).
-
-Status: residue_cycle is listed again in signoff/pending with run L's figure. The repair
-that remains is more headroom for the P memory at the cold slow corner.
+-53.125 nA in run M against 50, where the fix alone had given -48.6 nA. The straps did not
+cause it. That -48.6 nA was an error of the bench's 1 ns steps, and with steps of at most
+0.5 ns the circuits with ideal 1 Ohm probe points give -53.345 nA (residue error at the
+slow corner, below). ff_hot, where the fix was needed, stays met (42.25 nA in run L).
 
 Lost word after a 0 uA input at ss_cold with the wider source cell
 ------------------------------------------------------------------
@@ -2332,8 +2304,9 @@ loop_pm_refsrc 66.2988 against 66.2989, loop_pm_offsrc 66.5448 and loop_pm_calsr
 62.4254 against 62.4255 (``signoff sim`` on commit 98ad9c1 and on this change,
 2026-12-25). The kit's model line of the metal resistor carries a parameter (tref)
 that ngspice ignores with a warning in every run that holds refsrc, offsrc or calsrc.
-The change moved residue_cycle at ss_cold from -48.6 to -53.1 nA, a figure that sits at
-its limit (copier biases move while the master holds).
+With the bench's 1 ns steps residue_cycle at ss_cold went from -48.6 to -53.1 nA with the
+change, but with 0.5 ns steps the circuits before and after it agree within 0.3 nA
+(residue error at the slow corner).
 
 P regulating loops under 55 degrees at 85 C
 -------------------------------------------
@@ -2428,5 +2401,125 @@ In run L the 1.9 uA loads also gave residue_cycle -26.7, -53.4 and 42.3 nA at tt
 and ff_hot, copy_hold_p 0.015, 0.046 and 0.059 %FS, codes10 3, 2 and 1 LSB and codes6
 0 LSB. The fix was first taken out again because of the ss_cold residue figure (commit
 adaebdb), but run M of that commit, with the loads back at 2 uA, gave -53.1 nA there,
-so the figure did not come from the load current; see the failure entry on the copier
-biases for how it moves.
+so the figure did not come from the load current (residue error at the slow corner).
+
+Residue error at the slow corner
+--------------------------------
+
+residue_cycle reads -53.386 nA at ss_cold in run N against 50 nA. Its figure at ss_cold
+moved with changes that leave the circuit as it is, so the bench's steps were checked
+first (``signoff sim`` of ``cycle`` at ss_cold, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuits
+     - Steps of at most 1 ns
+     - 1 ns, trtol=0.5
+     - Steps of at most 0.5 ns
+   * - probe points ideal, 1 Ohm (commit 98ad9c1)
+     - -48.638
+     - not run
+     - -53.345
+   * - probe points ideal, 1.6 Ohm
+     - -53.485
+     - not run
+     - not run
+   * - probe points metal-1, l=1 (commit 7604ec1)
+     - -53.386
+     - -53.171
+     - -53.093
+
+At 1 ns the figure jumped by 5 nA between two circuits that agree within 0.3 nA at
+0.5 ns, so the row was never met at ss_cold, and ``cycle`` now takes steps of at most
+0.5 ns. That costs about 30 % more CPU time (117 against 90 s at tt) and gives -26.16,
+-53.093 and 43.11 nA at tt, ss_cold and ff_hot, and copy_hold_p 0.0153, 0.0454 and
+0.0582 %FS (commit 7604ec1 with the new steps).
+
+The bench's error of each P copy splits into what the N pair drove onto bus_p while P
+sampled (the sum of both N copies, against what they drew while they sampled) and the
+P copy's own error as it drives bus_n. ``signoff sim`` of ``cycle`` on commit 7604ec1 with
+the currents and gate voltages read at the ends of the periods, 1 ns steps, in nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_cold
+     - ff_hot
+   * - N pair driving bus_p
+     - -1.9
+     - -35.9
+     - 21.9
+   * - P copy driving bus_n
+     - -25.0
+     - -17.7
+     - 20.3
+   * - residue_error_na
+     - -26.7
+     - -53.4
+     - 42.3
+
+At ss_cold each N memory gate moves by -40 uV when its gate switch opens and by a further
+-27 uV as its sense node falls from the N sampling voltage (0.842 V) to the voltage at
+which it drives bus_p (0.692 V, with bus_p at 0.735 V while P samples 48 uA). With the N
+memory's 280 uS that is -18 nA a copy. At tt and ff_hot the sense node rises by 0.22 and
+0.54 V instead, and the second step cancels the first or outweighs it.
+
+Cause: the N copies' held gates follow their sense node's swing, about 160 uV a volt at
+ss_cold, through the off gate switch (design notes, memory gate coupled to the sense side
+of its own switch). The swing runs from the N sampling voltage to the P sampling voltage,
+which follows the supply and the P memory's source-gate voltage, so it changes sign across
+the corners, and the dummies, which take out a fixed charge, cannot follow it.
+
+Attempts, with the copier pairs extracted and 1 ns steps (``signoff sim``, 2026-12-25,
+working trees of commit 7604ec1 that were not kept). The first three add ideal capacitors
+to the memory gates in the bench, as probes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - residue_error_na at tt, ss_cold, ff_hot
+     - Other figures
+     - Result
+   * - 0.625 pF on each N memory gate
+     - -23.9, -40.9, 44.3
+     - not run
+     - probe
+   * - 1.25 pF on each N memory gate
+     - -22.8, -32.7, 47.7
+     - not run
+     - probe
+   * - 1.25 pF on each N gate and 1.5 pF on each P gate
+     - -11.3, -29.9, 79.5
+     - not run
+     - probe, P left alone
+   * - N memory MIM 24 by 30 um (1.46 pF), drawn
+     - -24.7, -46.2, 42.9
+     - -66.5 nA at ss -20 C 1.62 V with low res and cap (-73.8 before), 49.9 nA at ff 85 C
+       1.98 V with high res and cap (48.6 before), copy_slope_n -18.5 nA at ff_hot (-18.0
+       before), sampling time constant 26.9 to 28.0 ns at 10 uA and ss 85 C 1.62 V against
+       the plan's 25 ns
+     - left out
+   * - N memory MIM 30 by 30 um (1.8 pF), drawn
+     - -23.5, -41.6, 44.7
+     - -59.8 nA at ss -20 C 1.62 V with low res and cap, 51.8 nA at ff 85 C 1.98 V with
+       high res and cap, copy_slope_n -10.3, -11.6 and -19.9 nA at tt, ss_cold and ff_hot,
+       loop_pm_copier_n 73.8, 60.1 and 72.4 degrees, copy_mismatch_n 0.054 %FS worst of
+       60 seeds
+     - left out
+
+A larger N capacitor divides both steps, and at the signed corners it brings the row
+inside its limit. But the kit's MIM capacitance spreads by about 25 % between its low
+and high corners (1.78 against 2.23 fF/um2), which at the slow end leaves the row 10 nA
+out even at 1.8 pF, while the fast end with high capacitance passes +50 nA, copy_slope_n
+at ff_hot comes within 0.2 nA of its limit, and the sampling loop leaves the plan's time
+constant (design review, review of the larger N memory capacitor). The crossing ss -20 C
+1.62 V with low res and cap gives -73.8 nA on the product, which make crossings had not
+run since 2026-12-23.
+
+Status: residue_cycle stays listed, and the crossing is listed as crossing_cycle. The
+repair left is structural: hold the N sense node near its sampling voltage while the pair
+drives, or cut the gate switch's off coupling to the memory gate.

@@ -516,6 +516,61 @@ power-up.
      - ``cycle`` reads those copies 60 ns after sampling ends (copy_hold_p).
      - ``cycle`` at every corner.
 
+Review of the larger N memory capacitor
+---------------------------------------
+
+A larger N memory capacitor, proposed for the residue error at the slow corner, was
+reviewed before it was kept. The review read the specification, the plan, the design
+notes and the change, and ran ``cycle`` at the three signed corners and at the five
+crossings, ``copier_n`` at ss_cold, ff_hot and three crossings, ``loop_copier_n`` at
+ss_cold and ss -20 C 1.62 V with low res and cap, LVS and DRC of copier_n, and a fit of
+the memory gate's settling at ss 85 C 1.62 V, each on the product and on the change.
+It ran no converter bench, no ``threshold``, ``calsrc`` or ``copier_p``, and stopped the
+copy mismatch sweep after 13 of its 30 seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The kit's MIM generator draws no side above 30 um, so 24 by 36 um was drawn as
+       24 by 30 um and LVS failed on both capacitors.
+     - serious
+     - Capacitor sides of at most 30 um; 30 by 30 um was drawn next and passed LVS.
+     - ``signoff run signoff/copier_n.toml``, lvs.
+   * - V2
+     - At ss -20 C 1.62 V with low res and cap the kit's MIM has 1.78 against
+       2.23 fF/um2 at ss_cold, and residue_cycle reads -73.8 nA on the product, -66.5 nA
+       with 24 by 30 um and -59.8 nA with 30 by 30 um.
+     - serious
+     - None. The capacitor is not the repair; the crossing is listed as crossing_cycle.
+     - ``cycle`` at that crossing.
+   * - V3
+     - At ff 85 C 1.98 V with high res and cap residue_cycle goes from 48.6 nA on the
+       product to 49.9 nA with 24 by 30 um and 51.8 nA with 30 by 30 um, and
+       copy_slope_n at ff_hot from -18.0 to -18.5 and -19.9 nA.
+     - moderate
+     - The change is left out.
+     - ``cycle`` at that crossing; ``copier_n`` at ff_hot.
+   * - V4
+     - The memory gate's settling time constant at 10 uA, ss 85 C 1.62 V, goes from 23.5
+       to 24.8 ns to 26.9 to 28.0 ns with 24 by 30 um, past the plan's 25 ns.
+     - moderate
+     - The change is left out.
+     - Fit of the ``copier_n`` transient at that crossing.
+   * - V5
+     - Held noise falls (11.8 to 13.6 nA rms against 12.7 to 14.7 nA), so the plan's
+       reason for 1 to 1.5 pF holds, and the capacitor's comment named a value that the
+       layout did not have.
+     - minor
+     - None needed with the change left out.
+     - ``copier_n`` noise estimate.
+
 Findings filed against the converter
 ------------------------------------
 
