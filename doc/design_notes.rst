@@ -2434,7 +2434,8 @@ At 1 ns the figure jumped by 5 nA between two circuits that agree within 0.3 nA 
 0.5 ns, so the row was never met at ss_cold, and ``cycle`` now takes steps of at most
 0.5 ns. That costs about 30 % more CPU time (117 against 90 s at tt) and gives -26.16,
 -53.093 and 43.11 nA at tt, ss_cold and ff_hot, and copy_hold_p 0.0153, 0.0454 and
-0.0582 %FS (commit 7604ec1 with the new steps).
+0.0582 %FS (commit 7604ec1 with the new steps, and the same in run P, ``.ci/run`` of
+commit 4c1216f).
 
 The bench's error of each P copy splits into what the N pair drove onto bus_p while P
 sampled (the sum of both N copies, against what they drew while they sampled) and the

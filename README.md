@@ -63,11 +63,11 @@ The steered Iref source, Iref sink and Ib sink are calibrated cells in calsrc. O
 
 ## Results
 
-Run N is `.ci/run` in a clean clone of commit b99e790 on 2026-12-25, with ../shared beside it: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (48 of 57 spec items passed, every failure on the pending list, the planted faults caught), and `make test` took 317.7 core-minutes (18958 s user and 101 s system time, by /usr/bin/time) and 41.9 minutes on 8 cores. Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and the row loop_pm_copier_p_hot adds tt and ss_cold at 85 C and at 1.62 and 1.98 V. Runs L (commit c81f186) and M (commit adaebdb), which ended with SIGNOFF FAIL on residue_cycle before it was listed again, are described in the design notes (copier biases move while the master holds, and P regulating loops under 55 degrees at 85 C).
+Run P is `.ci/run` in a clean clone of commit 4c1216f on 2026-12-25, with ../shared beside it: `make test`, which signs off signoff/copier_n.toml, signoff/copier_p.toml and signoff/cuscycleadc.toml. It exited 0 with SIGNOFF PASS for copier_n and copier_p and SIGNOFF OPEN for cuscycleadc (48 of 57 spec items passed, every failure on the pending list, the planted faults caught), and `make test` took 314.5 core-minutes (18765 s user and 106 s system time, by /usr/bin/time) and 42.7 minutes on 8 cores. Both copier pairs are drawn and every bench that instances them simulates their extracted netlists (capacitance extracted by Magic). refsrc, offsrc, calsrc, the comparators and the glue are simulated from their schematics. The corners are those of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), and the row loop_pm_copier_p_hot adds tt and ss_cold at 85 C and at 1.62 and 1.98 V. Runs L (commit c81f186) and M (commit adaebdb), which ended with SIGNOFF FAIL on residue_cycle before it was listed again, are described in the design notes (copier biases move while the master holds, and P regulating loops under 55 degrees at 85 C).
 
 The figures are for an input source of 20 MOhm in parallel with 1 pF (2 pF in adc10) and a reference source of 20 MOhm with 0.5 pF (1 pF in adc10), as in the benches. The input pin sits on the input dump diode, which carries the input and refsrc's 10 uA dump current at about the N memory's gate voltage, so a source of finite resistance loses that voltage divided by its resistance. In run M the pin sat at 0.583 V (ff_hot) to 0.670 V (ss_cold) while a 0.95 uA input was on its dump, and near full scale it reaches about the N memory's gate voltage at 50 uA, 0.819 to 0.846 V (copier_n in run M). A 20 MOhm source therefore loses 29 to 42 nA (about one LSB of 10 bits at full scale), and a 2 MOhm source ten times as much.
 
-The figures below are those of run N.
+The figures below are those of run P.
 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -109,8 +109,8 @@ The figures below are those of run N.
 | input dump current, a mirror of the reference master, after a 100 us supply ramp from zero (schematic) | at least 9.5 | 10.003 | uA | ss_cold | 10.003 | 10.521 | met on the schematic |
 | reference pin voltage, which the master regulates, after a 100 us supply ramp from zero (schematic) | at most 0.3 | 0.21302 | V | ff_hot | 0.18436 | 0.21302 | met on the schematic |
 | Ib source back within 0.05% after power-down ends, before the next input sample (schematic) | at most 400 | 228.52 | ns | ff_hot | 201.65 | 228.52 | met on the schematic |
-| first residue of a full-scale word (d = +1), each P copy of the sum of both N copies less the Ib source and the calibrated Iref source, read as the P pair drives the next N sample while the master holds for a refresh, against 2J - Ib - Iref from the currents the bench measured; the limit is the plan's loop offset and radix budgets together (30 and 20 nA), since a copy at the top of the range carries both (extracted) | at least -50, at most 50 | -53.386 | nA | ss_cold | -53.386 | 42.25 | missed on the schematic |
-| PMOS copier pair, copy error 60 ns after sampling ends, of the first residue of a full-scale word (48 uA), driven while the master holds for a refresh, the pairs biased from refsrc (extracted) | at most 0.4 | 0.059025 | %FS | ff_hot | 0.015425 | 0.059025 | met on the schematic |
+| first residue of a full-scale word (d = +1), each P copy of the sum of both N copies less the Ib source and the calibrated Iref source, read as the P pair drives the next N sample while the master holds for a refresh, against 2J - Ib - Iref from the currents the bench measured; the limit is the plan's loop offset and radix budgets together (30 and 20 nA), since a copy at the top of the range carries both (extracted) | at least -50, at most 50 | -53.093 | nA | ss_cold | -53.093 | 43.11 | missed on the schematic |
+| PMOS copier pair, copy error 60 ns after sampling ends, of the first residue of a full-scale word (48 uA), driven while the master holds for a refresh, the pairs biased from refsrc (extracted) | at most 0.4 | 0.058175 | %FS | ff_hot | 0.015275 | 0.058175 | met on the schematic |
 | PMOS copier regulating and sampling loops, worst phase margin, biased from refsrc, with the top netlist's blocks on both buses (extracted) | at least 55 | 58.266 | deg | tt | 58.266 | 62.664 | met on the schematic |
 | the same loops at tt and at ss (res and cap high), 85 C, 1.62 and 1.98 V (extracted) | at least 55 | 55.535 | deg | ss_cold temp=85 vdd=1.98 | 55.535 | 56.428 | met on the schematic |
 | NMOS copier pair, mean copy error at 30 uA, the plan's budget for each copy (extracted) | at least -20, at most 20 | 15.705 | nA | ff_hot | -6.38 | 15.705 | met on the schematic |
@@ -145,7 +145,7 @@ The figures below are those of run N.
 
 The eleven mismatch rows of the threshold and calsrc benches (the four three-sigma trip points, calsrc_ib_abs and the six calsrc rows over 30 seeds) no longer run in CI: together they took about 280 of the 946 simulation minutes of run I, and they now run in `make sweeps` (sweeps/mismatch.toml, configuration mismatch), which has not been run since the move. Their figures in the table are from run I, when they were still rows of signoff/cuscycleadc.toml, and the five that miss stay in signoff/pending under three mismatch:spec keys. The specification's own mismatch rows, of the copier pairs, stay in CI, as do the rows of both benches at the signed corners.
 
-The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold, cycle and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses at 8 MHz with 13 LSB at ss_cold in run N (202 in run H, before the calibration word gave the Iref source cells four periods); it was not looked into further. Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
+The table is signoff's own (build/signoff/cuscycleadc/spec/table.md). Its status column says "on the schematic" for every row, and its notes name the cells that were simulated from their SPICE netlists; copier_n and copier_p are not among them, so the rows that instance them (copy, loop, threshold, cycle and converter rows) ran on the extracted pairs. The stretch row codes10_8mhz, which gates nothing, misses at 8 MHz with 13 LSB at ss_cold in run P (202 in run H, before the calibration word gave the Iref source cells four periods); it was not looked into further. Rows that miss are listed in signoff/pending with their figures and reasons, and the attempts made on them are in the design notes.
 
 ### Drawn copier pairs
 
@@ -221,32 +221,32 @@ make images     # layout pictures for the documents
 
 ## Bench CPU time
 
-`make test` took 317.7 core-minutes in run N (18958 s user, 101 s system) and 41.9 minutes of wall time, 325.5 core-minutes in run L (19426 s user and 105 s system time of `.ci/run` and its children, by /usr/bin/time) and 43.6 minutes of wall time, and 364.7 core-minutes (21770 s user, 112 s system) and 48.2 minutes in run M, each with eight simulations at once on 8 cores and nothing else on the machine. Each bench ran about half as long as in runs I to K (adc10 23 to 27 minutes against 47 to 53). That is over the 200 core-minutes that a 2-core CI machine needs, and it is listed in signoff/pending as ci_cpu; the attempts on the budget are in the design notes (make test over its CPU budget, and CI stopped at its 120 minutes).
+`make test` took 314.5 core-minutes in run P (18765 s user, 106 s system) and 42.7 minutes of wall time, 317.7 core-minutes in run N (commit b99e790) and 41.9 minutes, 325.5 core-minutes in run L (19426 s user and 105 s system time of `.ci/run` and its children, by /usr/bin/time) and 43.6 minutes of wall time, and 364.7 core-minutes (21770 s user, 112 s system) and 48.2 minutes in run M, each with eight simulations at once on 8 cores and nothing else on the machine. Each bench ran about half as long as in runs I to K (adc10 23 to 27 minutes against 47 to 53). That is over the 200 core-minutes that a 2-core CI machine needs, and it is listed in signoff/pending as ci_cpu; the attempts on the budget are in the design notes (make test over its CPU budget, and CI stopped at its 120 minutes).
 
-Minutes of wall time of the runs of signoff/cuscycleadc.toml in run M, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time. The configurations of the copier pairs took 1 to 2 minutes each.
+Minutes of wall time of the runs of signoff/cuscycleadc.toml in run P, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time. The configurations of the copier pairs took 1 to 2 minutes each.
 
 | Bench | Runs | Shortest | Longest | Sum |
 |---|---|---|---|---|
-| adc10 | 3 | 24.7 | 27.2 | 78.4 |
-| adc10_8mhz | 3 | 15.1 | 16.9 | 48.8 |
-| adc6 | 3 | 15.2 | 16.3 | 47.1 |
-| adc_power | 1 | 27.5 | 27.5 | 27.5 |
-| adc_range | 2 | 12.7 | 14.6 | 27.3 |
-| calsrc | 3 | 0.8 | 1.2 | 3.1 |
-| comparator | 3 | 0.4 | 0.4 | 1.2 |
-| copier_n | 63 | 0.3 | 0.6 | 26.8 |
-| copier_p | 63 | 0.4 | 0.7 | 30.3 |
-| cycle | 3 | 1.5 | 1.8 | 5.0 |
-| edges | 3 | 5.3 | 5.8 | 16.6 |
-| loop_calsrc | 3 | 1.2 | 1.5 | 4.1 |
-| loop_copier_n | 3 | 0.3 | 0.3 | 0.9 |
-| loop_copier_p | 3 | 0.3 | 0.4 | 0.9 |
-| loop_copier_p_top | 7 | 3.7 | 4.5 | 27.8 |
-| loop_offsrc | 3 | 0.3 | 0.5 | 1.3 |
-| loop_refsrc | 3 | 0.4 | 0.6 | 1.5 |
-| sources | 3 | 1.2 | 1.3 | 3.9 |
-| threshold | 3 | 1.5 | 2.0 | 5.3 |
-| all runs | 178 | | | 357.7 |
+| adc10 | 3 | 22.5 | 24.4 | 70.7 |
+| adc10_8mhz | 3 | 13.0 | 14.7 | 41.7 |
+| adc6 | 3 | 12.8 | 13.9 | 39.9 |
+| adc_power | 1 | 22.1 | 22.1 | 22.1 |
+| adc_range | 2 | 10.5 | 11.7 | 22.1 |
+| calsrc | 3 | 1.0 | 1.1 | 3.3 |
+| comparator | 3 | 0.3 | 0.4 | 1.2 |
+| copier_n | 63 | 0.3 | 0.6 | 23.5 |
+| copier_p | 63 | 0.3 | 0.5 | 25.2 |
+| cycle | 3 | 1.8 | 2.3 | 6.1 |
+| edges | 3 | 4.4 | 4.6 | 13.5 |
+| loop_calsrc | 3 | 1.1 | 1.4 | 3.8 |
+| loop_copier_n | 3 | 0.2 | 0.2 | 0.7 |
+| loop_copier_p | 3 | 0.2 | 0.3 | 0.8 |
+| loop_copier_p_top | 7 | 3.0 | 5.1 | 24.8 |
+| loop_offsrc | 3 | 0.3 | 0.5 | 1.4 |
+| loop_refsrc | 3 | 0.5 | 0.6 | 1.6 |
+| sources | 3 | 0.8 | 1.1 | 2.7 |
+| threshold | 3 | 0.8 | 1.1 | 3.0 |
+| all runs | 178 | | | 308.1 |
 
 ## Documents
 
