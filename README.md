@@ -221,7 +221,7 @@ make images     # layout pictures for the documents
 
 ## Bench CPU time
 
-`make test` took 314.5 core-minutes in run P (18765 s user, 106 s system) and 42.7 minutes of wall time, 317.7 core-minutes in run N (commit b99e790) and 41.9 minutes, 325.5 core-minutes in run L (19426 s user and 105 s system time of `.ci/run` and its children, by /usr/bin/time) and 43.6 minutes of wall time, and 364.7 core-minutes (21770 s user, 112 s system) and 48.2 minutes in run M, each with eight simulations at once on 8 cores and nothing else on the machine. Each bench ran about half as long as in runs I to K (adc10 23 to 27 minutes against 47 to 53). That is over the 200 core-minutes that a 2-core CI machine needs, and it is listed in signoff/pending as ci_cpu; the attempts on the budget are in the design notes (make test over its CPU budget, and CI stopped at its 120 minutes).
+`make test` took 314.5 core-minutes in run P (18765 s user, 106 s system) and 42.7 minutes of wall time, 297.2 core-minutes (17729 s user, 103 s system) and 39.6 minutes in run Q (`.ci/run` of commit 5339a1e, which changes only the README and signoff/pending after run P and gave the same figures), 317.7 core-minutes in run N (commit b99e790) and 41.9 minutes, 325.5 core-minutes in run L (19426 s user and 105 s system time of `.ci/run` and its children, by /usr/bin/time) and 43.6 minutes of wall time, and 364.7 core-minutes (21770 s user, 112 s system) and 48.2 minutes in run M, each with eight simulations at once on 8 cores and nothing else on the machine. Each bench ran about half as long as in runs I to K (adc10 23 to 27 minutes against 47 to 53). That is over the 200 core-minutes that a 2-core CI machine needs, and it is listed in signoff/pending as ci_cpu; the attempts on the budget are in the design notes (make test over its CPU budget, and CI stopped at its 120 minutes).
 
 Minutes of wall time of the runs of signoff/cuscycleadc.toml in run P, from the run folders (run.log.cmd to run.log, `python3 scripts/bench_times.py build/signoff/cuscycleadc`). Each run is one ngspice process on one core, so its wall time is close to its CPU time. The configurations of the copier pairs took 1 to 2 minutes each.
 
