@@ -2408,7 +2408,8 @@ Residue error at the slow corner
 
 residue_cycle reads -53.386 nA at ss_cold in run N against 50 nA. Its figure at ss_cold
 moved with changes that leave the circuit as it is, so the bench's steps were checked
-first (``signoff sim`` of ``cycle`` at ss_cold, 2026-12-25):
+first (``signoff sim`` of ``cycle`` at ss_cold, 2026-12-25, copier pairs extracted and the
+other blocks on their schematics, as in every figure of this entry):
 
 .. list-table::
    :header-rows: 1

@@ -524,7 +524,8 @@ reviewed before it was kept. The review read the specification, the plan, the de
 notes and the change, and ran ``cycle`` at the three signed corners and at the five
 crossings, ``copier_n`` at ss_cold, ff_hot and three crossings, ``loop_copier_n`` at
 ss_cold and ss -20 C 1.62 V with low res and cap, LVS and DRC of copier_n, and a fit of
-the memory gate's settling at ss 85 C 1.62 V, each on the product and on the change.
+the memory gate's settling at ss 85 C 1.62 V, each on the product and on the change, with
+the copier pairs extracted and the other blocks on their schematics.
 It ran no converter bench, no ``threshold``, ``calsrc`` or ``copier_p``, and stopped the
 copy mismatch sweep after 13 of its 30 seeds.
 
